@@ -1,0 +1,102 @@
+"""Convolution bench measurement: frame errors against the ideal charge sum."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+from lattice import schedule
+
+FULL_SCALE_V = 0.5          # ideal differential output at full scale
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_values(text):
+    """Every 'name = number' line of an ngspice log; the last one wins."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            values[name.lower()] = None
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"{name} is missing from the log")
+    if values[name] is None:
+        raise MeasureError(f"{name} is not a number")
+    return values[name]
+
+
+def frame_errors(kernel, outputs):
+    """Errors in percent of full scale after the one-point gain normalisation.
+
+    The gain is taken on the positive full-scale frame, the first one.
+    """
+    images = schedule.frames(kernel)
+    if len(outputs) != len(images):
+        raise MeasureError(f"{len(outputs)} outputs for {len(images)} frames")
+    ideal = [schedule.ideal_output(kernel, image) for _, image in images]
+    if ideal[0] <= 0:
+        raise MeasureError("the first frame must be the positive full-scale one")
+    gain = outputs[0] / ideal[0]
+    if gain <= 0:
+        raise MeasureError(f"gain {gain:g} V/FS is not positive")
+    errors = [100.0 * (out / gain - want) for out, want in zip(outputs, ideal)]
+    return gain, errors
+
+
+def measure(name, values):
+    kernel = schedule.KERNELS[name]
+    count = len(schedule.frames(kernel))
+    outputs = [need(values, f"vout_f{i + 1}") for i in range(count)]
+    gain, errors = frame_errors(kernel, outputs)
+    slots = [need(values, f"d_slot{i + 1}") for i in range(len(schedule.slot_list(kernel)))]
+    idd = -need(values, "idd_avg")
+    if idd <= 0:
+        raise MeasureError(f"supply current {idd:g} A is not drawn from VDD")
+    figures = {
+        "err_max_pct": max(abs(e) for e in errors),
+        "gain": gain / FULL_SCALE_V,
+        "idd_active_ua": idd * 1e6,
+        "d_spread_mv": (max(slots) - min(slots)) * 1e3,
+    }
+    for (frame, _), error in zip(schedule.frames(kernel), errors):
+        figures[f"err_{frame}_pct"] = error
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kernel", choices=sorted(schedule.KERNELS))
+    parser.add_argument("--log", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    log = args.log
+    if log is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no --log and no SIGNOFF_DIR")
+        log = pathlib.Path(folder) / "run.log"
+    try:
+        figures = measure(args.kernel, read_values(log.read_text()))
+    except (OSError, MeasureError) as error:
+        print(f"conv: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,267 @@
+"""Kernel schedule: kernel to slot list to the stimulus of a convolution bench."""
+
+import argparse
+import pathlib
+
+import numpy as np
+
+KERNELS = {
+    "lap": [[-1, -1, -1], [-1, 8, -1], [-1, -1, -1]],
+    "vedge": [[-2, 0, 2], [-4, 0, 4], [-2, 0, 2]],
+    "corner": [[-1, 2, 2], [-2, 2, 2], [-2, -2, -1]],
+}
+
+I_FULL = 10e-9              # largest photocurrent
+SLOT = 1e-6                 # one weight unit, one period of the 1 MHz clock
+FULL_SCALE_SLOTS = 8
+RESET_SLOTS = 2
+READ_SLOTS = 3
+WAKE = 20e-6                # EN to the first frame
+EN_AT = 1e-6
+OVERLAP = 2.5e-9            # half the make-before-break overlap
+EDGE = 1e-9                 # input edge into the standard-cell drivers
+NONOVERLAP = 20e-9
+RANDOM_SEEDS = (1, 2, 3)
+
+ROWS = COLS = 3
+CENTRE = (1, 1)
+
+# line index k names the destination by its offset from the source pixel
+OFFSETS = [(k // 3 - 1, k % 3 - 1) for k in range(9)]
+
+
+class ScheduleError(ValueError):
+    pass
+
+
+def check_kernel(kernel):
+    array = np.asarray(kernel)
+    if array.shape != (3, 3) or array.dtype.kind not in "iu":
+        raise ScheduleError("a kernel is a 3x3 array of integers")
+    if np.abs(array).max() > 8:
+        raise ScheduleError("weights lie between -8 and 8")
+    if array[array > 0].sum() > FULL_SCALE_SLOTS or -array[array < 0].sum() > FULL_SCALE_SLOTS:
+        raise ScheduleError("positive and negative weights each sum to at most 8")
+    return array
+
+
+def line_for_weight(k):
+    """Steering line that carries the weight at kernel index k.
+
+    The output is a correlation with the printed kernel, so the weight at
+    offset d comes from the pixel at d, which steers towards -d.
+    """
+    dr, dc = OFFSETS[k]
+    return OFFSETS.index((-dr, -dc))
+
+
+def slot_list(kernel):
+    """One (line, sign) pair for each 1 us slot, positive slots first."""
+    array = check_kernel(kernel)
+    weights = array.flatten()
+    slots = []
+    for sign in (1, -1):
+        for k in range(9):
+            w = int(weights[k])
+            if w * sign > 0:
+                slots += [(line_for_weight(k), sign)] * abs(w)
+    return slots
+
+
+def ideal_output(kernel, image):
+    """Ideal centre output in units of full scale, image in amperes."""
+    array = check_kernel(kernel)
+    image = np.asarray(image, dtype=float)
+    if image.shape != (3, 3):
+        raise ScheduleError("an image is 3x3")
+    return float((array * image).sum() / (FULL_SCALE_SLOTS * I_FULL))
+
+
+def frames(kernel):
+    """The ten frames of a convolution bench: name and image in amperes."""
+    array = check_kernel(kernel)
+    full = I_FULL
+    images = [
+        ("positive_full_scale", np.where(array > 0, full, 0.0)),
+        ("negative_full_scale", np.where(array < 0, full, 0.0)),
+        ("uniform_0", np.zeros((3, 3))),
+        ("uniform_5", np.full((3, 3), full / 2)),
+        ("uniform_10", np.full((3, 3), full)),
+        ("diagonal_line", np.fliplr(np.eye(3)) * full),
+        ("half_plane", np.array([[1, 1, 0]] * 3) * full),
+    ]
+    for seed in RANDOM_SEEDS:
+        rng = np.random.default_rng(seed)
+        images.append((f"random_{seed}", np.round(rng.uniform(0, 1, (3, 3)) * full, 11)))
+    return images
+
+
+def frame_length(kernel):
+    return (RESET_SLOTS + len(slot_list(kernel)) + READ_SLOTS) * SLOT
+
+
+def frame_start(kernel, index):
+    return WAKE + index * frame_length(kernel)
+
+
+class Wave:
+    """Logic waveform of one control input, as sorted (time, level) steps."""
+
+    def __init__(self, initial):
+        self.initial = initial
+        self.steps = []
+
+    def set(self, time, level):
+        self.steps.append((time, level))
+
+    def pwl(self, edge=EDGE):
+        points = [(0.0, self.initial)]
+        level = self.initial
+        for time, new in sorted(self.steps):
+            if new == level:
+                continue
+            if time <= points[-1][0]:
+                raise ScheduleError(f"steps at {time:g} s are too close")
+            points.append((time, level))
+            points.append((time + edge, new))
+            level = new
+        return points
+
+
+def control_waves(kernel, frame_count):
+    """Logic level of every bench-driven control input over a whole run."""
+    slots = slot_list(kernel)
+    waves = {f"STEER_P{k}": Wave(0) for k in range(9)}
+    waves.update({f"STEER_N{k}": Wave(0) for k in range(9)})
+    waves["STEER_DUMP"] = Wave(1)
+    for r in range(ROWS):
+        waves[f"RSTR{r}"] = Wave(0)     # active low: held in reset through the wake
+        waves[f"SEL{r}"] = Wave(0)
+    for c in range(COLS):
+        waves[f"RSTC{c}"] = Wave(0)
+        waves[f"COLSEL{c}"] = Wave(0)
+    waves["PH_SAMPLE"] = Wave(0)
+    waves["PH_AMP"] = Wave(0)
+    waves["EN"] = Wave(0)
+    waves["EN"].set(EN_AT, 1)
+
+    row, col = CENTRE
+    for index in range(frame_count):
+        t0 = frame_start(kernel, index)
+
+        # reset
+        for r in range(ROWS):
+            waves[f"RSTR{r}"].set(t0, 0)
+            waves[f"RSTR{r}"].set(t0 + 1.5 * SLOT, 1)
+        for c in range(COLS):
+            waves[f"RSTC{c}"].set(t0, 0)
+            waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, 1)
+
+        # integrate, make before break
+        start = t0 + RESET_SLOTS * SLOT
+        names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
+        previous = "STEER_DUMP"
+        for i, name in enumerate(names + ["STEER_DUMP"]):
+            t = start + i * SLOT
+            if name != previous:
+                waves[name].set(t - OVERLAP, 1)
+                waves[previous].set(t + OVERLAP, 0)
+            previous = name
+
+        # read the centre pixel
+        read = start + len(slots) * SLOT
+        waves[f"SEL{row}"].set(read, 1)
+        waves[f"COLSEL{col}"].set(read, 1)
+        waves["PH_SAMPLE"].set(read + NONOVERLAP, 1)
+        waves["PH_SAMPLE"].set(read + SLOT - NONOVERLAP, 0)
+        waves["PH_AMP"].set(read + SLOT, 1)
+        waves[f"RSTR{row}"].set(read + SLOT + 0.1 * SLOT, 0)
+        waves[f"RSTC{col}"].set(read + SLOT + 0.1 * SLOT, 0)
+        waves[f"RSTR{row}"].set(read + SLOT + 0.5 * SLOT, 1)
+        waves[f"RSTC{col}"].set(read + SLOT + 0.5 * SLOT, 1)
+        waves["PH_AMP"].set(read + 2 * SLOT - NONOVERLAP, 0)
+        waves[f"SEL{row}"].set(read + 2 * SLOT, 0)
+        waves[f"COLSEL{col}"].set(read + 2 * SLOT, 0)
+    return waves
+
+
+def sample_time(kernel, index):
+    """Where the held output of a frame is read, late in its third read cycle."""
+    return frame_start(kernel, index + 1) - 0.1 * SLOT
+
+
+def _pwl_text(points):
+    pairs = []
+    for time, level in points:
+        pairs.append(f"{time * 1e6:.4f}u {'{vdd}' if level else '0'}")
+    lines = []
+    for i in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[i:i + 6]))
+    return "\n".join(lines)
+
+
+def _current_pwl(kernel, images, pixel):
+    r, c = pixel
+    points = [(0.0, images[0][1][r, c])]
+    for index, (_, image) in enumerate(images):
+        t0 = frame_start(kernel, index)
+        if index:
+            points.append((t0, images[index - 1][1][r, c]))
+            points.append((t0 + 10e-9, image[r, c]))
+    pairs = [f"{t * 1e6:.4f}u {i * 1e9:.4f}n" for t, i in points]
+    return "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+
+
+def stimulus(name, frame_count=None):
+    """SPICE text driving a convolution bench of the named kernel."""
+    kernel = KERNELS[name]
+    images = frames(kernel)
+    if frame_count is not None:
+        images = images[:frame_count]
+    count = len(images)
+    waves = control_waves(kernel, count)
+    slots = slot_list(kernel)
+    stop = frame_start(kernel, count)
+
+    out = [f"* Generated by lattice/schedule.py for kernel '{name}'; do not edit.",
+           f"* slot list (line, sign): {slots}",
+           f".param t_stop={stop * 1e6:.4f}u",
+           "",
+           "* CONTROL INPUTS"]
+    for signal, wave in waves.items():
+        out.append(f"v{signal.lower()} {signal}_in 0 pwl(")
+        out.append(_pwl_text(wave.pwl()) + ")")
+        out.append(f"x{signal.lower()} {signal}_in 0 0 VDRV VDRV {signal} sky130_fd_sc_hd__buf_2")
+
+    out += ["", "* PHOTOCURRENTS"]
+    for r in range(ROWS):
+        for c in range(COLS):
+            pd = f"PD{r * 3 + c}"
+            out.append(f"i{pd.lower()} {pd} 0 pwl(")
+            out.append(_current_pwl(kernel, images, (r, c)) + ")")
+
+    out += ["", "* SAMPLES"]
+    for index, (frame, _) in enumerate(images):
+        out.append(f".meas tran vout_f{index + 1} find v(VOUTP,VOUTN) at={sample_time(kernel, index) * 1e6:.4f}u")
+    uniform = [i for i, (frame, _) in enumerate(images) if frame == "uniform_10"]
+    if uniform:
+        t0 = frame_start(kernel, uniform[0]) + RESET_SLOTS * SLOT
+        for i in range(len(slots)):
+            at = t0 + (i + 0.5) * SLOT
+            out.append(f".meas tran d_slot{i + 1} find v(xtop.xtile.xp4.D) at={at * 1e6:.4f}u")
+    first = frame_start(kernel, 0)
+    out.append(f".meas tran idd_avg avg i(vvdd) from={first * 1e6:.4f}u to={stop * 1e6:.4f}u")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kernel", choices=sorted(KERNELS))
+    parser.add_argument("output", type=pathlib.Path)
+    parser.add_argument("--frames", type=int)
+    args = parser.parse_args(argv)
+    args.output.write_text(stimulus(args.kernel, args.frames))
+
+
+if __name__ == "__main__":
+    main()
