@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic test signoff clean
+.PHONY: all netlists logic stim test lap signoff clean
 
 all: netlists logic
 
@@ -22,8 +22,18 @@ build/logic/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $<
 
+KERNELS := lap vedge corner
+
+stim:
+	for kernel in $(KERNELS); do python3 -m lattice.schedule $$kernel benches/stim/conv_$$kernel.spice; done
+	python3 -m lattice.schedule lap benches/stim/powerdown.spice --powerdown
+
 test: all
 	python3 -m pytest -q tests
+
+lap: all
+	signoff sim signoff/lattice.toml conv_lap --corner tt
+	python3 -m lattice.conv lap --table --log build/signoff/lattice.sim.conv_lap/spec/conv_lap/tt/run.log
 
 signoff: all
 	signoff run signoff/lattice.toml

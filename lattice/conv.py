@@ -77,10 +77,25 @@ def measure(name, values):
     return figures
 
 
+def table(name, values):
+    """Centre output of every frame against the ideal, as text."""
+    kernel = schedule.KERNELS[name]
+    images = schedule.frames(kernel)
+    outputs = [need(values, f"vout_f{i + 1}") for i in range(len(images))]
+    gain, errors = frame_errors(kernel, outputs)
+    lines = [f"{'frame':<22}{'ideal (FS)':>12}{'VOUTP-VOUTN (V)':>18}{'error (%FS)':>13}"]
+    for (frame, image), out, error in zip(images, outputs, errors):
+        ideal = schedule.ideal_output(kernel, image)
+        lines.append(f"{frame:<22}{ideal:>12.4f}{out:>18.5f}{error:>13.3f}")
+    lines.append(f"gain {gain:.4f} V per full scale ({gain / FULL_SCALE_V:.4f} of the ideal 0.5 V)")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kernel", choices=sorted(schedule.KERNELS))
     parser.add_argument("--log", type=pathlib.Path)
+    parser.add_argument("--table", action="store_true", help="print the frames as a table")
     args = parser.parse_args(argv)
     log = args.log
     if log is None:
@@ -89,7 +104,11 @@ def main(argv=None):
             parser.error("no --log and no SIGNOFF_DIR")
         log = pathlib.Path(folder) / "run.log"
     try:
-        figures = measure(args.kernel, read_values(log.read_text()))
+        values = read_values(log.read_text())
+        if args.table:
+            print(table(args.kernel, values))
+            return 0
+        figures = measure(args.kernel, values)
     except (OSError, MeasureError) as error:
         print(f"conv: {error}", file=sys.stderr)
         return 1

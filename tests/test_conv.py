@@ -65,3 +65,11 @@ def test_garbled_value_fails():
 
 def test_missing_log_fails(tmp_path):
     assert conv.main(["lap", "--log", str(tmp_path / "run.log")]) == 1
+
+
+def test_table_lists_every_frame(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(log_for("lap", error_pct={1: 0.3}))
+    text = conv.table("lap", conv.read_values(log.read_text()))
+    assert "negative_full_scale" in text and "random_3" in text
+    assert "0.300" in text

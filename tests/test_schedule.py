@@ -65,3 +65,5 @@ def test_committed_stimulus_is_current():
     for name in schedule.KERNELS:
         committed = (root / "benches" / "stim" / f"conv_{name}.spice").read_text()
         assert committed == schedule.stimulus(name)
+    committed = (root / "benches" / "stim" / "powerdown.spice").read_text()
+    assert committed == schedule.stimulus("lap", 0, enable=False)
