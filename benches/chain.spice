@@ -1,7 +1,10 @@
-* Whole Lattice chain for the convolution, wake and power-down benches
+* Whole Lattice chain for the convolution and power-down benches
 
 .include $ROOT/spice/top.spice
 .include $ROOT/spice/trim_sar.spice
+
+* KLU solves this chain about a tenth faster than the default sparse solver
+.option klu
 
 * SUPPLIES
 * VDRV feeds the standard-cell drivers, so their current is not counted in VDD

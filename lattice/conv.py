@@ -63,6 +63,7 @@ def measure(name, values):
     outputs = [need(values, f"vout_f{i + 1}") for i in range(count)]
     gain, errors = frame_errors(kernel, outputs)
     slots = [need(values, f"d_slot{i + 1}") for i in range(len(schedule.slot_list(kernel)))]
+    slots.append(need(values, "d_dump"))
     idd = -need(values, "idd_avg")
     if idd <= 0:
         raise MeasureError(f"supply current {idd:g} A is not drawn from VDD")

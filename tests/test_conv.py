@@ -12,6 +12,7 @@ def log_for(kernel_name, gain_v=0.42, error_pct=None, idd=-60e-6):
         lines.append(f"vout_f{i + 1}             =  {gain_v * (ideal + extra):.9e}")
     for i in range(len(schedule.slot_list(kernel))):
         lines.append(f"d_slot{i + 1} = {1.12 + 0.001 * (i % 3):.6e}")
+    lines.append(f"d_dump = {1.1185:.6e}")
     lines.append(f"idd_avg = {idd:.6e}")
     return "\n".join(lines) + "\n"
 
@@ -21,7 +22,7 @@ def test_clean_frames_read_zero_error():
     assert figures["err_max_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["gain"] == pytest.approx(0.84)
     assert figures["idd_active_ua"] == pytest.approx(60.0)
-    assert figures["d_spread_mv"] == pytest.approx(2.0)
+    assert figures["d_spread_mv"] == pytest.approx(3.5)
 
 
 def test_known_error_and_sign():

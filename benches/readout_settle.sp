@@ -1,0 +1,81 @@
+readout_settle: settling of the readout through the amplifying phase, delta-reset sampling
+
+.param tamp = 1u
+.param dsig = 0.2
+.param tnext = {1.4u + tamp}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdl vdl 0 {vdd}
+
+* BIAS
+* bias sources IB_OTA and IB_DAC in the chain
+iota vdd ib 2u
+idac vdd ibdac 1u
+
+* LEVELS
+vcmi vcmi_src 0 0.4
+rcmi vcmi_src vcmi 1k
+vcmo vcmo_src 0 0.9
+rcmo vcmo_src vcmo 1k
+
+* BUSES
+* Signal levels from 0.2 us, reset levels 50 ns into the amplifying phase, next pixel in the hold cycle.
+* The positive bus rises by dsig and the negative one stays, so VOUTP - VOUTN ends near 2 * dsig.
+vbusp busp_src 0 pwl(0 {1.15 - dsig} 1.27u {1.15 - dsig} 1.29u 1.15 {tnext} 1.15 {tnext + 20n} 0.9)
+rbusp busp_src busp 25k
+cbusp busp 0 2p
+vbusn busn_src 0 pwl(0 1.15 {tnext} 1.15 {tnext + 20n} 1.0)
+rbusn busn_src busn 25k
+cbusn busn 0 2p
+
+* CONTROLS
+vsam sam_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.2u {vdd} 1.201u 0)
+vamp amp_src 0 pwl(0 0 1.22u 0 1.221u {vdd} {1.22u + tamp} {vdd} {1.221u + tamp} 0)
+xbsam sam_src 0 0 vdl vdl ph_sample sky130_fd_sc_hd__buf_2
+xbamp amp_src 0 0 vdl vdl ph_amp sky130_fd_sc_hd__buf_2
+xbcal 0 0 0 vdl vdl cal sky130_fd_sc_hd__buf_2
+xbsht 0 0 0 vdl vdl short sky130_fd_sc_hd__buf_2
+xbstr 0 0 0 vdl vdl strobe sky130_fd_sc_hd__buf_2
+vhigh high 0 {vdd}
+xbt0 0 0 0 vdl vdl trim0 sky130_fd_sc_hd__buf_2
+xbt1 0 0 0 vdl vdl trim1 sky130_fd_sc_hd__buf_2
+xbt2 0 0 0 vdl vdl trim2 sky130_fd_sc_hd__buf_2
+xbt3 0 0 0 vdl vdl trim3 sky130_fd_sc_hd__buf_2
+xbt4 high 0 0 vdl vdl trim4 sky130_fd_sc_hd__buf_2
+
+* READOUT
+xsc vdd 0 busp busn sump sumn outp outn vcmi vcmo ph_sample ph_amp cal short scamp
+xota vdd 0 sump sumn outp outn vcmo ib trimp trimn ota
+xdac vdd 0 trim0 trim1 trim2 trim3 trim4 cal ibdac trimp trimn trimdac
+xcmp vdd 0 outp outn strobe cmp strongarm
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save outp outn sump sumn busp busn
+tran 0.5n 3u
+let vd = v(outp) - v(outn)
+meas tran vd_end find vd at=2.218u
+meas tran vd_hold find vd at=2.9u
+meas tran sum_cm find v(sump) at=2.1u
+meas tran vd_early find vd at=1.26u
+meas tran vd_200 find vd at=1.5u
+meas tran vd_500 find vd at=1.8u
+set end_plot = $curplot
+
+* REFERENCE WITH A LONG AMPLIFYING PHASE
+alterparam tamp = 6u
+reset
+tran 0.5n 7.25u
+let vd = v(outp) - v(outn)
+meas tran vd_ref find vd at=7.2u
+let err = 1000 * abs({$end_plot}.vd_end - vd_ref)
+let hold = 1000 * ({$end_plot}.vd_hold - {$end_plot}.vd_end)
+echo "settle_err_mv = $&err"
+let vd_end = {$end_plot}.vd_end
+echo "vout_diff_v = $&vd_end"
+echo "vout_ref_v = $&vd_ref"
+echo "hold_step_mv = $&hold"
+.endc
+.end

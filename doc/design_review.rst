@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and who worked concrete failing cases through it.
+The plan was fixed after that review, and its findings are R1 to R8 below. A
+second reading of the plan found S1 to S3, which were checked against the
+design as built. The changes made for S1 to S3 were reviewed in the same way,
+with only the specification and the changed plan, and those findings are
+D1 onwards.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS steering lets node D follow its capacitor, so every change of
+       destination moves C_D times the difference of two partly discharged
+       capacitors (vertical edge, diagonal image, 1.9% low at tt).
+     - high
+     - NMOS steering with gates at VDD when on, so the conducting device is a
+       saturated cascode. Make-before-break with complementary edges.
+     - Diagonal-line and half-plane frames of every conv bench, and
+       ``d_spread_mv`` printed by the conv benches.
+   * - R2
+     - A destination connected during reset takes half of the reset channel
+       charge, so the dark frame reads 1.0 to 1.4% low.
+     - high
+     - Node D sits on the dump during reset, and every slot list starts and
+       ends there (``lattice/schedule.py``).
+     - Uniform 0 nA frame of every conv bench.
+   * - R3
+     - The one-point normalisation on the positive full-scale frame doubles a
+       fixed offset on the negative full-scale frame.
+     - high
+     - Fixed terms are counted twice in the error budget.
+     - Negative full-scale frame of every conv bench, with each frame's error
+       printed (``err_<frame>_pct``).
+   * - R4
+     - Hold leakage that depends on the signal loses about 10% of full scale
+       on the last pixel of a 64x64 read at ff_hot.
+     - high
+     - NMOS steering drains, reverse biased by more than 1.3 V. Long high-Vt
+       PMOS reset pairs with a minimum drain on the capacitor.
+     - ``hold`` bench at every corner (project row ``hold_drift``). The model
+       rows that apply the drift by read position are not built yet.
+   * - R5
+     - In open loop the OTA integrates its residual, and each trial started
+       where the last ended, so the last decisions were wrong.
+     - high
+     - Two clock cycles a bit, with the outputs shorted as the trial code is
+       applied.
+     - ``wake`` bench on ten mismatch seeds at every corner, and ``sar_tb``
+       with a leaky, clipping integrator for the OTA.
+   * - R6
+     - Strobing and registering on one edge takes the latch's previous answer.
+     - medium
+     - Strobe on the falling edge, register half a cycle later.
+     - ``sar_tb``, whose comparator model has a decision delay and a stale
+       starting state.
+   * - R7
+     - With EN held high through a slow supply ramp, the SAR finishes before
+       the supply is up.
+     - medium
+     - ``BIAS_OK`` from the bias block; the SAR starts when EN and
+       ``BIAS_OK`` are both high after a synchroniser, and restarts whenever
+       either falls.
+     - ``sar_tb`` sequences with late and falling ``BIAS_OK``, and
+       ``bias_ramp``, which prints ``bias_ok_us``.
+   * - R8
+     - The input common mode exceeds the headroom of a plain PMOS pair at
+       ss_cold.
+     - high
+     - Low-Vt PMOS pair, input common mode 0.4 V, Cf precharged to the
+       difference of the output and input common modes.
+     - ``ota_loop`` at 0.55 V input common mode, and the conv benches at
+       ss_cold.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each output collects node D packets from nine pixels, not one, and no
+       convolution run had mismatch.
+     - high
+     - Steering devices lengthened to L = 4 um, which cut the tile's worst
+       error on four seeds from 1.05% to 0.47% of full scale. The nine
+       packets are counted in the budget.
+     - Project row ``conv_laplacian_mismatch``: the whole-chain Laplacian
+       bench on three fixed mismatch seeds at tt, held to 1.5%.
+   * - S2
+     - A fixed half-LSB DAC offset leaves the trim residual between 0 and
+       1 LSB, up to 1.65 mV input referred.
+     - high
+     - A one-LSB sink enabled only while CAL is high shifts the trials by
+       -0.5 LSB, and is removed with the final code.
+     - ``wake`` bench on ten mismatch seeds at every corner. The fine sweep
+       of offsets in ``sar_tb`` is not built yet.
+   * - S3
+     - The slot-list rule as written rotated the kernel by 180 degrees, and
+       benches that compute the reference the same way pass with it.
+     - high
+     - Steering index table in ``doc/blocks.rst``: the weight at offset d is
+       collected from the pixel at d, which drives line 8 - k. The reference
+       is the correlation with the printed kernel, and a gain that is not
+       positive fails the measurement.
+     - ``tests/test_schedule.py`` (light at north-east only reads +2/8 of
+       full scale on the corner kernel, light at south-west -2/8), and the
+       conv_corner frames on transistors.
