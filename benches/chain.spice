@@ -6,6 +6,10 @@
 * KLU solves this chain about a tenth faster than the default sparse solver
 .option klu
 
+* The default gmin of 1 pS across every junction leaks more than the kit's
+* junctions do from the 320 fF pairs.
+.option gmin=1e-15
+
 * SUPPLIES
 * VDRV feeds the standard-cell drivers, so their current is not counted in VDD
 vvdd VDD 0 {vdd}
@@ -21,10 +25,8 @@ xtop VDD 0 EN BIAS_OK
 
 * TRIM CONTROLLER
 xsar VDRV 0 CLK RST_N EN BIAS_OK CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL SHORT STROBE READY trim_sar_chip
-vclk CLK_in 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-xclk CLK_in 0 0 VDRV VDRV CLK sky130_fd_sc_hd__buf_2
-vrst RST_N_in 0 pwl(0 0 0.3u 0 0.301u {vdd})
-xrst RST_N_in 0 0 VDRV VDRV RST_N sky130_fd_sc_hd__buf_2
+vrst RST_N_b 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+xrst RST_N_b 0 0 VDRV VDRV RST_N sky130_fd_sc_hd__inv_1
 
 * PHOTODIODES
 * n+ to p-well junction of 4.4 um2 and 8.4 um perimeter, 5 fF at 0.5 V

@@ -8,6 +8,10 @@ xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
 xlevels VDD 0 IB_LEV VDI VCMI VCMO DUMP levels
 xcol VDD 0 COLP COLN 0 VBNCOL BUSP BUSN colsrc
 
+* The default gmin of 1 pS across every junction would discharge the pair by
+* several percent of full scale over the hold, far above the kit's leakage.
+.option gmin=1e-15
+
 * SUPPLIES AND LOADS
 vvdd VDD 0 {vdd}
 vdrv VDRV 0 {vdd}
@@ -38,7 +42,8 @@ tran 1u 12.32m 0 2u
 let diff = v(CN) - v(CP)
 meas tran diff_start find diff at=16u
 meas tran diff_end find diff at=12.316m
-let drift_signed = 100 * (diff_start - diff_end) / 0.25
+* in percent of the held full-scale signal, eight slots of 10 nA
+let drift_signed = 100 * (diff_start - diff_end) / diff_start
 let drift = abs(drift_signed)
 let signal_pct = 100 * diff_start / 0.25
 echo "signal_pct = $&signal_pct"

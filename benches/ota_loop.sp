@@ -6,8 +6,8 @@ vdl vdl 0 {vdd}
 
 * BIAS
 * bias sources IB_OTA and IB_DAC in the chain
-iota vdd ib 2u
-idac vdd ibdac 1u
+iota vdl ib 2u
+idac vdl ibdac 1u
 
 * LEVELS
 * VCMI raised to the highest input common mode of the amplifying phase
@@ -77,6 +77,8 @@ alter vshn dc = $&shift
 op
 echo "vinp_cm_v = $&v(gatep)"
 echo "vout_cm_v = $&v(outp)"
+let idd = -1e6 * i(vdd)
+echo "idd_readout_ua = $&idd"
 
 * DIFFERENTIAL, VOLTAGE THEN CURRENT INJECTION
 alter vbrp acmag=0.5

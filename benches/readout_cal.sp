@@ -6,8 +6,8 @@ vdl vdl 0 {vdd}
 
 * BIAS
 * bias sources IB_OTA and IB_DAC in the chain
-iota vdd ib 2u
-idac vdd ibdac 1u
+iota vdl ib 2u
+idac vdl ibdac 1u
 
 * LEVELS
 vcmi vcmi_src 0 0.4

@@ -6,19 +6,18 @@ vdl vdl 0 {vdd}
 
 * BIAS
 * bias sources IB_OTA and IB_DAC in the chain
-iota vdd ib 2u
-idac vdd ibdac 1u
+iota vdl ib 2u
+idac vdl ibdac 1u
 
 * LEVELS
-vcmi vcmi_src 0 0.4
-rcmi vcmi_src vcmi 1k
 vcmo vcmo_src 0 0.9
 rcmo vcmo_src vcmo 1k
 
-* INPUT
-* Input-referred offset applied as a differential input, INP above INN when positive
-vid inp vcmi dc 0
-rinn vcmi inn 1k
+* DC FEEDBACK
+* Each output returns to the opposite input 0.5 V lower, so the loop settles with the gates
+* near 0.4 V and INP - INN equal to the input offset that balances the outputs.
+vfbp outp inn dc 0.5
+vfbn outn inp dc 0.5
 
 * CONTROLS
 vc0 c0 0 0
@@ -45,42 +44,42 @@ cloadn outn 0 1p
 .control
 op
 set vsup = "$&v(vdd)"
+destroy all
 setplot const
 let vsup = $vsup
-let t0 = 0
-let t1 = 0
-let t2 = 0
-let t3 = 0
-let t4 = 0
-
-* INPUT OFFSET THAT BALANCES EACH CODE
-let code = 0
 let cross = vector(32)
-while code < 32
-  let t4 = floor(code / 16) * vsup
-  let t3 = (floor(code / 8) - 2 * floor(code / 16)) * vsup
-  let t2 = (floor(code / 4) - 2 * floor(code / 8)) * vsup
-  let t1 = (floor(code / 2) - 2 * floor(code / 4)) * vsup
-  let t0 = (code - 2 * floor(code / 2)) * vsup
+let cross_cal = vector(32)
+
+* INPUT OFFSET THAT BALANCES EACH CODE, CAL LOW THEN HIGH
+let code = 0
+while code < 64
+  let c = code - 32 * floor(code / 32)
+  let t4 = floor(c / 16) * vsup
+  let t3 = (floor(c / 8) - 2 * floor(c / 16)) * vsup
+  let t2 = (floor(c / 4) - 2 * floor(c / 8)) * vsup
+  let t1 = (floor(c / 2) - 2 * floor(c / 4)) * vsup
+  let t0 = (c - 2 * floor(c / 2)) * vsup
+  let tc = floor(code / 32) * vsup
   alter vc0 dc = $&t0
   alter vc1 dc = $&t1
   alter vc2 dc = $&t2
   alter vc3 dc = $&t3
   alter vc4 dc = $&t4
-  dc vid -0.03 0.03 0.0002
-  let vd = v(outp) - v(outn)
-  meas dc x_coarse when vd=0 cross=1
-  let lo = x_coarse - 0.0004
-  let hi = x_coarse + 0.0004
-  dc vid $&lo $&hi 0.000002
-  let vd = v(outp) - v(outn)
-  meas dc x_fine when vd=0 cross=1
-  set x = "$&x_fine"
+  alter vcal dc = $&tc
+  op
+  set x = "$&v(inp)"
+  set y = "$&v(inn)"
   destroy all
   setplot const
-  let cross[code] = $x
+  if code < 32
+    let cross[c] = $x - $y
+  else
+    let cross_cal[c] = $x - $y
+  end
   let code = code + 1
 end
+
+* STEP, RANGE AND LINEARITY
 let lsb = (cross[0] - cross[31]) / 31
 let step_mv = 1000 * lsb
 let range_mv = 1000 * (cross[0] - cross[31]) / 2
@@ -96,56 +95,21 @@ let dnl_max = vecmax(dnl)
 echo "trim_dnl_lsb = $&dnl_max"
 let mid_mv = -1000 * (cross[15] + cross[16]) / 2
 echo "trim_mid_offset_mv = $&mid_mv"
-
-* CALIBRATION SHIFT AT CODE 16
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = $&vsup
-alter vcal dc = $&vsup
-dc vid -0.03 0.03 0.0002
-let vd = v(outp) - v(outn)
-meas dc xc_coarse when vd=0 cross=1
-let lo = xc_coarse - 0.0004
-let hi = xc_coarse + 0.0004
-dc vid $&lo $&hi 0.000002
-let vd = v(outp) - v(outn)
-meas dc xc_fine when vd=0 cross=1
-set x = "$&xc_fine"
-destroy all
-setplot const
-let shift = (cross[16] - $x) / lsb
+let shift = (cross[16] - cross_cal[16]) / lsb
 echo "trim_cal_shift_lsb = $&shift"
 
 * SAR OVER A FINE SWEEP OF INPUT OFFSET
-* The comparator is read as the sign of VOUTP - VOUTN at DC with CAL high.
-let offsets = vector(41) * 0.1 - 2
-let residual = vector(41)
+* With CAL high the open-loop outputs, and so CMP, are high exactly when the applied offset
+* exceeds the balancing offset of the trial code, so each decision is read from cross_cal.
+let residual = vector(81)
 let n = 0
-while n < 41
-  let vos = offsets[n] * lsb
-  alter vid dc = $&vos
+while n < 81
+  let vos = (n * 0.05 - 2) * lsb
   let code = 0
   let weight = 16
   while weight >= 1
     let trial = code + weight
-    let t4 = floor(trial / 16) * vsup
-    let t3 = (floor(trial / 8) - 2 * floor(trial / 16)) * vsup
-    let t2 = (floor(trial / 4) - 2 * floor(trial / 8)) * vsup
-    let t1 = (floor(trial / 2) - 2 * floor(trial / 4)) * vsup
-    let t0 = (trial - 2 * floor(trial / 2)) * vsup
-    alter vc0 dc = $&t0
-    alter vc1 dc = $&t1
-    alter vc2 dc = $&t2
-    alter vc3 dc = $&t3
-    alter vc4 dc = $&t4
-    op
-    set high = "$&v(outp)"
-    set low = "$&v(outn)"
-    destroy all
-    setplot const
-    if $high < $low
+    if vos < cross_cal[trial]
       let code = trial
     end
     let weight = floor(weight / 2)
@@ -157,6 +121,5 @@ let worst = vecmax(abs(residual))
 echo "trim_residual_lsb = $&worst"
 let worst_mv = worst * lsb * 1000
 echo "trim_residual_mv = $&worst_mv"
-print offsets residual
 .endc
 .end

@@ -124,3 +124,69 @@ Second reading
      - ``tests/test_schedule.py`` (light at north-east only reads +2/8 of
        full scale on the corner kernel, light at south-west -2/8), and the
        conv_corner frames on transistors.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A dump NMOS shorter than the steering devices puts node D 35 mV higher
+       on the dump than on a destination, so the first destination of each
+       run loses 0.8% of full scale at 10 nA, in a way that depends on the
+       current.
+     - medium
+     - The dump NMOS has the steering devices' size (0.42/4 um).
+       ``d_spread_mv`` includes node D on the dump.
+     - Uniform 5 and 10 nA frames of every conv bench, and ``d_spread_mv``.
+   * - D2
+     - A pixel whose light falls to zero at the start of the reset keeps
+       sending its photodiode's settling tail (about C_PD n UT / t) into the
+       slots. The negative full-scale frame follows the positive one, so the
+       pixels that go dark are the positive-weight ones in their early slots:
+       0.77% of full scale at the tile (schematic, tt).
+     - medium
+     - Each frame follows a 20 us gap with node D on the dump, in which the
+       light changes. The gap stands for the read of the rest of the array.
+       The same tile run then read 0.06%.
+     - Negative full-scale and uniform 0 nA frames of every conv bench.
+   * - D3
+     - The node D budget line covered one packet. Nine packets, doubled by
+       the normalisation, take 0.23 to 0.33% at one sigma.
+     - low
+     - We carry 0.5% at typical and 0.7% at the corners for node D.
+     - ``conv_laplacian_mismatch`` on three seeds.
+   * - D4
+     - With no mismatch the OTA offset is zero, so the first trial level is
+       exactly zero and the comparator decides on its stale state.
+     - low
+     - None needed for the bound, which holds either way (+/-0.5 LSB).
+     - Nominal ``wake`` runs. A tie case in ``sar_tb`` is not built yet.
+   * - D5
+     - A shift sink sized to one code step (two unit currents) moves the
+       residual to 0 to 1 LSB.
+     - low
+     - The shift sink equals the bit-0 sink.
+     - ``readout_trim`` bench, which prints the trim step and the residual
+       after the shift.
+   * - D6
+     - The raw offset is read at the reset code 16, whose level is +0.5 LSB,
+       so an OTA with no offset prints about 0.75 mV.
+     - low
+     - ``offset_raw_mv`` is stated as read at the mid-scale code.
+     - ``wake`` bench.
+   * - D7
+     - The array ties destinations outside it to the dump, which is zero
+       padding. A model reference with mirrored borders or a convolution
+       differs by 5 to 53% RMS.
+     - low
+     - The model and its 16-bit reference must use correlation with zero
+       padding.
+     - The model benches, not built yet.

@@ -157,6 +157,13 @@ def control_waves(kernel, frame_count, enable=True):
     if enable:
         waves["EN"].set(EN_AT, 1)
 
+    # the clock runs through the wake only: after it the trim controller holds
+    # its code, nothing else is clocked, and every edge costs simulation steps
+    waves["CLK"] = Wave(0)
+    for cycle in range(int(round(WAKE / SLOT))):
+        waves["CLK"].set(cycle * SLOT + 1e-9, 1)
+        waves["CLK"].set((cycle + 0.5) * SLOT, 0)
+
     row, col = CENTRE
     for index in range(frame_count):
         t0 = frame_start(kernel, index)
@@ -206,10 +213,10 @@ def sample_time(kernel, index):
     return frame_start(kernel, index) + frame_length(kernel) - 0.1 * SLOT
 
 
-def _pwl_text(points):
+def _pwl_text(points, invert=False):
     pairs = []
     for time, level in points:
-        pairs.append(f"{time * 1e6:.4f}u {'{vdd}' if level else '0'}")
+        pairs.append(f"{time * 1e6:.4f}u {'{vdd}' if level != invert else '0'}")
     lines = []
     for i in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[i:i + 6]))
@@ -250,10 +257,11 @@ def stimulus(name, frame_count=None, enable=True):
            f".param t_stop={stop * 1e6:.4f}u",
            "",
            "* CONTROL INPUTS"]
+    # inverting drivers: the fewest transistors that still give a real edge
     for signal, wave in waves.items():
-        out.append(f"v{signal.lower()} {signal}_in 0 pwl(")
-        out.append(_pwl_text(wave.pwl()) + ")")
-        out.append(f"x{signal.lower()} {signal}_in 0 0 VDRV VDRV {signal} sky130_fd_sc_hd__buf_2")
+        out.append(f"v{signal.lower()} {signal}_b 0 pwl(")
+        out.append(_pwl_text(wave.pwl(), invert=True) + ")")
+        out.append(f"x{signal.lower()} {signal}_b 0 0 VDRV VDRV {signal} sky130_fd_sc_hd__inv_1")
 
     out += ["", "* PHOTOCURRENTS"]
     for r in range(ROWS):
