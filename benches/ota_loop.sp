@@ -46,6 +46,9 @@ xcmp vdd 0 outp outn strobe cmp strongarm
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* The comparator's output latch is balanced at DC, so start it from a resolved state.
+.nodeset v(cmp)=0
+
 * OPERATING POINT
 * The amplifying phase holds its operating point by the charge on Cf, which has no DC path.
 * These 10 Gohm paths give the same point in DC and vanish above 100 Hz.
@@ -77,8 +80,6 @@ alter vshn dc = $&shift
 op
 echo "vinp_cm_v = $&v(gatep)"
 echo "vout_cm_v = $&v(outp)"
-let idd = -1e6 * i(vdd)
-echo "idd_readout_ua = $&idd"
 
 * DIFFERENTIAL, VOLTAGE THEN CURRENT INJECTION
 alter vbrp acmag=0.5

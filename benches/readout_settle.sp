@@ -53,11 +53,12 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save outp outn sump sumn busp busn
+save outp outn sump sumn busp busn vdd#branch
 tran 0.5n 3u
 let vd = v(outp) - v(outn)
 meas tran vd_end find vd at=2.218u
 meas tran vd_hold find vd at=2.9u
+meas tran idd_hold avg i(vdd) from=2.6u to=2.9u
 meas tran sum_cm find v(sump) at=2.1u
 meas tran vd_early find vd at=1.26u
 meas tran vd_200 find vd at=1.5u
@@ -77,5 +78,7 @@ let vd_end = {$end_plot}.vd_end
 echo "vout_diff_v = $&vd_end"
 echo "vout_ref_v = $&vd_ref"
 echo "hold_step_mv = $&hold"
+let idd = -1e6 * {$end_plot}.idd_hold
+echo "idd_readout_ua = $&idd"
 .endc
 .end

@@ -32,7 +32,7 @@ C {lab_pin.sym} 820 130 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 160 0 0 {name=l10 lab=VBP1}
 C {lab_pin.sym} 820 190 0 1 {name=l11 lab=VBP1}
 C {lab_pin.sym} 820 160 0 1 {name=l12 lab=VDD}
-T {tail reference diode, PMOS unit finger 2/2} 860 150 0 0 0.15 0.15 {}
+T {tail reference diode, PMOS unit 2/2} 860 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MB4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1180 160 0 0 {name=l14 lab=VBP1}

@@ -69,12 +69,16 @@ Cells
   ``VDD VSS INP INN OUTP OUTN VCMO IB TRIMP TRIMN``
 
   ``IB`` takes 2 uA from ``bias``. ``TRIMP``/``TRIMN`` are the folding nodes
-  into which ``trimdac`` sinks its current.
+  into which ``trimdac`` sinks its current. ``TRIMP`` is the folding node
+  under ``OUTP``. A 0.06 ohm metal link ``RCM`` between the CMFB diode and
+  the top-source gates is where ``ota_loop`` breaks the common-mode loop.
 
 ``trimdac``
   ``VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL IB TRIMP TRIMN``
 
-  ``IB`` takes 1 uA from ``bias``.
+  ``IB`` takes 1 uA from ``bias``. A high ``TRIM`` bit steers its sink to
+  ``TRIMN``, and the calibration sink (one bit-0 unit, on only while ``CAL``
+  is high) pulls ``TRIMP``.
 
 ``strongarm``
   ``VDD VSS INP INN STROBE CMP``

@@ -128,3 +128,90 @@ Levels: common-mode references off their targets
   but a 41 uA step with 10 ns edges now dips the line to 0.76 to 1.45 V for
   0.3 to 0.5 us. The 3x3 tile dumps at most 90 nA, and the array-size step
   stays open.
+
+Wide mirrors short of their ratio
+---------------------------------
+
+OTA mirrors scaled by width (W = 1 um against W = 24 um) gave a 6.9 uA tail
+instead of 12 uA. The CMFB saturated and the outputs sat at 0.15 V.
+
+- Cause: narrow-width effects in the kit's models make current no longer
+  proportional to W.
+- Fix: every mirror is built from identical unit devices.
+
+Finger count changed the current
+--------------------------------
+
+Trim DAC sinks drawn with ``nf`` fingers gave 36, 27.5 or 45 nA a finger at
+the same W/L, so bits 2 and 3 were mis-weighted (DNL 2.3 LSB).
+
+- Cause: the kit's binned models depend on the finger width.
+- Fix: units repeated with ``m``. The DNL is now 0.007 LSB
+  (``readout_trim``, schematic, tt).
+
+CMFB phase margin of 46 degrees
+-------------------------------
+
+- Cause: top current sources at L = 2 um put 0.6 pF on the CMFB diode node,
+  a pole near 2.3 MHz.
+- Fix: L = 1 um unit devices. The margin is now 75 to 79 degrees over the
+  corners (``ota_loop``, schematic).
+
+No place to break the common-mode loop
+--------------------------------------
+
+The CMFB senses inside the output node, so ``ota_loop`` could not break it at
+a port.
+
+- Fix: a 0.06 ohm metal link (``RCM``) between the CMFB diode and the
+  top-source gates, where ``ota_loop`` injects.
+
+Loop bench at the wrong input common mode
+-----------------------------------------
+
+A 1 Tohm DC path in ``ota_loop`` lost to the junction leakage of the off
+``VCMI`` switch, and left the summing node at 0.28 V.
+
+- Fix: 10 Gohm paths with a level shift that the control block iterates
+  until the gates sit at 0.55 V.
+
+Comparator kept its old decision at 1 mV
+----------------------------------------
+
+- Cause: an SR NAND latch directly on the latch nodes loaded them unequally,
+  depending on the held state.
+- Fix: equal inverters after the latch nodes, then a NOR latch.
+
+Comparator inverted its decisions at ff_hot
+-------------------------------------------
+
+With a W = 8/0.5 input pair and a 0.2 ns time step, all three decisions at
++/-1 mV were inverted at ff_hot, with kickback reversing the input sign.
+
+- Fix: a 4/1 pair and a 0.01 ns step in ``readout_cmp``. Both were changed
+  at once, so which of them cured it is not known. At 0.2 ns the tt result
+  also depended on the step, so the bench keeps 0.01 ns.
+
+Open-loop trim sweep too slow
+-----------------------------
+
+An open-loop sweep of the 32 trim codes gave 5 codes in about 6 minutes under
+``signoff sim``.
+
+- Fix: a closed DC loop finds the balancing input offset of each code with
+  CAL low and high. The bench now runs in 23 s.
+
+OTA DC gain of 59 dB
+--------------------
+
+- Cause: the low-Vt PMOS cascode at L = 0.5 um had an intrinsic gain of 21,
+  and the input pair at L = 0.5 um a high output conductance.
+- Fix: both at L = 1 um, about 66 dB.
+
+False supply current from a balanced latch
+------------------------------------------
+
+The comparator's SR latch sat balanced at the DC operating point and drew
+26 uA, so ``ota_loop`` reported 83 uA at ff_hot.
+
+- Fix: ``.nodeset`` on the latch, and supply current taken from a transient.
