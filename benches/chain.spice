@@ -6,10 +6,6 @@
 * KLU solves this chain about a tenth faster than the default sparse solver
 .option klu
 
-* The default gmin of 1 pS across every junction leaks more than the kit's
-* junctions do from the 320 fF pairs.
-.option gmin=1e-15
-
 * SUPPLIES
 * VDRV feeds the standard-cell drivers, so their current is not counted in VDD
 vvdd VDD 0 {vdd}

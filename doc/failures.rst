@@ -215,3 +215,31 @@ The comparator's SR latch sat balanced at the DC operating point and drew
 26 uA, so ``ota_loop`` reported 83 uA at ff_hot.
 
 - Fix: ``.nodeset`` on the latch, and supply current taken from a transient.
+
+A reduced gmin stalled the chain at ff_hot
+------------------------------------------
+
+With ``.option gmin=1e-15`` in the chain, ``conv_lap`` at ff_hot took more
+than 20 CPU minutes, and a wake-only run stalled at 2.589 us with node D of
+every pixel and the lit photodiode node ringing by 0.1 mV at each time step.
+
+- Cause: node D of a dark pixel and its photodiode node are nearly floating,
+  and without gmin the trapezoidal solution rings on them.
+- Fix: the chain keeps ngspice's default gmin. Its frames last microseconds,
+  so 1 pS across the junctions moves a pair by well under 0.1% of full scale.
+  Only the 12.3 ms ``hold`` bench lowers gmin.
+
+Lit photodiodes in forward bias during the wake stalled ss_hot
+--------------------------------------------------------------
+
+``conv_lap`` at ss_hot and ``conv_vedge`` at ss_cold and ss_hot had not
+finished after 15 CPU minutes. A copy of the ss_hot deck stalled at 4.12 us,
+inside the wake, with the lit photodiode node at -0.1 V and VDI still at
+0.30 V.
+
+- Cause: the first frame's light was on from time zero. Until the levels
+  block has brought VDI up, the DI device is off, so the photocurrent pulls
+  its node into forward bias, and the solver stalled on that junction as the
+  DI turned on.
+- Fix: the light stays off through the wake and changes, like every later
+  change, at the start of the gap before each frame.

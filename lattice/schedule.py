@@ -224,15 +224,19 @@ def _pwl_text(points, invert=False):
 
 
 def _current_pwl(kernel, images, pixel):
+    """Photocurrent of one pixel, dark through the wake.
+
+    The light is off until the first gap, so that no photodiode is driven
+    into forward bias before the DI gate bias has settled.
+    """
     r, c = pixel
-    points = [(0.0, images[0][1][r, c] if images else 0.0)]
+    points = [(0.0, 0.0)]
+    previous = 0.0
     for index, (_, image) in enumerate(images):
         t0 = light_change(kernel, index)
-        if index:
-            points.append((t0, images[index - 1][1][r, c]))
-            points.append((t0 + 10e-9, image[r, c]))
-    if not images:
-        points = [(0.0, 0.0)]
+        points.append((t0, previous))
+        points.append((t0 + 10e-9, image[r, c]))
+        previous = image[r, c]
     pairs = [f"{t * 1e6:.4f}u {i * 1e9:.4f}n" for t, i in points]
     return "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
 
