@@ -134,11 +134,11 @@ C {lab_pin.sym} 20 1480 0 1 {name=l85 lab=RK}
 C {lab_pin.sym} -20 1450 0 0 {name=l86 lab=VN}
 C {lab_pin.sym} 20 1450 0 1 {name=l87 lab=VSS}
 T {replica of M2} 60 1440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 1600 0 0 {name=R2 W=0.35 L=114.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 1600 0 0 {name=R2 W=0.35 L=133.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1570 0 1 {name=l88 lab=RK}
 C {lab_pin.sym} 20 1630 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 0 1600 0 0 {name=l90 lab=VSS}
-T {1.12 x R1, trips near 90% of the final current} 80 1590 0 0 0.15 0.15 {}
+T {1.3 x R1: the sense trips below 80% of the final current, clear of mismatch at ss_cold, and the timer then waits for the rest} 80 1590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1450 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1420 0 1 {name=l91 lab=SENSE}
 C {lab_pin.sym} 320 1480 0 1 {name=l92 lab=VSS}

@@ -243,3 +243,38 @@ inside the wake, with the lit photodiode node at -0.1 V and VDI still at
   DI turned on.
 - Fix: the light stays off through the wake and changes, like every later
   change, at the start of the gap before each frame.
+
+BIAS_OK never rose on one mismatch seed at ss_cold
+--------------------------------------------------
+
+On the second mismatch seed of the ``wake`` bench at ss_cold the bias ran,
+but ``BIAS_OK`` stayed low, so the trim controller never started and the
+trim stayed at its reset code.
+
+- Cause: the sense branch compared the core current against a replica with
+  1.12 times the core resistor, a margin of about 10% that the mismatch of
+  the sense mirror and the resistors can take up.
+- Fix: 1.3 times the core resistor. The same seed then wakes in 14 us with
+  0.69 mV of input-referred offset. The timer still holds ``BIAS_OK`` for
+  about 1 us after the sense trips, so the current at its rise is 100.8 to
+  103.8% of final over the corners (``bias_start``). During a 100 us supply
+  ramp it now rises at 81 to 89% of the final current, at VDD of 1.24 to
+  1.31 V (``bias_ramp``), which stays open.
+
+Whole-chain Laplacian over 1.5% on one mismatch seed
+----------------------------------------------------
+
+The project row ``conv_laplacian_mismatch`` read 0.90, 1.04 and 1.69% of full
+scale on its three seeds at tt (``signoff run``, schematic). On the third
+seed the dark frame read -0.48%, the uniform 5 nA frame -1.14% and the
+uniform 10 nA frame -1.31%.
+
+- Cause, as far as measured: the dark frame carries the trim residual under
+  mismatch, and a further term grows with the photocurrent. At the tile alone
+  (capacitor pair read directly) the current-dependent part has a sigma of
+  about 0.1% of full scale, so most of it lies in the readout path, for
+  example the gain mismatch of the P and N followers over the 0.22 V common
+  discharge of a uniform frame. This has not been separated yet.
+- Attempts: steering devices from L = 0.5 to 4 um (tile sigma on the uniform
+  10 nA frame from 1.17 to 0.47 mV). L = 8 um on the tile only gave 0.41 mV,
+  too little to adopt. The row stays open.
