@@ -92,30 +92,47 @@ def table(name, values):
     return "\n".join(lines)
 
 
+def run_folder(given):
+    """The bench's run folder: the one given, or signoff's SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no folder given and no SIGNOFF_DIR")
+    return pathlib.Path(folder)
+
+
+def report(tool, compute):
+    """Print the figures that compute returns, or its error with exit 1."""
+    try:
+        figures = compute()
+    except (OSError, MeasureError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kernel", choices=sorted(schedule.KERNELS))
     parser.add_argument("--log", type=pathlib.Path)
     parser.add_argument("--table", action="store_true", help="print the frames as a table")
     args = parser.parse_args(argv)
-    log = args.log
-    if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("no --log and no SIGNOFF_DIR")
-        log = pathlib.Path(folder) / "run.log"
-    try:
-        values = read_values(log.read_text())
-        if args.table:
-            print(table(args.kernel, values))
-            return 0
-        figures = measure(args.kernel, values)
-    except (OSError, MeasureError) as error:
-        print(f"conv: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def values():
+        log = args.log or run_folder(None) / "run.log"
+        return read_values(log.read_text())
+
+    if args.table:
+        try:
+            print(table(args.kernel, values()))
+        except (OSError, MeasureError) as error:
+            print(f"conv: {error}", file=sys.stderr)
+            return 1
+        return 0
+    return report("conv", lambda: measure(args.kernel, values()))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Wake bench measurement: wake time, trim code and readout offsets."""
 
 import argparse
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from lattice.conv import MeasureError, need, read_values
+from lattice.conv import MeasureError, need, read_values, report, run_folder
 
 READOUT_GAIN = 2.0          # Cs / Cf, bus to output
 READ_START = 21e-6          # first read of the bench, after the wake
@@ -66,18 +65,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=pathlib.Path)
     args = parser.parse_args(argv)
-    folder = args.dir or pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder):
-        parser.error("no --dir and no SIGNOFF_DIR")
-    try:
+
+    def figures():
+        folder = run_folder(args.dir)
         values = read_values((folder / "run.log").read_text())
-        figures = measure(values, read_waves(folder / "wake.dat"))
-    except (OSError, MeasureError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return measure(values, read_waves(folder / "wake.dat"))
+
+    return report("wake", figures)
 
 
 if __name__ == "__main__":

@@ -68,3 +68,8 @@ def test_garbled_waves_fail(tmp_path):
     write_case(tmp_path)
     (tmp_path / "wake.dat").write_text("time v(voutp)\n1 2\nx y\n")
     assert wake.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert wake.main([]) == 1
