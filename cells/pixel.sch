@@ -192,18 +192,18 @@ C {lab_pin.sym} 580 880 0 0 {name=l102 lab=CP}
 C {lab_pin.sym} 620 910 0 1 {name=l103 lab=FP}
 C {lab_pin.sym} 620 880 0 1 {name=l104 lab=VSS}
 T {follower: L = 0.5 um, W = 1 um keeps Vgs near 0.7 V at 2 uA} 640 820 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 880 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 880 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 850 0 1 {name=l105 lab=FP}
 C {lab_pin.sym} 880 880 0 0 {name=l106 lab=SEL}
 C {lab_pin.sym} 920 910 0 1 {name=l107 lab=COLP}
 C {lab_pin.sym} 920 880 0 1 {name=l108 lab=VSS}
-T {row select: low Vt, because its source sits near 0.9 V} 940 820 0 0 0.12 0.12 {}
+T {row select: low Vt and W = 4 um, so its drop, which moves with the signal and with its threshold mismatch, stays small beside the follower} 940 820 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 1180 880 0 0 {name=l110 lab=CN}
 C {lab_pin.sym} 1220 910 0 1 {name=l111 lab=FN}
 C {lab_pin.sym} 1220 880 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 880 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 880 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 850 0 1 {name=l113 lab=FN}
 C {lab_pin.sym} 1480 880 0 0 {name=l114 lab=SEL}
 C {lab_pin.sym} 1520 910 0 1 {name=l115 lab=COLN}

@@ -101,8 +101,10 @@ Second reading
        convolution run had mismatch.
      - high
      - Steering devices lengthened to L = 4 um, which cut the tile's worst
-       error on four seeds from 1.05% to 0.47% of full scale. The nine
-       packets are counted in the budget.
+       error on four seeds from 1.05% to 0.47% of full scale, and row-select
+       switches widened to 4 um, which took the worst of the three
+       whole-chain seeds from 1.69% to 1.11%. The nine packets are counted
+       in the budget.
      - Project row ``conv_laplacian_mismatch``: the whole-chain Laplacian
        bench on three fixed mismatch seeds at tt, held to 1.5%.
    * - S2

@@ -265,16 +265,25 @@ Whole-chain Laplacian over 1.5% on one mismatch seed
 ----------------------------------------------------
 
 The project row ``conv_laplacian_mismatch`` read 0.90, 1.04 and 1.69% of full
-scale on its three seeds at tt (``signoff run``, schematic). On the third
-seed the dark frame read -0.48%, the uniform 5 nA frame -1.14% and the
-uniform 10 nA frame -1.31%.
+scale on its three seeds at tt (``.ci/run`` of commit 45ed00b, schematic). On
+the third seed the dark frame read -0.48%, the uniform 5 nA frame -1.14% and
+the uniform 10 nA frame -1.31%.
 
-- Cause, as far as measured: the dark frame carries the trim residual under
-  mismatch, and a further term grows with the photocurrent. At the tile alone
-  (capacitor pair read directly) the current-dependent part has a sigma of
-  about 0.1% of full scale, so most of it lies in the readout path, for
-  example the gain mismatch of the P and N followers over the 0.22 V common
-  discharge of a uniform frame. This has not been separated yet.
-- Attempts: steering devices from L = 0.5 to 4 um (tile sigma on the uniform
-  10 nA frame from 1.17 to 0.47 mV). L = 8 um on the tile only gave 0.41 mV,
-  too little to adopt. The row stays open.
+- Cause: the dark frame carries the trim residual under mismatch, and a
+  further term grew with the photocurrent. At the tile alone (capacitor pair
+  read directly) the current-dependent part has a sigma of about 0.1% of full
+  scale, so most of it lay in the readout path. The row-select switch in
+  series with each follower (W = 1 um) dropped a voltage that moves with the
+  signal and with its own threshold mismatch, so the P and N followers had
+  different gains over the 0.22 V common discharge of a uniform frame.
+- Attempts:
+
+  1. Steering devices from L = 0.5 to 4 um (tile sigma on the uniform 10 nA
+     frame from 1.17 to 0.47 mV). Kept.
+  2. Steering devices at L = 8 um, on the tile only: 0.41 mV, too little to
+     adopt.
+  3. Row-select switches from W = 1 to 4 um (and the 61 unselected rows'
+     switches in the column load with them). The same three seeds then read
+     0.17, 0.14 and 1.11%, and the third seed's uniform 10 nA frame -0.75%
+     against -0.45% dark (``signoff sim signoff/lattice.toml conv_lap
+     --corner tt``, schematic). Kept, and the row is met.
