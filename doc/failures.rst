@@ -287,3 +287,23 @@ the uniform 10 nA frame -1.31%.
      0.17, 0.14 and 1.11%, and the third seed's uniform 10 nA frame -0.75%
      against -0.45% dark (``signoff sim signoff/lattice.toml conv_lap
      --corner tt``, schematic). Kept, and the row is met.
+
+Trim controller in ngspice: d_cosim traps
+-----------------------------------------
+
+- A reset held low from time zero was lost: Icarus misses an asynchronous
+  reset that is already low at the start, so the outputs stayed unknown until
+  the synchroniser cleared them at 2.5 us. The harness raises the controller's
+  reset input from 1 to 2 ns, so a low ``RST_N`` gives a falling edge at 2 ns.
+- With a d_cosim ``delay`` of 100 ps, Icarus reported "time reversal" seven
+  times in 144 us. The results were right, but the message voids a run under
+  signoff. A delay of 1 ns removed it.
+- Only one d_cosim Icarus instance runs in an ngspice process, and it runs
+  once, so every deck with the controller has one instance and one transient.
+- The vectors take the module's ports in declaration order, MSB first, so the
+  output vector begins with ``trim[4]``. A test ties the harness to the RTL
+  port list.
+- ``$isunknown`` on a concatenation returned 1 in Icarus 13 with every bit
+  known. The testbench uses an XOR reduction.
+- ``d_inverter`` takes scalar connections only. The harness has one a line
+  for each output.
