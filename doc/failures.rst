@@ -305,5 +305,5 @@ Trim controller in ngspice: d_cosim traps
   port list.
 - ``$isunknown`` on a concatenation returned 1 in Icarus 13 with every bit
   known. The testbench uses an XOR reduction.
-- ``d_inverter`` takes scalar connections only. The harness has one a line
+- ``d_inverter`` takes scalar connections only. The harness has one instance
   for each output.
