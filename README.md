@@ -38,26 +38,26 @@ The blocks, their ports and the steering index table are in
 All figures below are from the schematics (no block is drawn yet), with the
 kit's junction areas and the estimated wire loads of `spice/`. The table is
 the specification table that `signoff run signoff/lattice.toml` wrote
-(`build/signoff/lattice/spec/table.md`) in the `.ci/run` of commit 45ed00b,
+(`build/signoff/lattice/spec/table.md`) in the `.ci/run` of commit 21e536f,
 copied here unchanged. Rows without a figure are parts not built yet, and
 every row not met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Laplacian kernel, maximum error at typical | at most 1.5 | 0.92141 | %FS | tt | 0.92141 | 0.92141 | met on the schematic |
-| vertical-edge kernel, maximum error at typical | at most 1.5 | 1.0538 | %FS | tt | 1.0538 | 1.0538 | met on the schematic |
-| lower-left-corner kernel, maximum error at typical | at most 1.5 | 1.0505 | %FS | tt | 1.0505 | 1.0505 | met on the schematic |
-| Laplacian kernel, maximum error | at most 3 | 1.4763 | %FS | ss_hot | 0.88487 | 1.4763 | met on the schematic |
-| vertical-edge kernel, maximum error | at most 3 | 1.2051 | %FS | ss_hot | 0.91488 | 1.2051 | met on the schematic |
-| lower-left-corner kernel, maximum error | at most 3 | 1.1988 | %FS | ss_hot | 0.91349 | 1.1988 | met on the schematic |
-| input-referred readout offset after trim, magnitude | at most 1.5 | 1.1823 | mV | ff_hot sample 7 | 0.003064 | 1.1823 | met on the schematic |
-| input-referred readout offset before trim, magnitude (printed) | no limit | 1.1447 | mV | tt sample 1 | 0.76887 | 14.125 | measured on the schematic (stretch) |
+| Laplacian kernel, maximum error at typical | at most 1.5 | 0.89522 | %FS | tt | 0.89522 | 0.89522 | met on the schematic |
+| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.89889 | %FS | tt | 0.89889 | 0.89889 | met on the schematic |
+| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.85841 | %FS | tt | 0.85841 | 0.85841 | met on the schematic |
+| Laplacian kernel, maximum error | at most 3 | 1.0604 | %FS | ss_hot | 0.86563 | 1.0604 | met on the schematic |
+| vertical-edge kernel, maximum error | at most 3 | 1.1545 | %FS | ss_hot | 0.89889 | 1.1545 | met on the schematic |
+| lower-left-corner kernel, maximum error | at most 3 | 1.1379 | %FS | ss_hot | 0.85841 | 1.1379 | met on the schematic |
+| input-referred readout offset after trim, magnitude | at most 1.5 | 1.1827 | mV | ff_hot sample 7 | 0.007858 | 1.1827 | met on the schematic |
+| input-referred readout offset before trim, magnitude (printed) | no limit | 1.1479 | mV | tt sample 1 | 0.76967 | 14.12 | measured on the schematic (stretch) |
 | enable to calibrated and settled, bias start-up included | at most 20 | 14.059 | us | tt | 13.059 | 14.059 | met on the schematic |
 | loaded OTA, differential loop in the amplifying phase | at least 55 | 95.919 | deg | ff_hot | 95.919 | 99.856 | met on the schematic |
 | loaded OTA, common-mode feedback loop | at least 55 | 74.796 | deg | ff_hot | 74.796 | 78.514 | met on the schematic |
 | beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.2621 | us | ss_cold | 0.8812 | 1.2621 | met on the schematic |
 | beta multiplier with enable held high, end of a slow supply ramp to reference current within 2% | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| active supply current, integration and readout | at most 150 | 48.014 | uA | tt | 48.014 | 48.014 | met on the schematic |
+| active supply current, integration and readout | at most 150 | 48.017 | uA | tt | 48.017 | 48.017 | met on the schematic |
 | model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
 | model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
 | model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
@@ -67,10 +67,10 @@ every row not met stands in `signoff/pending`.
 | trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | trim controller after the stock flow, worst hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | trim controller after the stock flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| power-down supply current at 70 C on the fast corner | at most 50 | 140.28 | nA | ff_hot | 140.28 | 140.28 | missed on the schematic (stretch) |
-| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.059888 | % | tt, sigma of 30 samples | 0.059888 | 0.059888 | met on the schematic (stretch) |
-| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2706 | %FS | ff_hot | 0.0066873 | 1.2706 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 1.6897 | %FS | tt sample 3 | 0.89715 | 1.6897 | missed on the schematic |
+| power-down supply current at 70 C on the fast corner | at most 50 | 140.44 | nA | ff_hot | 140.44 | 140.44 | missed on the schematic (stretch) |
+| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.06 | % | tt, sigma of 30 samples | 0.06 | 0.06 | met on the schematic (stretch) |
+| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2533 | %FS | ff_hot | 0.00062838 | 1.2533 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 1.1053 | %FS | tt sample 3 | 0.16571 | 1.1053 | met on the schematic |
 | readout output, error left at the end of the amplifying phase, 0.1% of full scale | at most 0.5 | 0.0811 | mV | ss_hot | 0.0259 | 0.0811 | met on the schematic |
 | trim residual after the calibration search with its -0.5 LSB shift, over a fine sweep of offsets | at most 0.5 | 0.49768 | LSB | tt | 0.49592 | 0.49768 | met on the schematic |
 | StrongARM decision for 1 mV of input | at most 100 | 1.2 | ns | ss_cold | 0.724 | 1.2 | met on the schematic |
@@ -90,22 +90,23 @@ reads about 0.75 mV with no offset at all.
 
 CPU time of one run of each bench at typical, on one core of the design
 machine. The conv figures are ngspice's own analysis time in the `.ci/run` of
-commit 45ed00b, where the conv runs at the other corners took 226 to 307 s.
+commit 21e536f, where the conv runs at the other corners took 167 to 201 s.
 The others are the user time of one `signoff sim ... --corner tt --samples 0`
-of the same code (for `cap_pair`, of its 30 seeds), model loading included.
+of commit 45ed00b, which differs only in the width of the pixel's row-select
+switches (for `cap_pair`, of its 30 seeds), model loading included.
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
-| conv_lap | 297 | wake | 33 |
-| conv_vedge | 255 | powerdown | 18 |
-| conv_corner | 299 | hold | 12 |
-| conv_lap, one mismatch seed | 362 | ota_loop | 6 |
+| conv_lap | 201 | wake | 33 |
+| conv_vedge | 179 | powerdown | 18 |
+| conv_corner | 201 | hold | 12 |
+| conv_lap, one mismatch seed | 192 to 202 | ota_loop | 6 |
 | readout_settle | 35 | bias_start | 5 |
 | readout_trim | 16 | bias_ramp | 4 |
 | readout_cmp | 82 | cap_pair, 30 seeds | 16 |
 | sar_tb | 2 | | |
 
-`signoff run` took 18 minutes for the specification rows on 8 cores in that
+`signoff run` took 12 minutes for the specification rows on 8 cores in that
 run, with 15 conv runs and 40 wake runs.
 
 The benches `levels_dc`, `levels_dump`, `levels_vcmi` and `readout_cal` are
