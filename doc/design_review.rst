@@ -153,11 +153,12 @@ Review of the changes
        sending its photodiode's settling tail (about C_PD n UT / t) into the
        slots. The negative full-scale frame follows the positive one, so the
        pixels that go dark are the positive-weight ones in their early slots:
-       0.77% of full scale at the tile (schematic, tt).
+       0.77% of full scale in a tile-only development run (schematic, tt,
+       not kept as a bench).
      - medium
      - Each frame follows a 20 us gap with node D on the dump, in which the
        light changes. The gap stands for the read of the rest of the array.
-       The same tile run then read 0.06%.
+       The same tile-only run then read 0.06%.
      - Negative full-scale and uniform 0 nA frames of every conv bench.
    * - D3
      - The node D budget line covered one packet. Nine packets, doubled by

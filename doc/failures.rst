@@ -3,6 +3,9 @@ Design failures
 
 Each entry is a failure met while building the chain, with its cause and the
 fix. Figures are from schematic simulations at tt unless a corner is named.
+Where an entry cites a tile-only run, that was a development deck of the 3x3
+tile with ideal VDI and dump supplies, reading the centre pair directly. Such
+decks are not kept in the project.
 
 Steering devices too short for the nine-pixel D budget
 ------------------------------------------------------

@@ -92,8 +92,9 @@ CPU time of one run of each bench at typical, on one core of the design
 machine. The conv figures are ngspice's own analysis time in the `.ci/run` of
 commit 21e536f, where the conv runs at the other corners took 167 to 201 s.
 The others are the user time of one `signoff sim ... --corner tt --samples 0`
-of commit 45ed00b, which differs only in the width of the pixel's row-select
-switches (for `cap_pair`, of its 30 seeds), model loading included.
+of commit 45ed00b, which differs in the width of the row-select switches in
+the pixel and the column load (for `cap_pair`, of its 30 seeds), model
+loading included.
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
