@@ -43,9 +43,22 @@ sources (for diagnosis only).
 
 - Cause: the drivers add about as many transistors as the tile, and their
   sharp edges add iterations.
-- Fix: ``buf_2`` drivers into the estimated line loads, and the KLU solver
-  in the chain benches (about a tenth faster on the same deck). The drivers
-  stay, because every control line must have a real edge.
+- Fix: one ``inv_1`` for each line (the schedule writes the inverted
+  input), into the estimated line loads, and the KLU solver in the chain
+  benches (about a tenth faster on the same deck). The drivers stay, because
+  every control line must have a real edge.
+
+Every clock edge cost about 25 steps
+------------------------------------
+
+A profile of the whole chain over its wake and first frame showed about 50
+time steps a microsecond in the gaps, where nothing but the clock moves.
+
+- Cause: each clock edge through its drivers and the trim controller's
+  bridges took about 25 steps.
+- Fix: the bench clock runs through the wake only. After it the trim
+  controller holds its code and nothing else is clocked. The gaps then take
+  two steps a microsecond, and a conv run fell to about 300 CPU seconds.
 
 A transient step equal to the print step is slow
 ------------------------------------------------
