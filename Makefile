@@ -22,11 +22,8 @@ build/logic/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $<
 
-KERNELS := lap vedge corner
-
 stim:
-	for kernel in $(KERNELS); do python3 -m lattice.schedule $$kernel benches/stim/conv_$$kernel.spice; done
-	python3 -m lattice.schedule lap benches/stim/powerdown.spice --powerdown
+	python3 benches/stim/generate.py
 
 test: all
 	python3 -m pytest -q tests

@@ -60,10 +60,13 @@ def test_make_before_break_overlap():
 
 
 def test_committed_stimulus_is_current():
+    import importlib.util
     import pathlib
     root = pathlib.Path(__file__).resolve().parents[1]
-    for name in schedule.KERNELS:
-        committed = (root / "benches" / "stim" / f"conv_{name}.spice").read_text()
-        assert committed == schedule.stimulus(name)
-    committed = (root / "benches" / "stim" / "powerdown.spice").read_text()
-    assert committed == schedule.stimulus("lap", 0, enable=False)
+    spec = importlib.util.spec_from_file_location("generate", root / "benches" / "stim" / "generate.py")
+    generate = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generate)
+    expected = generate.files()
+    assert len(expected) == 4
+    for path, text in expected.items():
+        assert path.read_text() == text, path.name
