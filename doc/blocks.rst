@@ -97,3 +97,11 @@ Cells
 ``trim_sar``
   SystemVerilog, ports ``clk rst_n en bias_ok cmp`` in and
   ``trim[4:0] cal short strobe ready`` out.
+
+  In ngspice the controller runs inside ``trim_sar_chip`` of
+  ``spice/trim_sar.spice`` (ports ``VDRV VSS CLK RST_N EN BIAS_OK CMP TRIM0 ..
+  TRIM4 CAL SHORT STROBE READY``), through d_cosim and Icarus, from
+  ``build/logic/trim_sar.vvp`` (``make logic``). Its outputs reach the analog
+  blocks through ``sky130_fd_sc_hd__inv_1`` cells on ``VDRV``. A deck holds one
+  instance and runs one transient, because the Icarus simulation runs once.
+  The reset code is 16, mid scale.
