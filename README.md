@@ -108,7 +108,8 @@ loading included.
 | sar_tb | 2 | | |
 
 `signoff run` took 12 minutes for the specification rows on 8 cores in that
-run, with 15 conv runs and 40 wake runs.
+run, with 15 conv runs and 40 wake runs, and 26 minutes in the `.ci/run` of
+commit a80ba12 on the same machine, which gave the same table.
 
 The benches `levels_dc`, `levels_dump`, `levels_vcmi` and `readout_cal` are
 design benches with no row. `.ci/run` does not run them; they run with
