@@ -24,6 +24,9 @@ xsar VDRV 0 CLK RST_N EN BIAS_OK CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL SHORT STR
 vrst RST_N_b 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 xrst RST_N_b 0 0 VDRV VDRV RST_N sky130_fd_sc_hd__inv_1
 
+* READOUT SEQUENCER
+xseq READY IDLE SAMPLE 0 0 VDRV VDRV PH_SAMPLE sky130_fd_sc_hd__a21o_1
+
 * PHOTODIODES
 * n+ to p-well junction of 4.4 um2 and 8.4 um perimeter, 5 fF at 0.5 V
 xpd0 0 PD0 sky130_fd_pr__diode_pw2nd_05v5 area=4.4 perim=8.4

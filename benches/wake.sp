@@ -1,4 +1,4 @@
-* wake: bias, levels, readout and trim from EN, with one column and a dark pixel
+* wake: bias, levels, readout and trim from EN, then a read at the wake limit and one 50 us later
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/bus.spice
 .include $ROOT/spice/trim_sar.spice
@@ -12,12 +12,17 @@ xpix VDD 0 PD VDI DUMP SDUMP
 xcol VDD 0 COLP COLN COLSEL VBNCOL BUSP BUSN column
 xbus VDD 0 BUSP BUSN readout_bus
 xscamp VDD 0 BUSP BUSN INP INN VOUTP VOUTN VCMI VCMO PH_SAMPLE PH_AMP CAL SHORT scamp
-xota VDD 0 INP INN VOUTP VOUTN VCMO IB_OTA TRIMP TRIMN ota
-xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL IB_DAC TRIMP TRIMN trimdac
+xota VDD 0 INP INN VOUTP VOUTN VCMO IB_OTA_IN TRIMP TRIMN ota
+xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL IB_DAC_IN TRIMP TRIMN trimdac
 xcmp VDD 0 VOUTP VOUTN STROBE CMP strongarm
 xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD 0 IB_LEV VDI VCMI VCMO DUMP levels
+xlevels VDD 0 IB_LEV_IN VDI VCMI VCMO DUMP levels
 xsar VDRV 0 CLK RST_N EN BIAS_OK CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL SHORT STROBE READY trim_sar_chip
+
+* bias current probes
+vib_ota IB_OTA IB_OTA_IN 0
+vib_dac IB_DAC IB_DAC_IN 0
+vib_lev IB_LEV IB_LEV_IN 0
 
 * SUPPLIES AND LOADS
 vvdd VDD 0 {vdd}
@@ -29,12 +34,20 @@ cwvdi VDI 0 400f
 cwdump DUMP 0 400f
 cwvbn VBNCOL 0 150f
 
+* ARRAY LOADS
+* The DI devices and photodiodes of the 4095 other pixels, dark, with node D on
+* the dump, and the drain junctions of their dump devices.
+xdia DUMP VDI PDA 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4095
+xpda 0 PDA sky130_fd_pr__diode_pw2nd_05v5 area=18018 perim=34398
+xjdump 0 DUMP sky130_fd_pr__diode_pw2nd_05v5 area=498.8 perim=5815
+
 * CONTROLS
-* EN at 1 us. The calibrated dark read runs from 21 us, then the trim
-* controller is reset to its mid-scale code and the dark pixel is read again.
+* EN at 1 us. The first read starts at the wake limit, 20 us after EN, and the
+* second 50 us later, each 1 us after the dark pixel leaves reset. The trim
+* controller is then reset to its mid-scale code 16 for the untrimmed read.
 vclk CLK_in 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 xclk CLK_in 0 0 VDRV VDRV CLK sky130_fd_sc_hd__buf_2
-vrst RST_N_in 0 pwl(0 0 0.3u 0 0.301u {vdd} 25u {vdd} 25.001u 0)
+vrst RST_N_in 0 pwl(0 0 0.3u 0 0.301u {vdd} 75u {vdd} 75.001u 0)
 xrst RST_N_in 0 0 VDRV VDRV RST_N sky130_fd_sc_hd__buf_2
 ven EN_in 0 pwl(0 0 1u 0 1.001u {vdd})
 xen EN_in 0 0 VDRV VDRV EN sky130_fd_sc_hd__buf_2
@@ -42,20 +55,34 @@ vstoff STOFF_in 0 0
 xstoff STOFF_in 0 0 VDRV VDRV STOFF sky130_fd_sc_hd__buf_2
 vsdump SDUMP_in 0 {vdd}
 xsdump SDUMP_in 0 0 VDRV VDRV SDUMP sky130_fd_sc_hd__buf_2
-vsel SEL_in 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0 26u 0 26.001u {vdd} 28u {vdd} 28.001u 0)
+vsel SEL_in 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0
++ 71u 0 71.001u {vdd} 73u {vdd} 73.001u 0 78u 0 78.001u {vdd} 80u {vdd} 80.001u 0)
 xsel SEL_in 0 0 VDRV VDRV SEL sky130_fd_sc_hd__buf_2
 xcolsel SEL_in 0 0 VDRV VDRV COLSEL sky130_fd_sc_hd__buf_2
-vphs PHS_in 0 pwl(0 0 21.02u 0 21.021u {vdd} 21.98u {vdd} 21.981u 0 26.02u 0 26.021u {vdd} 26.98u {vdd} 26.981u 0)
-xphs PHS_in 0 0 VDRV VDRV PH_SAMPLE sky130_fd_sc_hd__buf_2
-vpha PHA_in 0 pwl(0 0 22u 0 22.001u {vdd} 22.98u {vdd} 22.981u 0 27u 0 27.001u {vdd} 27.98u {vdd} 27.981u 0)
-xpha PHA_in 0 0 VDRV VDRV PH_AMP sky130_fd_sc_hd__buf_2
-vpres PRES_in 0 pwl(0 0 20u 0 20.001u {vdd} 22.1u {vdd} 22.101u 0 22.5u 0 22.501u {vdd}
-+ 27.1u {vdd} 27.101u 0 27.5u 0 27.501u {vdd})
+vpres PRES_in 0 pwl(0 0 20u 0 20.001u {vdd} 22.1u {vdd} 22.101u 0 22.5u 0 22.501u {vdd} 24u {vdd} 24.001u 0
++ 70u 0 70.001u {vdd} 72.1u {vdd} 72.101u 0 72.5u 0 72.501u {vdd} 74u {vdd} 74.001u 0
++ 77u 0 77.001u {vdd} 79.1u {vdd} 79.101u 0 79.5u 0 79.501u {vdd})
 xrstr PRES_in 0 0 VDRV VDRV RSTR sky130_fd_sc_hd__buf_2
 xrstc PRES_in 0 0 VDRV VDRV RSTC sky130_fd_sc_hd__buf_2
 
+* READOUT SEQUENCER
+* PH_SAMPLE = (READY and IDLE) or SAMPLE: after READY the readout idles in its
+* sampling state except in the second and third cycles of a read. SAMPLE alone
+* serves the untrimmed read, with the controller in reset.
+vidle IDLE_in 0 pwl(0 0 21.98u 0 21.981u {vdd} 24u {vdd} 24.001u 0 71.98u 0 71.981u {vdd} 74u {vdd} 74.001u 0)
+xidle IDLE_in 0 0 VDRV VDRV IDLE_B sky130_fd_sc_hd__buf_2
+vsample SAMPLE_in 0 pwl(0 0 78.02u 0 78.021u {vdd} 78.98u {vdd} 78.981u 0)
+xsample SAMPLE_in 0 0 VDRV VDRV SAMPLE sky130_fd_sc_hd__buf_2
+xseq READY IDLE SAMPLE 0 0 VDRV VDRV PH_SAMPLE sky130_fd_sc_hd__a21o_1
+xidleinv IDLE_B 0 0 VDRV VDRV IDLE sky130_fd_sc_hd__inv_1
+vpha PHA_in 0 pwl(0 0 22u 0 22.001u {vdd} 22.98u {vdd} 22.981u 0 72u 0 72.001u {vdd} 72.98u {vdd} 72.981u 0
++ 79u 0 79.001u {vdd} 79.98u {vdd} 79.981u 0)
+xpha PHA_in 0 0 VDRV VDRV PH_AMP sky130_fd_sc_hd__buf_2
+
 .control
-tran 20n 29.5u
+save v(VOUTP) v(VOUTN) v(VCMI) v(VCMO) v(VDI) v(DUMP) v(VBNCOL) v(xota.VTOP) v(EN) v(READY)
++ v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(VDRV) i(vib_ota) i(vib_dac) i(vib_lev)
+tran 20n 80.5u
 let half = v(VDRV)[0] / 2
 meas tran t_en when v(EN)=$&half rise=1
 meas tran t_ready when v(READY)=$&half rise=1
@@ -65,12 +92,16 @@ meas tran trim2 find v(TRIM2) at=20.5u
 meas tran trim3 find v(TRIM3) at=20.5u
 meas tran trim4 find v(TRIM4) at=20.5u
 let vdiff = v(VOUTP) - v(VOUTN)
-meas tran vout_cal find vdiff at=23.9u
-meas tran vout_raw find vdiff at=28.9u
+meas tran vout_first find vdiff at=23.9u
+meas tran vout_late find vdiff at=73.9u
+meas tran vout_raw find vdiff at=80.4u
 echo "logic_half = $&half"
 set wr_singlescale
 set wr_vecnames
-linearize v(VOUTP) v(VOUTN)
-wrdata wake.dat v(VOUTP) v(VOUTN)
+let ib_ota = i(vib_ota)
+let ib_dac = i(vib_dac)
+let ib_lev = i(vib_lev)
+linearize v(VCMI) v(VCMO) v(VDI) v(DUMP) v(VBNCOL) v(xota.VTOP) ib_ota ib_dac ib_lev
+wrdata wake.dat v(VCMI) v(VCMO) v(VDI) v(DUMP) v(VBNCOL) v(xota.VTOP) ib_ota ib_dac ib_lev
 .endc
 .end

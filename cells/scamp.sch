@@ -119,25 +119,25 @@ C {lab_pin.sym} 380 1600 0 0 {name=l58 lab=SHORT_OFF}
 C {lab_pin.sym} 420 1630 0 1 {name=l59 lab=OUTP}
 C {lab_pin.sym} 420 1600 0 1 {name=l60 lab=VDD}
 T {PMOS half} 460 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=MOPN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=MOPN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l61 lab=OUTP}
 C {lab_pin.sym} 780 1600 0 0 {name=l62 lab=SAMPLE_ON}
 C {lab_pin.sym} 820 1630 0 1 {name=l63 lab=VCMO}
 C {lab_pin.sym} 820 1600 0 1 {name=l64 lab=VSS}
-T {outputs to VCMO in the sample phase} 860 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=MOPP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {outputs to VCMO in the sample phase and at idle, 4 um so that the OTA's trimmed residual into the switch moves the output by under 0.1% FS at ss_cold} 860 1590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=MOPP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l65 lab=VCMO}
 C {lab_pin.sym} 1180 1600 0 0 {name=l66 lab=SAMPLE_OFF}
 C {lab_pin.sym} 1220 1630 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 1220 1600 0 1 {name=l68 lab=VDD}
 T {PMOS half} 1260 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MONN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MONN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l69 lab=OUTN}
 C {lab_pin.sym} -20 1760 0 0 {name=l70 lab=SAMPLE_ON}
 C {lab_pin.sym} 20 1790 0 1 {name=l71 lab=VCMO}
 C {lab_pin.sym} 20 1760 0 1 {name=l72 lab=VSS}
 T {as MOPN} 60 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1760 0 0 {name=MONP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1760 0 0 {name=MONP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1730 0 1 {name=l73 lab=VCMO}
 C {lab_pin.sym} 380 1760 0 0 {name=l74 lab=SAMPLE_OFF}
 C {lab_pin.sym} 420 1790 0 1 {name=l75 lab=OUTN}

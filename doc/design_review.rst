@@ -193,3 +193,131 @@ Review of the changes
      - The model and its 16-bit reference must use correlation with zero
        padding.
      - The model benches, not built yet.
+
+Review of the array-scale changes
+---------------------------------
+
+Four changes were made for the array-scale loads, the wake and the drawn
+pixel, and were reviewed by a reviewer who had only the specification and the
+changed plan, with hand calculations and small decks of its own on the kit's
+models:
+
+- P1. A diagonal destination line lands on the side neighbour's own north or
+  south line, which already carries the far pixel's capacitor node, so the
+  pixel needs no feed-through port. DP4 and DN4 are CP and CN inside the
+  pixel.
+- P2. Each 320 fF capacitor is two 160 fF units in a common-centroid 2x2.
+- P3. After READY the readout idles in its sampling state, with PH_SAMPLE
+  held high by the array's sequencer between reads.
+- P4. Every row and column line carries the rest of its row or column through
+  the line's resistance, driven by a named row driver.
+
+Its findings are E1 to E12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A make-before-break overlap lets a rising steering line couple onto
+       the adjacent line that still conducts, lifting its far-end gate by
+       140 to 250 mV. Node D follows, and the charge comes from the old
+       destination: 0.6 to 1.1% of full scale per frame at 10 nA. A ladder
+       whose lines couple only to ground cannot show it.
+     - high
+     - The change-over is a short break: the drivers drop the old line 2 ns
+       before they raise the new one (``OVERLAP`` in
+       ``lattice/schedule.py``). Node D then dips by the same amount at every
+       change, which shifts both ends of every slot alike. The steering
+       channel in the top level couples each line to its neighbours in
+       channel order (``spice/channel.spice``).
+     - Every conv bench, which prints the edges at the tile
+       (``edge_rise_ns``, ``edge_fall_ns``), the overlap at half supply
+       (``overlap_ns``, negative for the break) and node D's dip at a change
+       (``d_dip_mv``).
+   * - E2
+     - One transistor for each pixel on every row line would make a conv
+       run about 38 CPU minutes.
+     - high
+     - The other pixels' gates are lumped into three sections a line, with
+       ``m``. The row driver is ``sky130_fd_sc_hd__inv_2``.
+     - The CPU table of the README.
+   * - E3
+     - In the sampling state the OTA drives its trimmed residual into the
+       VCMO switches, which sets Cf's precharge off by the drop across them:
+       4.3 mV at the output through 21.7 kohm at ss_cold.
+     - high
+     - The VCMO switches are 4 um (NMOS) and 8 um (PMOS) low-Vt devices,
+       about 5 kohm at ss_cold, so the term stays near 0.1% of full scale.
+       It is part of every read, so the offset rows measure it.
+     - ``wake`` (``offset_trimmed`` on ten seeds at every corner) and every
+       conv bench's dark frame.
+   * - E4
+     - The kit's MIM mismatch is not in the error budget. The
+       ``libs.tech/ngspice`` model gives 0.32% for CP against CN, which takes
+       the corner budget over 3% at one sigma.
+     - high
+     - The sign-off models (``libs.tech/combined``) give 0.47%/sqrt(um2) per
+       unit, 0.05% for the pair (``cap_pair``), and the other model set 2.8%.
+       We carry the larger in the budget, which closes with the offset at
+       its expected 0.75 mV, and state both in the datasheet.
+     - ``cap_pair`` (30 seeds), ``conv_laplacian_mismatch`` at tt and
+       ``conv_laplacian_mismatch_hot`` at ss_hot, three seeds each.
+   * - E5
+     - A lone pixel holds only about a quarter of one capacitor node's
+       wiring, so a one-pixel balance row misses most of it.
+     - medium
+     - In the one-pixel benches every DPk is tied to CP and every DNk to CN,
+       which by translation carries one whole array node per polarity.
+     - ``pixel_pair`` and ``cap_pair`` on the extracted pixel.
+   * - E6
+     - Wires of different pixels' nodes run side by side; 40 um at minimum
+       spacing couples 1.3% of a neighbour's differential onto the victim.
+     - medium
+     - Layout rule: at most 0.35 fF between capacitor nodes of different
+       pixels within one pixel, by spacing or VSS shields.
+     - The extracted pixel's coupling, tabled in ``doc/blocks.rst``.
+   * - E7
+     - No bench reads two pixels back to back. With a plain transmission
+       gate the previous output would survive the sampling cycle.
+     - medium
+     - The VCMO switches are low-Vt and, after E3, about 5 kohm into 1 pF
+       at ss_cold, a time constant of about 5 ns.
+     - Not run as a back-to-back read; ``readout_settle`` covers the
+       amplifying phase only. Listed in ``signoff/pending``.
+   * - E8
+     - The wake agreement compares reads with different pixel histories.
+     - low
+     - Both reads follow the same reset, release and read timing.
+     - ``wake`` (``read_agree_mv``).
+   * - E9
+     - A scheduled SAMPLE during CAL clamps the outputs at the strobe, and
+       the output common mode says nothing while it is clamped.
+     - low
+     - The first read of the wake bench starts at the wake limit, after
+       READY at every corner, and the CMFB control node replaces the
+       output common mode in the wake criteria.
+     - ``wake`` (``settle_cmfb_us``).
+   * - E10
+     - No single mirror maps the P tracks onto the N tracks and the 2x2
+       together.
+     - low
+     - The pixel layout states its symmetry, and CP and CN are compared in
+       the extraction.
+     - ``cap_pair`` and ``pixel_pair`` on the extracted pixel.
+   * - E11
+     - At the array's edge, tying every track of an edge to the dump line
+       would short in-array nets.
+     - low
+     - The pin table marks the outgoing tracks, which alone are tied.
+     - ``doc/blocks.rst``.
+   * - E12
+     - The count of other pixels on a column line is 61 for the tile.
+     - low
+     - The top level uses 61.
+     - ``spice/rows.spice``.

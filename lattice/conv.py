@@ -57,6 +57,25 @@ def frame_errors(kernel, outputs):
     return gain, errors
 
 
+def change_over(values):
+    """Steering edges at the tile and node D's dip at a change of destination.
+
+    The overlap is the time for which both lines stand above half the supply,
+    which is negative for a break before make.
+    """
+    on = [need(values, f"edge_on_{level}") for level in (10, 50, 90)]
+    off = [need(values, f"edge_off_{level}") for level in (10, 50, 90)]
+    if not on[0] < on[1] < on[2] or not off[2] < off[1] < off[0]:
+        raise MeasureError("steering edge crossings out of order")
+    dip = need(values, "d_change_after") - need(values, "d_change_min")
+    return {
+        "edge_rise_ns": (on[2] - on[0]) * 1e9,
+        "edge_fall_ns": (off[0] - off[2]) * 1e9,
+        "overlap_ns": (off[1] - on[1]) * 1e9,
+        "d_dip_mv": dip * 1e3,
+    }
+
+
 def measure(name, values):
     kernel = schedule.KERNELS[name]
     count = len(schedule.frames(kernel))
@@ -73,6 +92,7 @@ def measure(name, values):
         "idd_active_ua": idd * 1e6,
         "d_spread_mv": (max(slots) - min(slots)) * 1e3,
     }
+    figures.update(change_over(values))
     for (frame, _), error in zip(schedule.frames(kernel), errors):
         figures[f"err_{frame}_pct"] = error
     return figures

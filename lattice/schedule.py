@@ -16,10 +16,18 @@ READ_SLOTS = 3
 WAKE = 20e-6                # EN to the first frame
 GAP = 20e-6                 # between frames, where the light changes
 EN_AT = 1e-6
-OVERLAP = 2.5e-9            # half the make-before-break overlap
+# Half the overlap of a change of destination at the drivers. It is negative:
+# the old line falls 2 ns before the new one rises, so that a rising line never
+# couples onto an old line that still conducts. Node D then dips by the same
+# amount at every change, which cancels slot by slot.
+OVERLAP = -1e-9
 EDGE = 1e-9                 # input edge into the standard-cell drivers
 NONOVERLAP = 20e-9
 RANDOM_SEEDS = (1, 2, 3)
+
+ROW_DRIVER = "sky130_fd_sc_hd__inv_2"
+LOCAL_DRIVER = "sky130_fd_sc_hd__inv_1"
+ROW_LINES = ("STEER_", "RSTR", "RSTC", "SEL")
 
 ROWS = COLS = 3
 CENTRE = (1, 1)
@@ -148,7 +156,10 @@ def control_waves(kernel, frame_count, enable=True):
     for c in range(COLS):
         waves[f"RSTC{c}"] = Wave(0)
         waves[f"COLSEL{c}"] = Wave(0)
-    waves["PH_SAMPLE"] = Wave(0)
+    # PH_SAMPLE = (READY and IDLE) or SAMPLE, one gate in the bench: after
+    # READY the readout idles in its sampling state between reads
+    waves["SAMPLE"] = Wave(0)
+    waves["IDLE"] = Wave(1)
     waves["PH_AMP"] = Wave(0)
     waves["EN"] = Wave(0)
     if enable:
@@ -186,8 +197,9 @@ def control_waves(kernel, frame_count, enable=True):
         read = start + len(slots) * SLOT
         waves[f"SEL{row}"].set(read, 1)
         waves[f"COLSEL{col}"].set(read, 1)
-        waves["PH_SAMPLE"].set(read + NONOVERLAP, 1)
-        waves["PH_SAMPLE"].set(read + SLOT - NONOVERLAP, 0)
+        waves["SAMPLE"].set(read + NONOVERLAP, 1)
+        waves["SAMPLE"].set(read + SLOT - NONOVERLAP, 0)
+        waves["IDLE"].set(read + SLOT - NONOVERLAP, 0)
         waves["PH_AMP"].set(read + SLOT, 1)
         waves[f"RSTR{row}"].set(read + SLOT + 0.1 * SLOT, 0)
         waves[f"RSTC{col}"].set(read + SLOT + 0.1 * SLOT, 0)
@@ -196,6 +208,8 @@ def control_waves(kernel, frame_count, enable=True):
         waves["PH_AMP"].set(read + 2 * SLOT - NONOVERLAP, 0)
         waves[f"SEL{row}"].set(read + 2 * SLOT, 0)
         waves[f"COLSEL{col}"].set(read + 2 * SLOT, 0)
+
+        waves["IDLE"].set(read + READ_SLOTS * SLOT, 1)
 
         # hold the array in reset through the next gap
         for r in range(ROWS):
@@ -258,11 +272,13 @@ def stimulus(name, frame_count=None, enable=True):
            f".param t_stop={stop * 1e6:.4f}u",
            "",
            "* CONTROL INPUTS"]
-    # inverting drivers: the fewest transistors that still give a real edge
+    # inverting drivers: the row driver on lines that run across the array,
+    # and the fewest transistors that still give a real edge on the rest
     for signal, wave in waves.items():
+        cell = ROW_DRIVER if signal.startswith(ROW_LINES) else LOCAL_DRIVER
         out.append(f"v{signal.lower()} {signal}_b 0 pwl(")
         out.append(_pwl_text(wave.pwl(), invert=True) + ")")
-        out.append(f"x{signal.lower()} {signal}_b 0 0 VDRV VDRV {signal} sky130_fd_sc_hd__inv_1")
+        out.append(f"x{signal.lower()} {signal}_b 0 0 VDRV VDRV {signal} {cell}")
 
     out += ["", "* PHOTOCURRENTS"]
     for r in range(ROWS):
@@ -284,6 +300,17 @@ def stimulus(name, frame_count=None, enable=True):
             at = t0 + (i + 0.5) * SLOT
             out.append(f".meas tran d_slot{i + 1} find v(xtop.xtile.xp4.D) at={at * 1e6:.4f}u")
         out.append(f".meas tran d_dump find v(xtop.xtile.xp4.D) at={(t0 - 0.1 * SLOT) * 1e6:.4f}u")
+
+        # first change of that frame, dump to the first line, at the tile
+        line, sign = slots[0]
+        on = f"v(xtop.{'STEER_P' if sign > 0 else 'STEER_N'}{line}_T)"
+        off = "v(xtop.STEER_DUMP_T)"
+        window = f"from={(t0 - 0.05 * SLOT) * 1e6:.4f}u to={(t0 + 0.2 * SLOT) * 1e6:.4f}u"
+        for level in (10, 50, 90):
+            out.append(f".meas tran edge_on_{level} when {on}={{{level / 100}*vdd}} rise=1 {window}")
+            out.append(f".meas tran edge_off_{level} when {off}={{{level / 100}*vdd}} fall=1 {window}")
+        out.append(f".meas tran d_change_min min v(xtop.xtile.xp4.D) {window}")
+        out.append(f".meas tran d_change_after find v(xtop.xtile.xp4.D) at={(t0 + 0.5 * SLOT) * 1e6:.4f}u")
     first = light_change(kernel, 0)
     out.append(f".meas tran idd_avg avg i(vvdd) from={first * 1e6:.4f}u to={stop * 1e6:.4f}u")
     return "\n".join(out) + "\n"

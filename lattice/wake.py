@@ -1,4 +1,4 @@
-"""Wake bench measurement: wake time, trim code and readout offsets."""
+"""Wake bench measurement: settling of every level a read depends on, trim code and offsets."""
 
 import argparse
 import pathlib
@@ -9,56 +9,95 @@ import numpy as np
 from lattice.conv import MeasureError, need, read_values, report, run_folder
 
 READOUT_GAIN = 2.0          # Cs / Cf, bus to output
-READ_START = 21e-6          # first read of the bench, after the wake
-FINAL_WINDOW = 0.2e-6
-DIFF_TOLERANCE = 1e-3       # differential output, V
-COMMON_TOLERANCE = 5e-3     # output common mode, V
+FIRST_READ = 21e-6          # 20 us after EN
+FIRST_READ_END = 24e-6
+FINAL_WINDOW = (68e-6, 69.9e-6)     # idle, before the pixel leaves reset for the late read
+
+# Each level settles to within 0.1% of the output's full scale (0.5 mV), taken
+# one to one, which overstates the effect of every level on a differential read.
+# Bias currents settle to within 0.1% of their final value.
+VOLTAGE_TOLERANCE = 0.5e-3
+CURRENT_TOLERANCE = 1e-3
+LEVELS = ("vcmi", "vcmo", "vdi", "vdump", "vbncol", "cmfb")
+CURRENTS = ("ib_ota", "ib_dac", "ib_lev")
+COLUMNS = LEVELS + CURRENTS
 
 
 def read_waves(path):
+    """Time and the wake bench's levels and bias currents, by name."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
-        raise MeasureError(f"{path} does not hold time, VOUTP and VOUTN")
-    return data[:, 0], data[:, 1], data[:, 2]
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or len(data) < 10:
+        raise MeasureError(f"{path} does not hold time and the {len(COLUMNS)} levels and currents")
+    waves = {name: data[:, i + 1] for i, name in enumerate(COLUMNS)}
+    return data[:, 0], waves
 
 
-def settle_time(time, outp, outn, start, stop):
-    """Last moment in [start, stop] at which the output is outside its tolerances."""
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 3:
-        raise MeasureError("no output samples between READY and the first read")
-    diff = (outp - outn)[window]
-    common = ((outp + outn) / 2)[window]
-    t = time[window]
-    tail = t >= stop - FINAL_WINDOW
-    if np.ptp(diff[tail]) > DIFF_TOLERANCE or np.ptp(common[tail]) > COMMON_TOLERANCE:
-        raise MeasureError("the output is still moving when the first read starts")
-    outside = (np.abs(diff - diff[tail].mean()) > DIFF_TOLERANCE) | \
-              (np.abs(common - common[tail].mean()) > COMMON_TOLERANCE)
-    if not outside.any():
-        return start
-    return float(t[np.nonzero(outside)[0][-1]])
+def settle_time(time, wave, tolerance, start, read, read_end, final_window):
+    """When a level last stood outside its tolerance of its final value.
+
+    The final value is its mean in the idle window before the late read. A level
+    still outside when the first read starts is followed past that read, to the
+    moment from which it stays inside.
+    """
+    final_mask = (time >= final_window[0]) & (time <= final_window[1])
+    if final_mask.sum() < 3:
+        raise MeasureError("no samples in the final window")
+    final = wave[final_mask].mean()
+    if np.ptp(wave[final_mask]) > tolerance:
+        raise MeasureError("a level still moves in the final window")
+    outside = np.abs(wave - final) > tolerance
+    before = (time >= start) & (time < read)
+    if before.sum() < 3:
+        raise MeasureError("no samples between EN and the first read")
+    if not outside[before][-1]:
+        hits = np.nonzero(outside & before)[0]
+        return float(time[hits[-1]]) if len(hits) else start
+    after = (time >= read_end) & (time <= final_window[1])
+    hits = np.nonzero(outside & after)[0]
+    return float(time[hits[-1]]) if len(hits) else read_end
+
+
+def settling(time, waves, start):
+    out = {}
+    for name in COLUMNS:
+        wave = waves[name]
+        if name in CURRENTS:
+            final_mask = (time >= FINAL_WINDOW[0]) & (time <= FINAL_WINDOW[1])
+            tolerance = CURRENT_TOLERANCE * abs(wave[final_mask].mean())
+            if tolerance == 0:
+                raise MeasureError(f"{name} is zero at the end")
+        else:
+            tolerance = VOLTAGE_TOLERANCE
+        out[name] = settle_time(time, wave, tolerance, start, FIRST_READ, FIRST_READ_END, FINAL_WINDOW)
+    return out
 
 
 def measure(values, waves):
     half = need(values, "logic_half")
     t_en = need(values, "t_en")
     t_ready = need(values, "t_ready")
-    if not 0 < t_en < t_ready < READ_START:
+    if not 0 < t_en < t_ready < FIRST_READ:
         raise MeasureError(f"READY at {t_ready:g} s is not between EN at {t_en:g} s and the first read")
     code = sum((need(values, f"trim{k}") > half) << k for k in range(5))
-    settled = settle_time(*waves, t_ready, READ_START - 20e-9)
-    return {
-        "wake_us": (settled - t_en) * 1e6,
+    settled = settling(*waves, t_en)
+    wake = max([t_ready] + list(settled.values()))
+    first = need(values, "vout_first")
+    figures = {
+        "wake_us": (wake - t_en) * 1e6,
         "ready_us": (t_ready - t_en) * 1e6,
-        "trim_code": code,
-        "offset_mv": abs(need(values, "vout_cal")) / READOUT_GAIN * 1e3,
-        "offset_raw_mv": abs(need(values, "vout_raw")) / READOUT_GAIN * 1e3,
-        "offset_signed_mv": need(values, "vout_cal") / READOUT_GAIN * 1e3,
     }
+    figures.update({f"settle_{name}_us": (t - t_en) * 1e6 for name, t in settled.items()})
+    figures.update({
+        "read_agree_mv": abs(first - need(values, "vout_late")) * 1e3,
+        "trim_code": code,
+        "offset_mv": abs(first) / READOUT_GAIN * 1e3,
+        "offset_raw_mv": abs(need(values, "vout_raw")) / READOUT_GAIN * 1e3,
+        "offset_signed_mv": first / READOUT_GAIN * 1e3,
+    })
+    return figures
 
 
 def main(argv=None):

@@ -3,7 +3,8 @@ import pytest
 from lattice import conv, schedule
 
 
-def log_for(kernel_name, gain_v=0.42, error_pct=None, idd=-60e-6):
+def log_for(kernel_name, gain_v=0.42, error_pct=None, idd=-60e-6, edges=None):
+    edges = EDGES if edges is None else edges
     kernel = schedule.KERNELS[kernel_name]
     lines = []
     for i, (_, image) in enumerate(schedule.frames(kernel)):
@@ -14,7 +15,16 @@ def log_for(kernel_name, gain_v=0.42, error_pct=None, idd=-60e-6):
         lines.append(f"d_slot{i + 1} = {1.12 + 0.001 * (i % 3):.6e}")
     lines.append(f"d_dump = {1.1185:.6e}")
     lines.append(f"idd_avg = {idd:.6e}")
+    lines += [f"{name} = {value:.6e}" for name, value in edges.items()]
     return "\n".join(lines) + "\n"
+
+
+# rising line 8 ns 10-90%, falling line 4 ns, 3 ns both above half supply
+EDGES = {
+    "edge_on_10": 100e-9, "edge_on_50": 103e-9, "edge_on_90": 108e-9,
+    "edge_off_90": 104e-9, "edge_off_50": 106e-9, "edge_off_10": 108e-9,
+    "d_change_min": 1.100, "d_change_after": 1.112,
+}
 
 
 def test_clean_frames_read_zero_error():
@@ -74,3 +84,29 @@ def test_table_lists_every_frame(tmp_path):
     text = conv.table("lap", conv.read_values(log.read_text()))
     assert "negative_full_scale" in text and "random_3" in text
     assert "0.300" in text
+
+
+def test_change_over_figures():
+    figures = conv.measure("lap", conv.read_values(log_for("lap")))
+    assert figures["edge_rise_ns"] == pytest.approx(8.0)
+    assert figures["edge_fall_ns"] == pytest.approx(4.0)
+    assert figures["overlap_ns"] == pytest.approx(3.0)
+    assert figures["d_dip_mv"] == pytest.approx(12.0)
+
+
+def test_break_before_make_reads_negative():
+    edges = dict(EDGES, edge_off_90=95e-9, edge_off_50=97e-9, edge_off_10=99e-9)
+    figures = conv.measure("lap", conv.read_values(log_for("lap", edges=edges)))
+    assert figures["overlap_ns"] == pytest.approx(-6.0)
+
+
+def test_edges_out_of_order_fail():
+    edges = dict(EDGES, edge_on_90=101e-9)
+    with pytest.raises(conv.MeasureError, match="out of order"):
+        conv.measure("lap", conv.read_values(log_for("lap", edges=edges)))
+
+
+def test_missing_edge_fails():
+    edges = {k: v for k, v in EDGES.items() if k != "edge_off_50"}
+    with pytest.raises(conv.MeasureError, match="edge_off_50"):
+        conv.measure("lap", conv.read_values(log_for("lap", edges=edges)))

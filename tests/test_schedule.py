@@ -48,15 +48,21 @@ def test_bad_kernels_fail(bad):
         schedule.slot_list(bad)
 
 
-def test_make_before_break_overlap():
+def test_change_over_breaks_before_make():
     kernel = schedule.KERNELS["lap"]
     waves = schedule.control_waves(kernel, 1)
     t_slot = schedule.frame_start(kernel, 0) + schedule.RESET_SLOTS * schedule.SLOT
     dump_off = [t for t, level in waves["STEER_DUMP"].steps if level == 0 and t > t_slot - 1e-7][0]
     first = schedule.line_for_weight(4)
     first_on = [t for t, level in waves[f"STEER_P{first}"].steps if level == 1][0]
-    assert first_on < dump_off
-    assert 0 < dump_off - first_on <= 10e-9
+    assert first_on - dump_off == pytest.approx(2e-9)
+
+
+def test_row_lines_have_the_row_driver():
+    text = schedule.stimulus("lap", 1)
+    assert "STEER_P4 sky130_fd_sc_hd__inv_2" in text
+    assert "RSTC1 sky130_fd_sc_hd__inv_2" in text
+    assert "COLSEL1 sky130_fd_sc_hd__inv_1" in text
 
 
 def test_committed_stimulus_is_current():
@@ -69,4 +75,15 @@ def test_committed_stimulus_is_current():
     expected = generate.files()
     assert len(expected) == 4
     for path, text in expected.items():
+        assert path.read_text() == text, path.name
+
+
+def test_committed_channel_is_current():
+    import importlib.util
+    import pathlib
+    root = pathlib.Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("generate_channel", root / "spice" / "generate.py")
+    generate = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generate)
+    for path, text in generate.files().items():
         assert path.read_text() == text, path.name
