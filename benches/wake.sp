@@ -45,8 +45,10 @@ xjdump 0 DUMP sky130_fd_pr__diode_pw2nd_05v5 area=498.8 perim=5815
 * EN at 1 us. The first read starts at the wake limit, 20 us after EN, and the
 * second 50 us later, each 1 us after the dark pixel leaves reset. The trim
 * controller is then reset to its mid-scale code 16 for the untrimmed read.
+* The clock stops at 20.5 us, after the trim, since every edge costs time steps.
 vclk CLK_in 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-xclk CLK_in 0 0 VDRV VDRV CLK sky130_fd_sc_hd__buf_2
+vclken CLKEN_in 0 pwl(0 {vdd} 20.5u {vdd} 20.501u 0)
+xclk CLK_in CLKEN_in 0 0 VDRV VDRV CLK sky130_fd_sc_hd__and2_1
 vrst RST_N_in 0 pwl(0 0 0.3u 0 0.301u {vdd} 75u {vdd} 75.001u 0)
 xrst RST_N_in 0 0 VDRV VDRV RST_N sky130_fd_sc_hd__buf_2
 ven EN_in 0 pwl(0 0 1u 0 1.001u {vdd})
