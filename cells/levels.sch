@@ -138,18 +138,18 @@ C {lab_pin.sym} 620 1530 0 1 {name=l87 lab=CMIFOLD}
 C {lab_pin.sym} 580 1500 0 0 {name=l88 lab=PBIAS}
 C {lab_pin.sym} 620 1500 0 1 {name=l89 lab=VDD}
 T {2.5 uA, sets the recovery after a kick} 660 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=M20 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=M20 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1620 0 1 {name=l90 lab=CMIFOLD}
 C {lab_pin.sym} 620 1680 0 1 {name=l91 lab=VCMI}
 C {lab_pin.sym} 580 1650 0 0 {name=l92 lab=CMIGATE}
 C {lab_pin.sym} 620 1650 0 1 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1650 0 0 {name=M21 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1650 0 0 {name=M21 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1620 0 1 {name=l94 lab=VCMI}
 C {lab_pin.sym} 920 1680 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 880 1650 0 0 {name=l96 lab=CMIFOLD}
 C {lab_pin.sym} 920 1650 0 1 {name=l97 lab=VSS}
 T {sinks the kick} 960 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 1650 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 1650 0 0 {name=R4 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 1620 0 1 {name=l98 lab=CMIFOLD}
 C {lab_pin.sym} 1220 1680 0 1 {name=l99 lab=VCMI}
 C {lab_pin.sym} 1200 1650 0 0 {name=l100 lab=VSS}

@@ -139,11 +139,29 @@ Levels: common-mode references off their targets
 - The VDUMP drop spread from 97 to 151 mV with an IR reference and a narrow
   replica. It is now set as a ratio of VCMO with identical units.
 - VCMI took 320 to 500 ns to recover from a readout kick. More bias current
-  and a 200 kohm damping resistor brought it to 80 to 113 ns.
+  and a 200 kohm damping resistor brought it to 80 to 113 ns, still over the
+  100 ns target at ss_cold and ss_hot.
 - VDUMP rang by 80 to 90% on a small step. An RC on the pass gate cured it,
   but a 41 uA step with 10 ns edges now dips the line to 0.76 to 1.45 V for
   0.3 to 0.5 us. The 3x3 tile dumps at most 90 nA, and the array-size step
   stays open.
+
+VCMI recovery over 100 ns at the slow corners
+---------------------------------------------
+
+``levels_vcmi`` read 109 and 113 ns at ss_cold and ss_hot (schematic).
+
+- Cause: the sink device of the VCMI follower (W = 8 um, L = 1 um) loaded
+  the folding node with its gate capacitance, and the damping resistor
+  slowed the loop more than the damping needed.
+- Fix: the sink at W = 4 um, L = 0.5 um and the damping resistor at
+  L = 160 um (from 200 um). The smaller sink raised the folding node, so
+  more of the fold current bypassed the follower through the resistor and
+  VCMI rose by 9 mV. The follower at W = 8 um (from 10 um) brings the level
+  back within 5 mV of its old value at every corner. Recovery is now 51, 65,
+  61 and 62 ns at tt, ss_cold, ss_hot and ff_hot (``signoff sim
+  signoff/lattice.toml levels_vcmi``, schematic), held
+  by the project row ``vcmi_recovery``.
 
 Wide mirrors short of their ratio
 ---------------------------------
