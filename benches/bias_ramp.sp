@@ -12,7 +12,7 @@ xdrv vdrv 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 xbias vdd 0 en ok ibota ibdac iblev vbncol bias
-xlev vdd 0 iblev vdi vcmi vcmo vdump levels
+xlev vdd 0 en iblev vdi vcmi vcmo vdump levels
 
 * CONSUMERS
 vprobe ibota ibota_load 0

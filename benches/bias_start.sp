@@ -14,7 +14,7 @@ xdrv enin 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 * DEVICE UNDER TEST
 xbias vdd 0 en ok ibota ibdac iblev vbncol bias
 vlevsupply vdd vddlev 0
-xlev vddlev 0 iblev vdi vcmi vcmo vdump levels
+xlev vddlev 0 en iblev vdi vcmi vcmo vdump levels
 
 * CONSUMERS
 vprobe ibota ibota_load 0

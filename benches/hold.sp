@@ -5,7 +5,7 @@ xpix VDD 0 PD VDI DUMP SDUMP
 + DUMP DUMP DUMP DUMP CN DUMP DUMP DUMP DUMP
 + CP CN RSTR RSTC 0 COLP COLN pixel
 xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD 0 IB_LEV VDI VCMI VCMO DUMP levels
+xlevels VDD 0 EN IB_LEV VDI VCMI VCMO DUMP levels
 xcol VDD 0 COLP COLN 0 VBNCOL BUSP BUSN colsrc
 
 * The default gmin of 1 pS across every junction would discharge the pair by

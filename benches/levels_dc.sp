@@ -15,7 +15,7 @@ xsink1 vsink vbncol 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 m=6 ad=1.16 as=1.16 pd=8
 
 * DEVICE UNDER TEST
 vlevsupply vdd vddlev 0
-xlev vddlev 0 iblev vdi vcmi vcmo vdump levels
+xlev vddlev 0 en iblev vdi vcmi vcmo vdump levels
 cvdi vdi 0 4p
 cvcmi vcmi 0 1p
 cvcmo vcmo 0 0.5p

@@ -11,7 +11,7 @@ xdac ibdac ibdac 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=
 xsink1 vsink vbncol 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DEVICE UNDER TEST
-xlev vdd 0 iblev vdi vcmi vcmo vdump levels
+xlev vdd 0 en iblev vdi vcmi vcmo vdump levels
 cvdi vdi 0 4p
 cvcmo vcmo 0 0.5p
 cvdump vdump 0 2p

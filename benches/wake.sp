@@ -16,7 +16,7 @@ xota VDD 0 INP INN VOUTP VOUTN VCMO IB_OTA TRIMP TRIMN ota
 xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL IB_DAC TRIMP TRIMN trimdac
 xcmp VDD 0 VOUTP VOUTN STROBE CMP strongarm
 xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD 0 IB_LEV VDI VCMI VCMO DUMP levels
+xlevels VDD 0 EN IB_LEV VDI VCMI VCMO DUMP levels
 xsar VDRV 0 CLK RST_N EN BIAS_OK CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL SHORT STROBE READY trim_sar_chip
 
 * SUPPLIES AND LOADS

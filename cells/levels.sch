@@ -6,11 +6,12 @@ S {}
 E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {ipin.sym} -600 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -360 0 0 {name=p3 lab=IB}
-C {opin.sym} -600 -340 0 0 {name=p4 lab=VDI}
-C {opin.sym} -600 -320 0 0 {name=p5 lab=VCMI}
-C {opin.sym} -600 -300 0 0 {name=p6 lab=VCMO}
-C {opin.sym} -600 -280 0 0 {name=p7 lab=VDUMP}
+C {ipin.sym} -600 -360 0 0 {name=p8 lab=EN}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=IB}
+C {opin.sym} -600 -320 0 0 {name=p4 lab=VDI}
+C {opin.sym} -600 -300 0 0 {name=p5 lab=VCMI}
+C {opin.sym} -600 -280 0 0 {name=p6 lab=VCMO}
+C {opin.sym} -600 -260 0 0 {name=p7 lab=VDUMP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
@@ -42,7 +43,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l20 lab=VSS}
 T {32 copies of the pixel DI at 3 nA each} 60 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l21 lab=PDREF}
-C {lab_pin.sym} 20 630 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 20 630 0 1 {name=l22 lab=PDSRC}
 C {lab_pin.sym} -20 600 0 0 {name=l23 lab=PDREF}
 C {lab_pin.sym} 20 600 0 1 {name=l24 lab=VSS}
 T {sets the photodiode node near 0.5 V} 60 590 0 0 0.15 0.15 {}
@@ -126,7 +127,7 @@ C {lab_pin.sym} 320 1470 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 320 1530 0 1 {name=l79 lab=CMIGATE}
 C {lab_pin.sym} 280 1500 0 0 {name=l80 lab=PBIAS}
 C {lab_pin.sym} 320 1500 0 1 {name=l81 lab=VDD}
-T {0.1 uA replica at the density of M20} 360 1490 0 0 0.15 0.15 {}
+T {0.1 uA into the replica M18} 360 1490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1650 0 0 {name=M18 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1620 0 1 {name=l82 lab=CMIGATE}
 C {lab_pin.sym} 320 1680 0 1 {name=l83 lab=CMIREF}
@@ -157,22 +158,22 @@ T {damps the follower loop} 1280 1640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1650 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1620 0 1 {name=l101 lab=VCMI}
 C {lab_pin.sym} 1520 1680 0 1 {name=l102 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M22 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=M22 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l103 lab=DUMPREF}
 C {lab_pin.sym} 20 2030 0 1 {name=l104 lab=DUMPSET}
 C {lab_pin.sym} -20 2000 0 0 {name=l105 lab=NGATE}
 C {lab_pin.sym} 20 2000 0 1 {name=l106 lab=VSS}
 T {copies VCMO across R6} 60 1990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 1850 0 0 {name=R5 W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 1850 0 0 {name=R5 W=0.35 L=185 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1820 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 20 1880 0 1 {name=l108 lab=DUMPREF}
 C {lab_pin.sym} 0 1850 0 0 {name=l109 lab=VSS}
 T {drop = VCMO x R5 / R6} 80 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 2150 0 0 {name=R6 W=0.35 L=970 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 2150 0 0 {name=R6 W=0.35 L=1940 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2120 0 1 {name=l110 lab=DUMPSET}
 C {lab_pin.sym} 20 2180 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 0 2150 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=M23 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2000 0 0 {name=M23 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1970 0 1 {name=l113 lab=DUMPREF}
 C {lab_pin.sym} 320 2030 0 1 {name=l114 lab=DUMPGATE}
 C {lab_pin.sym} 280 2000 0 0 {name=l115 lab=DUMPGATE}
@@ -184,26 +185,27 @@ C {lab_pin.sym} 320 2180 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 280 2150 0 0 {name=l119 lab=IB}
 C {lab_pin.sym} 320 2150 0 1 {name=l120 lab=VSS}
 T {0.1 uA} 360 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=M25 L=1 W=0.84 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=M25 L=1 W=0.84 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 1 {name=l121 lab=VDUMP}
 C {lab_pin.sym} 620 2030 0 1 {name=l122 lab=PASSGATE}
 C {lab_pin.sym} 580 2000 0 0 {name=l123 lab=DUMPGATE}
 C {lab_pin.sym} 620 2000 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2150 0 0 {name=M26 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2150 0 0 {name=M26 L=2 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2120 0 1 {name=l125 lab=PASSGATE}
 C {lab_pin.sym} 620 2180 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 580 2150 0 0 {name=l127 lab=IB}
 C {lab_pin.sym} 620 2150 0 1 {name=l128 lab=VSS}
-T {0.5 uA} 660 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=M27 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 uA, sets how fast the pass gate slews} 660 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 2000 0 0 {name=M27 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 1970 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 920 2030 0 1 {name=l130 lab=VDUMP}
 C {lab_pin.sym} 880 2000 0 0 {name=l131 lab=PASSGATE}
 C {lab_pin.sym} 920 2000 0 1 {name=l132 lab=VDD}
-T {pass device, 41 uA at 0.125 V} 960 1990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 2000 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {pass device, 41 uA at 0.125 V, high Vt against leakage while the line is at VSS} 960 1990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 2000 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 1 {name=l133 lab=VDUMP}
 C {lab_pin.sym} 1220 2030 0 1 {name=l134 lab=VSS}
+T {22 pF, takes the gate kick of 4096 dump devices} 1280 1990 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 2300 0 0 {name=R7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 2270 0 1 {name=l135 lab=PASSGATE}
 C {lab_pin.sym} 1220 2330 0 1 {name=l136 lab=DAMP}
@@ -212,3 +214,82 @@ T {series RC on the pass gate damps the loop} 1280 2290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 2300 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2270 0 1 {name=l138 lab=DAMP}
 C {lab_pin.sym} 1520 2330 0 1 {name=l139 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 20 2630 0 1 {name=l204 lab=ENB}
+C {lab_pin.sym} -20 2600 0 0 {name=l205 lab=EN}
+C {lab_pin.sym} 20 2600 0 1 {name=l206 lab=VDD}
+T {enable inverter, long against leakage} 60 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2720 0 1 {name=l207 lab=ENB}
+C {lab_pin.sym} 20 2780 0 1 {name=l208 lab=VSS}
+C {lab_pin.sym} -20 2750 0 0 {name=l209 lab=EN}
+C {lab_pin.sym} 20 2750 0 1 {name=l210 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 320 2630 0 1 {name=l212 lab=PBIAS}
+C {lab_pin.sym} 280 2600 0 0 {name=l213 lab=EN}
+C {lab_pin.sym} 320 2600 0 1 {name=l214 lab=VDD}
+T {mirrors off} 360 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2720 0 1 {name=l215 lab=IB}
+C {lab_pin.sym} 320 2780 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 280 2750 0 0 {name=l217 lab=ENB}
+C {lab_pin.sym} 320 2750 0 1 {name=l218 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 1 {name=l219 lab=NGATE}
+C {lab_pin.sym} 620 2630 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 580 2600 0 0 {name=l221 lab=ENB}
+C {lab_pin.sym} 620 2600 0 1 {name=l222 lab=VSS}
+T {followers off} 660 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2750 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2720 0 1 {name=l223 lab=NSINK}
+C {lab_pin.sym} 620 2780 0 1 {name=l224 lab=VSS}
+C {lab_pin.sym} 580 2750 0 0 {name=l225 lab=ENB}
+C {lab_pin.sym} 620 2750 0 1 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 1 {name=l227 lab=CMIGATE}
+C {lab_pin.sym} 920 2630 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 880 2600 0 0 {name=l229 lab=ENB}
+C {lab_pin.sym} 920 2600 0 1 {name=l230 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 1220 2630 0 1 {name=l232 lab=VDI}
+C {lab_pin.sym} 1180 2600 0 0 {name=l233 lab=EN}
+C {lab_pin.sym} 1220 2600 0 1 {name=l234 lab=VDD}
+T {VDI to VDD, so it settles fast through M5 at the next wake} 1260 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2720 0 1 {name=l235 lab=VCMI}
+T {VCMI and VCMO to VSS} 1260 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2780 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1180 2750 0 0 {name=l237 lab=ENB}
+C {lab_pin.sym} 1220 2750 0 1 {name=l238 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2570 0 1 {name=l239 lab=VCMO}
+C {lab_pin.sym} 1520 2630 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 1480 2600 0 0 {name=l241 lab=ENB}
+C {lab_pin.sym} 1520 2600 0 1 {name=l242 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2900 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2870 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1520 2930 0 1 {name=l244 lab=PASSGATE}
+C {lab_pin.sym} 1480 2900 0 0 {name=l245 lab=EN}
+C {lab_pin.sym} 1520 2900 0 1 {name=l246 lab=VDD}
+T {pass device off} 1560 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2900 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2870 0 1 {name=l247 lab=VDUMP}
+C {lab_pin.sym} 1820 2930 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 1780 2900 0 0 {name=l249 lab=ENB}
+C {lab_pin.sym} 1820 2900 0 1 {name=l250 lab=VSS}
+T {dump line to VSS, so node D and the photodiode of every pixel on the dump sit at zero bias} 1860 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2900 0 0 {name=M40 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2870 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 1220 2930 0 1 {name=l252 lab=DUMPGATE}
+C {lab_pin.sym} 1180 2900 0 0 {name=l253 lab=EN}
+C {lab_pin.sym} 1220 2900 0 1 {name=l254 lab=VDD}
+T {sense device off} 1260 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=M41 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 1 {name=l255 lab=PDSRC}
+C {lab_pin.sym} 20 2930 0 1 {name=l256 lab=VSS}
+C {lab_pin.sym} -20 2900 0 0 {name=l257 lab=EN}
+C {lab_pin.sym} 20 2900 0 1 {name=l258 lab=VSS}
+T {opens the VDI replica while VDI is held at VDD} 60 2890 0 0 0.15 0.15 {}

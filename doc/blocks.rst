@@ -15,7 +15,8 @@ Conventions
 - Bias currents are sourced by PMOS mirrors in ``bias`` and flow into the
   consumer, which sinks them through its own NMOS diode to ``VSS``. With ``EN``
   low every bias current is below 1 nA, so a consumer powers down with no
-  enable of its own.
+  enable of its own. ``levels`` is the exception, because its outputs reach
+  every pixel of the array and must not float.
 - Every MOS device has its junction areas set (``ad as pd ps``, as the kit's
   xschem symbols compute them), and capacitors and resistors are the kit's
   (``cap_mim_m3_1``, ``res_high_po``).
@@ -89,10 +90,31 @@ Cells
   ``IB_OTA`` sources 2 uA, ``IB_DAC`` and ``IB_LEV`` 1 uA each.
 
 ``levels``
-  ``VDD VSS IB VDI VCMI VCMO VDUMP``
+  ``VDD VSS EN IB VDI VCMI VCMO VDUMP``
 
   ``IB`` takes 1 uA from ``bias``. ``VCMI`` is 0.4 V, ``VCMO`` 0.9 V and
-  ``VDUMP`` is ``VDD - 0.125 V``.
+  ``VDUMP`` is ``VDD - 0.125 V``. ``EN`` is the chip's enable. While it is
+  high the cell works as if it had none. While it is low every mirror is off
+  and the outputs are held as below.
+
+  =========  ===========  =================================================
+  Output     ``EN`` low   Why
+  =========  ===========  =================================================
+  ``VDI``    ``VDD``      It settles from above at the next wake, through
+                          the VDI replica diode, which is faster than its
+                          0.1 uA source could charge the array's DI gates.
+  ``VCMI``   ``VSS``
+  ``VCMO``   ``VSS``
+  ``VDUMP``  ``VSS``      Node D of every pixel on the dump, and through
+                          its DI device the photodiode, then sit at zero
+                          bias, so the array draws no junction leakage.
+  =========  ===========  =================================================
+
+  The cell then draws 0.6 to 1.0 nA over the corners, 3 us after ``EN``
+  falls (``idd_levels_off_na`` of ``bias_start``, schematic). The dump
+  regulator sources up to 41 uA, the dumped photocurrent of a 64x64 array at
+  full light, and holds ``VDUMP`` at least 150 mV above node D while the
+  whole array switches onto the dump line and off it (``levels_dump``).
 
 ``trim_sar``
   SystemVerilog, ports ``clk rst_n en bias_ok cmp`` in and

@@ -142,9 +142,67 @@ Levels: common-mode references off their targets
   and a 200 kohm damping resistor brought it to 80 to 113 ns, still over the
   100 ns target at ss_cold and ss_hot.
 - VDUMP rang by 80 to 90% on a small step. An RC on the pass gate cured it,
-  but a 41 uA step with 10 ns edges now dips the line to 0.76 to 1.45 V for
-  0.3 to 0.5 us. The 3x3 tile dumps at most 90 nA, and the array-size step
-  stays open.
+  but a 41 uA step with 10 ns edges dipped the line to 0.76 to 1.45 V for
+  0.3 to 0.5 us. The array's step is the next entry.
+
+Dump line under the array's step
+--------------------------------
+
+``levels_dump`` now drives the step as the array makes it. The 4096 pixels
+are lumped with ``m`` at their own sizes in four segments along the rows,
+and 64 ``inv_4`` row drivers switch them onto the dump line and off it
+make-before-break through the rows' wire. The earlier regulator, put into
+this bench through a wrapper without the enable, left 1 mV of headroom at
+tt: the line fell by 795 mV onto node D (development deck, schematic).
+
+- Cause: two things arrive together. The gates of 4096 dump devices couple
+  about 2.6 pC onto the line at each edge, upwards as they turn on and
+  downwards as they turn off, and 41 uA of photocurrent moves onto the line
+  or off it. The upward kick drove the sense device hard, which pulled the
+  pass gate to the rail, and its 0.5 uA sink then took hundreds of
+  nanoseconds to bring the gate back while the line carried 41 uA.
+- Attempts:
+
+  1. A 1 pF capacitor from the line to the pass gate, so that the gate
+     follows a fast dip. On an ideal 41 uA step the dip fell from 1.0 V to
+     0.25 V, but with the gate kicks the line still fell to 43 mV above
+     node D, because the kick charged the pass gate upwards through the
+     same capacitor. Dropped.
+  2. A 10 pF reservoir on the line, without the RC on the pass gate. The
+     headroom rose to 390 mV at tt with a 10 ns largest time step, but with
+     2 ns the line rang at 20 MHz for 4 us after the step. The output
+     impedance of the regulator peaked at a Q of 34 at 41 uA (``.ac`` of a
+     development deck). The 10 ns step had damped the ringing numerically.
+  3. The RC on the pass gate back (L = 100 um with 0.5 pF), the sense
+     branch at 1 uA (M25 ten units, M26 two) so that the pass gate slews
+     twice as fast, and a 22 pF reservoir (twelve 30 x 30 um units). At
+     41 uA the output impedance now peaks at 1.8 kohm near 5 MHz, against
+     25.6 kohm at 19 MHz in attempt 2 (``.ac`` of a development deck, tt).
+     At light load the line still overshoots once: after the tile's step
+     it swings 29 mV past its level and settles within about 1.5 us
+     (``levels_dump``, tt). Kept.
+
+- Result: the headroom is 313, 328, 293 and 283 mV at tt, ss_cold, ss_hot
+  and ff_hot (``signoff sim signoff/lattice.toml levels_dump``, schematic),
+  held by the project row ``dump_headroom``. The 1 uA sense branch was paid
+  for by halving the current of the dump level reference (R6 at twice its
+  length, M22 at half its width, R5 retuned), so the cell draws 9.34 uA at
+  tt (``levels_dc``), as before. ``VDUMP`` sits 125, 115, 117 and 134 mV
+  below ``VDD`` at tt, ss_cold, ss_hot and ff_hot (``levels_dc``).
+
+Levels power-down state
+-----------------------
+
+- The first enable pulled ``VDUMP`` to ``VSS`` and the pass gate to
+  ``VDD``. The low-Vt sense device M25 then leaked 28 nA at ff_hot from the
+  pass gate onto the line. M23 and M25 are now standard-Vt devices and the
+  pass device is high-Vt, and the cell draws 0.5 nA with ``EN`` low at
+  ff_hot (development deck).
+- With ``VDI`` pulled to ``VSS``, its 0.1 uA source took about 50 us to
+  charge the gates of 4096 DI devices at the next wake (development deck
+  with the array's DI devices lumped). ``VDI`` is now held at ``VDD`` and
+  the VDI replica is opened at its foot (M41), so it settles from above
+  through the replica diode, to within 10 mV in about 9 us at tt.
 
 VCMI recovery over 100 ns at the slow corners
 ---------------------------------------------

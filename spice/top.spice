@@ -32,7 +32,7 @@ xcmp VDD VSS VOUTP VOUTN STROBE CMP strongarm
 
 * BIAS AND LEVELS
 xbias VDD VSS EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD VSS IB_LEV VDI VCMI VCMO DUMP levels
+xlevels VDD VSS EN IB_LEV VDI VCMI VCMO DUMP levels
 
 * ESTIMATED WIRE LOADS
 * the array-wide lines: 64 rows of 2.56 mm at 0.15 fF/um, and 1 mm to the readout
