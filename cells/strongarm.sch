@@ -78,19 +78,19 @@ C {lab_pin.sym} 820 510 0 1 {name=l43 lab=DN}
 C {lab_pin.sym} 820 480 0 1 {name=l44 lab=VDD}
 T {as M8} 860 470 0 0 0.15 0.15 {}
 T {BUFFERS} -100 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l46 lab=OUTA}
 C {lab_pin.sym} 20 830 0 1 {name=l47 lab=SETA}
 C {lab_pin.sym} 20 800 0 1 {name=l48 lab=VDD}
-T {equal inverters, so both latch nodes see a load that does not depend on CMP} 60 790 0 0 0.15 0.15 {}
+T {equal inverters, so both latch nodes see a load that does not depend on CMP. High-Vt PMOS: an off pfet_01v8 of this size leaks 21 nA at ff_hot} 60 790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l49 lab=SETA}
 C {lab_pin.sym} 380 800 0 0 {name=l50 lab=OUTA}
 C {lab_pin.sym} 420 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 420 800 0 1 {name=l52 lab=VSS}
 T {as M12} 460 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 800 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l54 lab=OUTB}
 C {lab_pin.sym} 820 830 0 1 {name=l55 lab=SETB}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 1220 830 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l60 lab=VSS}
 T {as M13} 1260 790 0 0 0.15 0.15 {}
 T {SR LATCH} -100 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1120 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -20 1120 0 0 {name=l62 lab=SETB}
 C {lab_pin.sym} 20 1150 0 1 {name=l63 lab=Y1}
 C {lab_pin.sym} 20 1120 0 1 {name=l64 lab=VDD}
-T {NOR pair holds while both buffers are low} 60 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1120 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR pair holds while both buffers are low, high Vt as M12} 60 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1120 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 1090 0 1 {name=l65 lab=Y1}
 C {lab_pin.sym} 380 1120 0 0 {name=l66 lab=CMPB}
 C {lab_pin.sym} 420 1150 0 1 {name=l67 lab=CMP}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 1180 1120 0 0 {name=l74 lab=CMPB}
 C {lab_pin.sym} 1220 1150 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1220 1120 0 1 {name=l76 lab=VSS}
 T {as M18} 1260 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1280 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} -20 1280 0 0 {name=l78 lab=SETA}
 C {lab_pin.sym} 20 1310 0 1 {name=l79 lab=Y2}
 C {lab_pin.sym} 20 1280 0 1 {name=l80 lab=VDD}
 T {as M16} 60 1270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1280 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1280 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 1250 0 1 {name=l81 lab=Y2}
 C {lab_pin.sym} 380 1280 0 0 {name=l82 lab=CMP}
 C {lab_pin.sym} 420 1310 0 1 {name=l83 lab=CMPB}

@@ -204,6 +204,33 @@ Levels power-down state
   the VDI replica is opened at its foot (M41), so it settles from above
   through the replica diode, to within 10 mV in about 9 us at tt.
 
+Power-down current over the stretch limit
+-----------------------------------------
+
+The stretch row ``powerdown_current`` read 140 nA at ff_hot against 50 nA
+(``powerdown``, schematic).
+
+- Cause: a copy of the chain with each block on its own supply branch
+  showed where the current goes at ff_hot: 63 nA in ``scamp``, 63 nA
+  in ``strongarm``, 13 nA in ``levels`` and under 1 nA in each other block.
+  In both readout cells the current is three static inverters with an off
+  pfet_01v8 of 0.84/0.15 um, which leaks 21 nA at ff_hot against 0.03 nA for
+  pfet_01v8_hvt of the same size and 0.008 nA for the off nfet_01v8 of
+  0.42/0.15 um (operating points, development deck).
+- Attempts:
+
+  1. The enable of ``levels`` (see Levels power-down state): 128 nA
+     (``signoff sim signoff/lattice.toml powerdown --corner ff_hot``,
+     schematic).
+  2. pfet_01v8_hvt for the six logic PMOS after the latch in ``strongarm``
+     (the two buffers and the NOR latch): 66 nA (same run). The decision
+     for 1 mV now takes 0.93, 1.33, 1.30 and 0.76 ns at tt, ss_cold, ss_hot
+     and ff_hot (``readout_cmp``, schematic). Kept.
+  3. The same change in a copy of ``scamp``, on the inverters that drive
+     TOP_ON, BUS_ON and SHORT_ON: 2.1 nA for the whole chain, with 0.17 nA
+     left in ``scamp`` (development deck, schematic). ``scamp`` itself is
+     not changed yet, so the row stays in ``signoff/pending`` at 66 nA.
+
 VCMI recovery over 100 ns at the slow corners
 ---------------------------------------------
 
