@@ -213,7 +213,7 @@ The stretch row ``powerdown_current`` read 140 nA at ff_hot against 50 nA
 - Cause: a copy of the chain with each block on its own supply branch
   showed where the current goes at ff_hot: 63 nA in ``scamp``, 63 nA
   in ``strongarm``, 13 nA in ``levels`` and under 1 nA in each other block.
-  In both readout cells the current is three static inverters with an off
+  In both readout cells the current is three static gates with an off
   pfet_01v8 of 0.84/0.15 um, which leaks 21 nA at ff_hot against 0.03 nA for
   pfet_01v8_hvt of the same size and 0.008 nA for the off nfet_01v8 of
   0.42/0.15 um (operating points, development deck).
