@@ -139,11 +139,114 @@ Levels: common-mode references off their targets
 - The VDUMP drop spread from 97 to 151 mV with an IR reference and a narrow
   replica. It is now set as a ratio of VCMO with identical units.
 - VCMI took 320 to 500 ns to recover from a readout kick. More bias current
-  and a 200 kohm damping resistor brought it to 80 to 113 ns.
+  and a 200 kohm damping resistor brought it to 80 to 113 ns, still over the
+  100 ns target at ss_cold and ss_hot.
 - VDUMP rang by 80 to 90% on a small step. An RC on the pass gate cured it,
-  but a 41 uA step with 10 ns edges now dips the line to 0.76 to 1.45 V for
-  0.3 to 0.5 us. The 3x3 tile dumps at most 90 nA, and the array-size step
-  stays open.
+  but a 41 uA step with 10 ns edges dipped the line to 0.76 to 1.45 V for
+  0.3 to 0.5 us. The array's step is the next entry.
+
+Dump line under the array's step
+--------------------------------
+
+``levels_dump`` now drives the step as the array makes it. The 4096 pixels
+are lumped with ``m`` at their own sizes in four segments along the rows,
+and 64 ``inv_4`` row drivers switch them onto the dump line and off it
+make-before-break through the rows' wire. The earlier regulator, put into
+this bench through a wrapper without the enable, left 1 mV of headroom at
+tt: the line fell by 795 mV onto node D (development deck, schematic).
+
+- Cause: two things arrive together. The gates of 4096 dump devices couple
+  about 2.6 pC onto the line at each edge, upwards as they turn on and
+  downwards as they turn off, and 41 uA of photocurrent moves onto the line
+  or off it. The upward kick drove the sense device hard, which pulled the
+  pass gate to the rail, and its 0.5 uA sink then took hundreds of
+  nanoseconds to bring the gate back while the line carried 41 uA.
+- Attempts:
+
+  1. A 1 pF capacitor from the line to the pass gate, so that the gate
+     follows a fast dip. On an ideal 41 uA step the dip fell from 1.0 V to
+     0.25 V, but with the gate kicks the line still fell to 43 mV above
+     node D, because the kick charged the pass gate upwards through the
+     same capacitor. Dropped.
+  2. A 10 pF reservoir on the line, without the RC on the pass gate. The
+     headroom rose to 390 mV at tt with a 10 ns largest time step, but with
+     2 ns the line rang at 20 MHz for 4 us after the step. The output
+     impedance of the regulator peaked at a Q of 34 at 41 uA (``.ac`` of a
+     development deck). The 10 ns step had damped the ringing numerically.
+  3. The RC on the pass gate back (L = 100 um with 0.5 pF), the sense
+     branch at 1 uA (M25 ten units, M26 two) so that the pass gate slews
+     twice as fast, and a 22 pF reservoir (twelve 30 x 30 um units). At
+     41 uA the output impedance now peaks at 1.8 kohm near 5 MHz, against
+     25.6 kohm at 19 MHz in attempt 2 (``.ac`` of a development deck, tt).
+     At light load the line still overshoots once: after the tile's step
+     it swings 29 mV past its level and settles within about 1.5 us
+     (``levels_dump``, tt). Kept.
+
+- Result: the headroom is 313, 328, 293 and 283 mV at tt, ss_cold, ss_hot
+  and ff_hot (``signoff sim signoff/lattice.toml levels_dump``, schematic),
+  held by the project row ``dump_headroom``. The 1 uA sense branch was paid
+  for by halving the current of the dump level reference (R6 at twice its
+  length, M22 at half its width, R5 retuned), so the cell draws 9.34 uA at
+  tt (``levels_dc``), as before. ``VDUMP`` sits 125, 115, 117 and 134 mV
+  below ``VDD`` at tt, ss_cold, ss_hot and ff_hot (``levels_dc``).
+
+Levels power-down state
+-----------------------
+
+- The first enable pulled ``VDUMP`` to ``VSS`` and the pass gate to
+  ``VDD``. The low-Vt sense device M25 then leaked 28 nA at ff_hot from the
+  pass gate onto the line. M23 and M25 are now standard-Vt devices and the
+  pass device is high-Vt, and the cell draws 0.5 nA with ``EN`` low at
+  ff_hot (development deck).
+- With ``VDI`` pulled to ``VSS``, its 0.1 uA source took about 50 us to
+  charge the gates of 4096 DI devices at the next wake (development deck
+  with the array's DI devices lumped). ``VDI`` is now held at ``VDD`` and
+  the VDI replica is opened at its foot (M41), so it settles from above
+  through the replica diode, to within 10 mV in about 9 us at tt.
+
+Power-down current over the stretch limit
+-----------------------------------------
+
+The stretch row ``powerdown_current`` read 140 nA at ff_hot against 50 nA
+(``powerdown``, schematic).
+
+- Cause: a copy of the chain with each block on its own supply branch
+  showed where the current goes at ff_hot: 63 nA in ``scamp``, 63 nA
+  in ``strongarm``, 13 nA in ``levels`` and under 1 nA in each other block.
+  In both readout cells the current is three static gates with an off
+  pfet_01v8 of 0.84/0.15 um, which leaks 21 nA at ff_hot against 0.03 nA for
+  pfet_01v8_hvt of the same size and 0.008 nA for the off nfet_01v8 of
+  0.42/0.15 um (operating points, development deck).
+- Attempts:
+
+  1. The enable of ``levels`` (see Levels power-down state): 128 nA
+     (``signoff sim signoff/lattice.toml powerdown --corner ff_hot``,
+     schematic).
+  2. pfet_01v8_hvt for the six logic PMOS after the latch in ``strongarm``
+     (the two buffers and the NOR latch): 66 nA (same run). The decision
+     for 1 mV now takes 0.93, 1.33, 1.30 and 0.76 ns at tt, ss_cold, ss_hot
+     and ff_hot (``readout_cmp``, schematic). Kept.
+  3. The same change in a copy of ``scamp``, on the inverters that drive
+     TOP_ON, BUS_ON and SHORT_ON: 2.1 nA for the whole chain, with 0.17 nA
+     left in ``scamp`` (development deck, schematic). ``scamp`` itself is
+     not changed yet, so the row stays in ``signoff/pending`` at 66 nA.
+
+VCMI recovery over 100 ns at the slow corners
+---------------------------------------------
+
+``levels_vcmi`` read 109 and 113 ns at ss_cold and ss_hot (schematic).
+
+- Cause: the sink device of the VCMI follower (W = 8 um, L = 1 um) loaded
+  the folding node with its gate capacitance, and the damping resistor
+  slowed the loop more than the damping needed.
+- Fix: the sink at W = 4 um, L = 0.5 um and the damping resistor at
+  L = 160 um (from 200 um). The smaller sink raised the folding node, so
+  more of the fold current bypassed the follower through the resistor and
+  VCMI rose by 9 mV. The follower at W = 8 um (from 10 um) brings the level
+  back within 5 mV of its old value at every corner. Recovery is now 51, 65,
+  61 and 62 ns at tt, ss_cold, ss_hot and ff_hot (``signoff sim
+  signoff/lattice.toml levels_vcmi``, schematic), held
+  by the project row ``vcmi_recovery``.
 
 Wide mirrors short of their ratio
 ---------------------------------

@@ -34,7 +34,7 @@ xcmp VDD VSS VOUTP VOUTN STROBE CMP strongarm
 
 * BIAS AND LEVELS
 xbias VDD VSS EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD VSS IB_LEV VDI VCMI VCMO DUMP levels
+xlevels VDD VSS EN IB_LEV VDI VCMI VCMO DUMP levels
 
 * ROW AND COLUMN LINES
 * driven at the near end, the tile at the far end of its row or column
