@@ -47,17 +47,17 @@ iph4 pda4 0 pwl(0 0 7u 0 7.01u {1015*10n})
 ipht pdt 0 90n
 
 * ROW DRIVERS AND LINES
-* One inv_4 for each of the 64 rows. Every row line is 2.56 mm of metal 1 at 0.14 um
+* One row driver (inv_2) for each of the 64 rows. Every row line is 2.56 mm of metal 1 at 0.14 um
 * (2.3 kohm, 0.4 pF), here 64 lines in parallel in four sections, loaded by the pixels' gates.
 .subckt rowdrivers8 A Y VDRV
-x1 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x2 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x3 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x4 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x5 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x6 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x7 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
-x8 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_4
+x1 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x2 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x3 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x4 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x5 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x6 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x7 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
+x8 A 0 0 VDRV VDRV Y sky130_fd_sc_hd__inv_2
 .ends
 .subckt rowlines A S1 S2 S3 S4 VDRV
 x1 A S0 VDRV rowdrivers8
@@ -83,13 +83,13 @@ vstoff stoff_in 0 0
 xstoff stoff_in 0 0 vdrv vdrv stoff sky130_fd_sc_hd__buf_2
 
 * STEPS
-* Make-before-break as in the chain: the line that takes over rises 2.5 ns before the other
-* falls, at the drivers' inputs. The tile goes onto the dump at 3 us and off at 6 us, the whole
-* array onto it at 10 us and off at 14 us.
-vsdump sdump_in 0 pwl(0 {vdd} 2.9975u {vdd} 2.9985u 0 6.0025u 0 6.0035u {vdd}
-+ 9.9975u {vdd} 9.9985u 0 14.0025u 0 14.0035u {vdd})
-vsact sact_in 0 pwl(0 0 3.0025u 0 3.0035u {vdd} 5.9975u {vdd} 5.9985u 0
-+ 10.0025u 0 10.0035u {vdd} 13.9975u {vdd} 13.9985u 0)
+* Break before make as in the chain: the line that lets go falls 2 ns before the
+* other rises, at the drivers' inputs. The tile goes onto the dump at 3 us and off
+* at 6 us, the whole array onto it at 10 us and off at 14 us.
+vsdump sdump_in 0 pwl(0 {vdd} 3.001u {vdd} 3.002u 0 5.999u 0 6.0u {vdd}
++ 10.001u {vdd} 10.002u 0 13.999u 0 14.0u {vdd})
+vsact sact_in 0 pwl(0 0 2.999u 0 3.0u {vdd} 6.001u {vdd} 6.002u 0
++ 9.999u 0 10.0u {vdd} 14.001u {vdd} 14.002u 0)
 
 * KLU and a 5 ns largest step keep the 128 row drivers affordable. Every edge is a breakpoint.
 .option method=gear klu
