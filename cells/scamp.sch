@@ -143,14 +143,14 @@ C {lab_pin.sym} 380 1760 0 0 {name=l74 lab=SAMPLE_OFF}
 C {lab_pin.sym} 420 1790 0 1 {name=l75 lab=OUTN}
 C {lab_pin.sym} 420 1760 0 1 {name=l76 lab=VDD}
 T {as MOPP} 460 1750 0 0 0.15 0.15 {}
-T {CONTROL} -100 1900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MG1A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CONTROL, high-Vt PMOS so that the gates draw no leakage in power-down} -100 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2080 0 0 {name=MG1A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} -20 2080 0 0 {name=l78 lab=PH_SAMPLE}
 C {lab_pin.sym} 20 2110 0 1 {name=l79 lab=G1}
 C {lab_pin.sym} 20 2080 0 1 {name=l80 lab=VDD}
 T {top plates at VCMI in sample and calibration} 60 2070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=MG1B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2080 0 0 {name=MG1B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 2050 0 1 {name=l81 lab=G1}
 C {lab_pin.sym} 380 2080 0 0 {name=l82 lab=CAL}
 C {lab_pin.sym} 420 2110 0 1 {name=l83 lab=TOP_OFF}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1180 2080 0 0 {name=l90 lab=CAL}
 C {lab_pin.sym} 1220 2110 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1220 2080 0 1 {name=l92 lab=VSS}
 T {as MG1C} 1260 2070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=MG2A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2240 0 0 {name=MG2A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} -20 2240 0 0 {name=l94 lab=TOP_OFF}
 C {lab_pin.sym} 20 2270 0 1 {name=l95 lab=TOP_ON}
@@ -180,13 +180,13 @@ C {lab_pin.sym} 380 2240 0 0 {name=l98 lab=TOP_OFF}
 C {lab_pin.sym} 420 2270 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 420 2240 0 1 {name=l100 lab=VSS}
 T {as MG1C} 460 2230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2240 0 0 {name=MG3A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 2240 0 0 {name=MG3A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 2210 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 780 2240 0 0 {name=l102 lab=PH_SAMPLE}
 C {lab_pin.sym} 820 2270 0 1 {name=l103 lab=G3}
 C {lab_pin.sym} 820 2240 0 1 {name=l104 lab=VDD}
 T {buses on through both phases} 860 2230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2240 0 0 {name=MG3B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 2240 0 0 {name=MG3B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 2210 0 1 {name=l105 lab=G3}
 C {lab_pin.sym} 1180 2240 0 0 {name=l106 lab=PH_AMP}
 C {lab_pin.sym} 1220 2270 0 1 {name=l107 lab=BUS_OFF}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 380 2400 0 0 {name=l114 lab=PH_AMP}
 C {lab_pin.sym} 420 2430 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 420 2400 0 1 {name=l116 lab=VSS}
 T {as MG1C} 460 2390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MG4A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 2400 0 0 {name=MG4A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 780 2400 0 0 {name=l118 lab=BUS_OFF}
 C {lab_pin.sym} 820 2430 0 1 {name=l119 lab=BUS_ON}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l122 lab=BUS_OFF}
 C {lab_pin.sym} 1220 2430 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1220 2400 0 1 {name=l124 lab=VSS}
 T {as MG1C} 1260 2390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MG5A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2560 0 0 {name=MG5A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} -20 2560 0 0 {name=l126 lab=CAL}
 C {lab_pin.sym} 20 2590 0 1 {name=l127 lab=CALB}
@@ -252,13 +252,13 @@ C {lab_pin.sym} 380 2720 0 0 {name=l146 lab=SAMPLE_OFF}
 C {lab_pin.sym} 420 2750 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 420 2720 0 1 {name=l148 lab=VSS}
 T {as MG1C} 460 2710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2720 0 0 {name=MG8A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 2720 0 0 {name=MG8A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 2690 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 780 2720 0 0 {name=l150 lab=SAMPLE_ON}
 C {lab_pin.sym} 820 2750 0 1 {name=l151 lab=G8}
 C {lab_pin.sym} 820 2720 0 1 {name=l152 lab=VDD}
 T {outputs shorted in sample or by SHORT} 860 2710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2720 0 0 {name=MG8B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 2720 0 0 {name=MG8B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 2690 0 1 {name=l153 lab=G8}
 C {lab_pin.sym} 1180 2720 0 0 {name=l154 lab=SHORT}
 C {lab_pin.sym} 1220 2750 0 1 {name=l155 lab=SHORT_OFF}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 380 2880 0 0 {name=l162 lab=SHORT}
 C {lab_pin.sym} 420 2910 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 420 2880 0 1 {name=l164 lab=VSS}
 T {as MG1C} 460 2870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2880 0 0 {name=MG9A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 2880 0 0 {name=MG9A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 2850 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} 780 2880 0 0 {name=l166 lab=SHORT_OFF}
 C {lab_pin.sym} 820 2910 0 1 {name=l167 lab=SHORT_ON}

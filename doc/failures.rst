@@ -228,8 +228,12 @@ The stretch row ``powerdown_current`` read 140 nA at ff_hot against 50 nA
      and ff_hot (``readout_cmp``, schematic). Kept.
   3. The same change in a copy of ``scamp``, on the inverters that drive
      TOP_ON, BUS_ON and SHORT_ON: 2.1 nA for the whole chain, with 0.17 nA
-     left in ``scamp`` (development deck, schematic). ``scamp`` itself is
-     not changed yet, so the row stays in ``signoff/pending`` at 66 nA.
+     left in ``scamp`` (development deck, schematic).
+  4. pfet_01v8_hvt for every minimum-length logic PMOS of ``scamp``: 4.1 nA
+     at ff_hot, with the chain's new readout sequencer gate in place
+     (``signoff sim signoff/lattice.toml powerdown --corner ff_hot``,
+     schematic). ``readout_settle`` at ss_cold is unchanged at 0.06 mV.
+     Kept, and the stretch row is met.
 
 VCMI recovery over 100 ns at the slow corners
 ---------------------------------------------
