@@ -1,8 +1,9 @@
-readout_settle: settling of the readout through the amplifying phase, delta-reset sampling
+readout_settle: settling of the readout through the amplifying phase, delta-reset sampling, after a read of the other sign
 
 .param tamp = 1u
 .param dsig = 0.2
-.param tnext = {1.4u + tamp}
+.param prev = 1
+.param tnext = {4.4u + tamp}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -20,18 +21,24 @@ vcmo vcmo_src 0 0.9
 rcmo vcmo_src vcmo 1k
 
 * BUSES
-* Signal levels from 0.2 us, reset levels 50 ns into the amplifying phase, next pixel in the hold cycle.
-* The positive bus rises by dsig and the negative one stays, so VOUTP - VOUTN ends near 2 * dsig.
-vbusp busp_src 0 pwl(0 {1.15 - dsig} 1.27u {1.15 - dsig} 1.29u 1.15 {tnext} 1.15 {tnext + 20n} 0.9)
+* A previous read from 0 to 3 us, whose output is prev * -2 * dsig, then the
+* measured read from 3 us: signal levels from 2.4 us, reset levels 50 ns into
+* its amplifying phase, next pixel in its hold cycle. In the measured read the
+* positive bus rises by dsig and the negative one stays, so VOUTP - VOUTN ends
+* near 2 * dsig.
+vbusp busp_src 0 pwl(0 1.15 2.4u 1.15 2.42u {1.15 - dsig} 4.27u {1.15 - dsig} 4.29u 1.15
++ {tnext} 1.15 {tnext + 20n} 0.9)
 rbusp busp_src busp 25k
 cbusp busp 0 2p
-vbusn busn_src 0 pwl(0 1.15 {tnext} 1.15 {tnext + 20n} 1.0)
+vbusn busn_src 0 pwl(0 {1.15 - prev*dsig} 1.27u {1.15 - prev*dsig} 1.29u 1.15
++ {tnext} 1.15 {tnext + 20n} 1.0)
 rbusn busn_src busn 25k
 cbusn busn 0 2p
 
 * CONTROLS
-vsam sam_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.2u {vdd} 1.201u 0)
-vamp amp_src 0 pwl(0 0 1.22u 0 1.221u {vdd} {1.22u + tamp} {vdd} {1.221u + tamp} 0)
+vsam sam_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.2u {vdd} 1.201u 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
+vamp amp_src 0 pwl(0 0 1.22u 0 1.221u {vdd} 2.22u {vdd} 2.221u 0
++ 4.22u 0 4.221u {vdd} {4.22u + tamp} {vdd} {4.221u + tamp} 0)
 xbsam sam_src 0 0 vdl vdl ph_sample sky130_fd_sc_hd__buf_2
 xbamp amp_src 0 0 vdl vdl ph_amp sky130_fd_sc_hd__buf_2
 xbcal 0 0 0 vdl vdl cal sky130_fd_sc_hd__buf_2
@@ -54,26 +61,39 @@ cloadn outn 0 1p
 
 .control
 save outp outn sump sumn busp busn vdd#branch
-tran 0.5n 3u
+tran 0.5n 6u
 let vd = v(outp) - v(outn)
-meas tran vd_end find vd at=2.218u
-meas tran vd_hold find vd at=2.9u
-meas tran idd_hold avg i(vdd) from=2.6u to=2.9u
-meas tran sum_cm find v(sump) at=2.1u
-meas tran vd_early find vd at=1.26u
-meas tran vd_200 find vd at=1.5u
-meas tran vd_500 find vd at=1.8u
+meas tran vd_prev find vd at=2.9u
+meas tran vd_end find vd at=5.218u
+meas tran vd_hold find vd at=5.9u
+meas tran idd_hold avg i(vdd) from=5.6u to=5.9u
+meas tran sum_cm find v(sump) at=5.1u
+meas tran vd_early find vd at=4.26u
+meas tran vd_200 find vd at=4.5u
+meas tran vd_500 find vd at=4.8u
 set end_plot = $curplot
+
+* SAME READ AFTER A READ OF ZERO
+alterparam prev = 0
+reset
+tran 0.5n 6u
+let vd = v(outp) - v(outn)
+meas tran vd_alone find vd at=5.218u
+set alone_plot = $curplot
 
 * REFERENCE WITH A LONG AMPLIFYING PHASE
 alterparam tamp = 6u
 reset
-tran 0.5n 7.25u
+tran 0.5n 10.25u
 let vd = v(outp) - v(outn)
-meas tran vd_ref find vd at=7.2u
-let err = 1000 * abs({$end_plot}.vd_end - vd_ref)
+meas tran vd_ref find vd at=10.2u
+let err = 1000 * abs({$alone_plot}.vd_alone - vd_ref)
+let memory = 1000 * abs({$end_plot}.vd_end - {$alone_plot}.vd_alone)
 let hold = 1000 * ({$end_plot}.vd_hold - {$end_plot}.vd_end)
 echo "settle_err_mv = $&err"
+echo "memory_mv = $&memory"
+let vd_prev = {$end_plot}.vd_prev
+echo "vout_prev_v = $&vd_prev"
 let vd_end = {$end_plot}.vd_end
 echo "vout_diff_v = $&vd_end"
 echo "vout_ref_v = $&vd_ref"

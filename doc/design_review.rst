@@ -288,8 +288,9 @@ Its findings are E1 to E12.
      - medium
      - The VCMO switches are low-Vt and, after E3, about 5 kohm into 1 pF
        at ss_cold, a time constant of about 5 ns.
-     - Not run as a back-to-back read; ``readout_settle`` covers the
-       amplifying phase only. Listed in ``signoff/pending``.
+     - ``readout_settle`` reads a full-scale pixel of the other sign at the
+       3 us pace before the measured read, and prints the difference
+       (``memory_mv``, project row ``readout_memory``).
    * - E8
      - The wake agreement compares reads with different pixel histories.
      - low
