@@ -1,8 +1,10 @@
 * cap_pair: one pixel's capacitor pair under mismatch, relative difference
+* Every destination line is tied to its own polarity, so that by translation the
+* pixel carries the wiring of one whole array node on each side.
 xpix VDD 0 PD VDI DUMP SDUMP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ DUMP DUMP DUMP DUMP CP DUMP DUMP DUMP DUMP
-+ DUMP DUMP DUMP DUMP CN DUMP DUMP DUMP DUMP
++ CP CP CP CP CP CP CP CP
++ CN CN CN CN CN CN CN CN
 + CP CN VDD VDD 0 COLP COLN pixel
 
 vvdd VDD 0 {vdd}

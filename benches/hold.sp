@@ -1,8 +1,8 @@
 * hold: one pixel held at full differential for the 12.3 ms read of a 64x64 array
 xpix VDD 0 PD VDI DUMP SDUMP
 + 0 0 0 0 SP4 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ DUMP DUMP DUMP DUMP CP DUMP DUMP DUMP DUMP
-+ DUMP DUMP DUMP DUMP CN DUMP DUMP DUMP DUMP
++ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
++ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
 + CP CN RSTR RSTC 0 COLP COLN pixel
 xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
 xlevels VDD 0 IB_LEV VDI VCMI VCMO DUMP levels

@@ -6,8 +6,8 @@
 * FRONT END
 xpix VDD 0 PD VDI DUMP SDUMP
 + STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF
-+ DUMP DUMP DUMP DUMP CP DUMP DUMP DUMP DUMP
-+ DUMP DUMP DUMP DUMP CN DUMP DUMP DUMP DUMP
++ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
++ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
 + CP CN RSTR RSTC SEL COLP COLN pixel
 xcol VDD 0 COLP COLN COLSEL VBNCOL BUSP BUSN column
 xbus VDD 0 BUSP BUSN readout_bus

@@ -32,27 +32,25 @@ C {iopin.sym} -400 -120 0 0 {name=p25 lab=DP0}
 C {iopin.sym} -400 -100 0 0 {name=p26 lab=DP1}
 C {iopin.sym} -400 -80 0 0 {name=p27 lab=DP2}
 C {iopin.sym} -400 -60 0 0 {name=p28 lab=DP3}
-C {iopin.sym} -400 -40 0 0 {name=p29 lab=DP4}
-C {iopin.sym} -400 -20 0 0 {name=p30 lab=DP5}
-C {iopin.sym} -400 0 0 0 {name=p31 lab=DP6}
-C {iopin.sym} -400 20 0 0 {name=p32 lab=DP7}
-C {iopin.sym} -400 40 0 0 {name=p33 lab=DP8}
-C {iopin.sym} -400 60 0 0 {name=p34 lab=DN0}
-C {iopin.sym} -400 80 0 0 {name=p35 lab=DN1}
-C {iopin.sym} -400 100 0 0 {name=p36 lab=DN2}
-C {iopin.sym} -400 120 0 0 {name=p37 lab=DN3}
-C {iopin.sym} -400 140 0 0 {name=p38 lab=DN4}
-C {iopin.sym} -400 160 0 0 {name=p39 lab=DN5}
-C {iopin.sym} -400 180 0 0 {name=p40 lab=DN6}
-C {iopin.sym} -400 200 0 0 {name=p41 lab=DN7}
-C {iopin.sym} -400 220 0 0 {name=p42 lab=DN8}
-C {iopin.sym} -400 240 0 0 {name=p43 lab=CP}
-C {iopin.sym} -400 260 0 0 {name=p44 lab=CN}
-C {ipin.sym} -400 280 0 0 {name=p45 lab=RSTR}
-C {ipin.sym} -400 300 0 0 {name=p46 lab=RSTC}
-C {ipin.sym} -400 320 0 0 {name=p47 lab=SEL}
-C {iopin.sym} -400 340 0 0 {name=p48 lab=COLP}
-C {iopin.sym} -400 360 0 0 {name=p49 lab=COLN}
+C {iopin.sym} -400 -40 0 0 {name=p30 lab=DP5}
+C {iopin.sym} -400 -20 0 0 {name=p31 lab=DP6}
+C {iopin.sym} -400 0 0 0 {name=p32 lab=DP7}
+C {iopin.sym} -400 20 0 0 {name=p33 lab=DP8}
+C {iopin.sym} -400 40 0 0 {name=p34 lab=DN0}
+C {iopin.sym} -400 60 0 0 {name=p35 lab=DN1}
+C {iopin.sym} -400 80 0 0 {name=p36 lab=DN2}
+C {iopin.sym} -400 100 0 0 {name=p37 lab=DN3}
+C {iopin.sym} -400 120 0 0 {name=p39 lab=DN5}
+C {iopin.sym} -400 140 0 0 {name=p40 lab=DN6}
+C {iopin.sym} -400 160 0 0 {name=p41 lab=DN7}
+C {iopin.sym} -400 180 0 0 {name=p42 lab=DN8}
+C {iopin.sym} -400 200 0 0 {name=p43 lab=CP}
+C {iopin.sym} -400 220 0 0 {name=p44 lab=CN}
+C {ipin.sym} -400 240 0 0 {name=p45 lab=RSTR}
+C {ipin.sym} -400 260 0 0 {name=p46 lab=RSTC}
+C {ipin.sym} -400 280 0 0 {name=p47 lab=SEL}
+C {iopin.sym} -400 300 0 0 {name=p48 lab=COLP}
+C {iopin.sym} -400 320 0 0 {name=p49 lab=COLN}
 T {Node D sits at VDD - Vgs of whichever steering device conducts, so it does not follow the capacitors.} 0 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
@@ -82,7 +80,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=SP3}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=D}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=DP4}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=CP}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=SP4}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=D}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
@@ -127,7 +125,7 @@ C {lab_pin.sym} 280 440 0 0 {name=l54 lab=SN3}
 C {lab_pin.sym} 320 470 0 1 {name=l55 lab=D}
 C {lab_pin.sym} 320 440 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=M15 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 410 0 1 {name=l57 lab=DN4}
+C {lab_pin.sym} 620 410 0 1 {name=l57 lab=CN}
 C {lab_pin.sym} 580 440 0 0 {name=l58 lab=SN4}
 C {lab_pin.sym} 620 470 0 1 {name=l59 lab=D}
 C {lab_pin.sym} 620 440 0 1 {name=l60 lab=VSS}
@@ -179,13 +177,19 @@ C {lab_pin.sym} 1520 690 0 1 {name=l93 lab=CN}
 C {lab_pin.sym} 1480 660 0 0 {name=l94 lab=RSTC}
 C {lab_pin.sym} 1520 630 0 1 {name=l95 lab=RN}
 C {lab_pin.sym} 1520 660 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 850 0 1 {name=l97 lab=CP}
-C {lab_pin.sym} 0 910 0 1 {name=l98 lab=VSS}
-T {320 fF: 2 fF/um2 on 12.65 um square after the kit's edge bias} 40 820 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 880 0 0 {name=C2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 850 0 1 {name=l99 lab=CN}
-C {lab_pin.sym} 300 910 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+T {160 fF units, two in parallel on each node, drawn as a common-centroid 2x2; two of them equal one 12.5 um square within the kit's model} 40 800 0 0 0.12 0.12 {}
+C {lab_pin.sym} 0 850 0 1 {name=l117 lab=CP}
+C {lab_pin.sym} 0 910 0 1 {name=l118 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 880 0 0 {name=C2 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {lab_pin.sym} 150 850 0 1 {name=l119 lab=CP}
+C {lab_pin.sym} 150 910 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 880 0 0 {name=C3 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 850 0 1 {name=l121 lab=CN}
+C {lab_pin.sym} 300 910 0 1 {name=l122 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 880 0 0 {name=C4 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {lab_pin.sym} 450 850 0 1 {name=l123 lab=CN}
+C {lab_pin.sym} 450 910 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 880 0 0 {name=l102 lab=CP}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 980 {}
-L 4 80 980 -80 980 {}
-L 4 -80 980 -80 -20 {}
+L 4 80 -20 80 940 {}
+L 4 80 940 -80 940 {}
+L 4 -80 940 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -5 0 0 0.12 0.12 {}
@@ -95,68 +95,62 @@ T {DP2} -75 515 0 0 0.12 0.12 {}
 B 5 -102.5 537.5 -97.5 542.5 {name=DP3 dir=inout}
 L 4 -100 540 -80 540 {}
 T {DP3} -75 535 0 0 0.12 0.12 {}
-B 5 -102.5 557.5 -97.5 562.5 {name=DP4 dir=inout}
+B 5 -102.5 557.5 -97.5 562.5 {name=DP5 dir=inout}
 L 4 -100 560 -80 560 {}
-T {DP4} -75 555 0 0 0.12 0.12 {}
-B 5 -102.5 577.5 -97.5 582.5 {name=DP5 dir=inout}
+T {DP5} -75 555 0 0 0.12 0.12 {}
+B 5 -102.5 577.5 -97.5 582.5 {name=DP6 dir=inout}
 L 4 -100 580 -80 580 {}
-T {DP5} -75 575 0 0 0.12 0.12 {}
-B 5 -102.5 597.5 -97.5 602.5 {name=DP6 dir=inout}
+T {DP6} -75 575 0 0 0.12 0.12 {}
+B 5 -102.5 597.5 -97.5 602.5 {name=DP7 dir=inout}
 L 4 -100 600 -80 600 {}
-T {DP6} -75 595 0 0 0.12 0.12 {}
-B 5 -102.5 617.5 -97.5 622.5 {name=DP7 dir=inout}
+T {DP7} -75 595 0 0 0.12 0.12 {}
+B 5 -102.5 617.5 -97.5 622.5 {name=DP8 dir=inout}
 L 4 -100 620 -80 620 {}
-T {DP7} -75 615 0 0 0.12 0.12 {}
-B 5 -102.5 637.5 -97.5 642.5 {name=DP8 dir=inout}
+T {DP8} -75 615 0 0 0.12 0.12 {}
+B 5 -102.5 637.5 -97.5 642.5 {name=DN0 dir=inout}
 L 4 -100 640 -80 640 {}
-T {DP8} -75 635 0 0 0.12 0.12 {}
-B 5 -102.5 657.5 -97.5 662.5 {name=DN0 dir=inout}
+T {DN0} -75 635 0 0 0.12 0.12 {}
+B 5 -102.5 657.5 -97.5 662.5 {name=DN1 dir=inout}
 L 4 -100 660 -80 660 {}
-T {DN0} -75 655 0 0 0.12 0.12 {}
-B 5 -102.5 677.5 -97.5 682.5 {name=DN1 dir=inout}
+T {DN1} -75 655 0 0 0.12 0.12 {}
+B 5 -102.5 677.5 -97.5 682.5 {name=DN2 dir=inout}
 L 4 -100 680 -80 680 {}
-T {DN1} -75 675 0 0 0.12 0.12 {}
-B 5 -102.5 697.5 -97.5 702.5 {name=DN2 dir=inout}
+T {DN2} -75 675 0 0 0.12 0.12 {}
+B 5 -102.5 697.5 -97.5 702.5 {name=DN3 dir=inout}
 L 4 -100 700 -80 700 {}
-T {DN2} -75 695 0 0 0.12 0.12 {}
-B 5 -102.5 717.5 -97.5 722.5 {name=DN3 dir=inout}
+T {DN3} -75 695 0 0 0.12 0.12 {}
+B 5 -102.5 717.5 -97.5 722.5 {name=DN5 dir=inout}
 L 4 -100 720 -80 720 {}
-T {DN3} -75 715 0 0 0.12 0.12 {}
-B 5 -102.5 737.5 -97.5 742.5 {name=DN4 dir=inout}
+T {DN5} -75 715 0 0 0.12 0.12 {}
+B 5 -102.5 737.5 -97.5 742.5 {name=DN6 dir=inout}
 L 4 -100 740 -80 740 {}
-T {DN4} -75 735 0 0 0.12 0.12 {}
-B 5 -102.5 757.5 -97.5 762.5 {name=DN5 dir=inout}
+T {DN6} -75 735 0 0 0.12 0.12 {}
+B 5 -102.5 757.5 -97.5 762.5 {name=DN7 dir=inout}
 L 4 -100 760 -80 760 {}
-T {DN5} -75 755 0 0 0.12 0.12 {}
-B 5 -102.5 777.5 -97.5 782.5 {name=DN6 dir=inout}
+T {DN7} -75 755 0 0 0.12 0.12 {}
+B 5 -102.5 777.5 -97.5 782.5 {name=DN8 dir=inout}
 L 4 -100 780 -80 780 {}
-T {DN6} -75 775 0 0 0.12 0.12 {}
-B 5 -102.5 797.5 -97.5 802.5 {name=DN7 dir=inout}
+T {DN8} -75 775 0 0 0.12 0.12 {}
+B 5 -102.5 797.5 -97.5 802.5 {name=CP dir=inout}
 L 4 -100 800 -80 800 {}
-T {DN7} -75 795 0 0 0.12 0.12 {}
-B 5 -102.5 817.5 -97.5 822.5 {name=DN8 dir=inout}
+T {CP} -75 795 0 0 0.12 0.12 {}
+B 5 -102.5 817.5 -97.5 822.5 {name=CN dir=inout}
 L 4 -100 820 -80 820 {}
-T {DN8} -75 815 0 0 0.12 0.12 {}
-B 5 -102.5 837.5 -97.5 842.5 {name=CP dir=inout}
+T {CN} -75 815 0 0 0.12 0.12 {}
+B 5 -102.5 837.5 -97.5 842.5 {name=RSTR dir=in}
 L 4 -100 840 -80 840 {}
-T {CP} -75 835 0 0 0.12 0.12 {}
-B 5 -102.5 857.5 -97.5 862.5 {name=CN dir=inout}
+T {RSTR} -75 835 0 0 0.12 0.12 {}
+B 5 -102.5 857.5 -97.5 862.5 {name=RSTC dir=in}
 L 4 -100 860 -80 860 {}
-T {CN} -75 855 0 0 0.12 0.12 {}
-B 5 -102.5 877.5 -97.5 882.5 {name=RSTR dir=in}
+T {RSTC} -75 855 0 0 0.12 0.12 {}
+B 5 -102.5 877.5 -97.5 882.5 {name=SEL dir=in}
 L 4 -100 880 -80 880 {}
-T {RSTR} -75 875 0 0 0.12 0.12 {}
-B 5 -102.5 897.5 -97.5 902.5 {name=RSTC dir=in}
+T {SEL} -75 875 0 0 0.12 0.12 {}
+B 5 -102.5 897.5 -97.5 902.5 {name=COLP dir=inout}
 L 4 -100 900 -80 900 {}
-T {RSTC} -75 895 0 0 0.12 0.12 {}
-B 5 -102.5 917.5 -97.5 922.5 {name=SEL dir=in}
+T {COLP} -75 895 0 0 0.12 0.12 {}
+B 5 -102.5 917.5 -97.5 922.5 {name=COLN dir=inout}
 L 4 -100 920 -80 920 {}
-T {SEL} -75 915 0 0 0.12 0.12 {}
-B 5 -102.5 937.5 -97.5 942.5 {name=COLP dir=inout}
-L 4 -100 940 -80 940 {}
-T {COLP} -75 935 0 0 0.12 0.12 {}
-B 5 -102.5 957.5 -97.5 962.5 {name=COLN dir=inout}
-L 4 -100 960 -80 960 {}
-T {COLN} -75 955 0 0 0.12 0.12 {}
+T {COLN} -75 915 0 0 0.12 0.12 {}
 T {@symname} -30 -40 0 0 0.2 0.2 {}
-T {@name} -30 985 0 0 0.2 0.2 {}
+T {@name} -30 945 0 0 0.2 0.2 {}
