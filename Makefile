@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic stim test lap signoff clean
+.PHONY: all netlists logic layout picture stim test lap signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,21 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# the pixel's GDS, drawn by Magic in batch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# the committed picture of the layout
+picture: build/layout/pixel.gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/pixel.gds doc/pixel_layout.png
 
 logic: build/logic/trim_sar.vvp
 

@@ -1,0 +1,536 @@
+# Magic batch script: draws the Lattice pixel and writes build/layout/pixel.gds.
+# Coordinates are in um from the cell's lower left corner.
+
+drc off
+locking disable
+load pixel -silent
+select top cell
+snap user
+
+# FLOORPLAN
+set pitch 40.0
+set axis 20.0                 ;# N wiring is the P wiring mirrored about x = axis ...
+set dy 0.88                   ;# ... and raised by two band lines
+
+# steering channel, met2, bottom to top
+set channel_y0 7.11
+set channel_step 0.36
+set channel_lines {VSS RSTR SDUMP SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0
+                   SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0 SEL VDD}
+
+# steering row: device origins, P row at row_y, N row at row_y + dy
+set row_y 17.565
+set row_x {9.6 10.8 12.0 13.2 14.4 15.6 16.8 18.0 19.2}
+set row_p {6 7 8 3 4 5 0 1 2}   ;# steering index k of the P device at each place
+
+# capacitor 2x2, mirrored about the axis: CP at upper west and lower east
+set cap_w 8.79                 ;# two 160 fF units make one 320 fF capacitor
+set cap_x [list 14.935 25.065] ;# west and east unit centres; the east units are flipped
+set cap_y [list 25.355 35.155] ;# lower and upper rows
+set drop_tl 8.2                ;# CP drop from the upper west unit, on up as the CP spine
+set drop_br 32.5               ;# CP drop from the lower east unit
+set strap_tl 32.1              ;# heights of the top-plate straps of the P units
+set strap_br 22.2
+
+# P verticals in the west corridor, met3 between VSS shields
+set col_shield {0.35 1.75 3.15}
+set col_a 1.05                 ;# DP1 from the north edge, CP from the south edge
+set col_b 2.45                 ;# CP from the north edge, DP7 from the south edge
+
+# met4 lines of the west corridor; the east corridor has COLN, VDD and DUMP
+# at the mirrored places of COLP, VDD and RSTC
+set line_colp 3.95
+set line_vdd 4.65
+set line_rstc 5.35
+set line_vdi 6.05
+
+# destination band, met2 under the lower capacitor row: shields on even lines
+set band_y0 20.95
+set band_step 0.44
+set band_lines 25
+
+# ---------------------------------------------------------------- HELPERS
+
+proc um {v} { return "${v}um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A via with its metal pads, centred on (x, y). The lower pad is long in y
+# and the upper one long in x, for a vertical wire landing on a horizontal one;
+# "turned" swaps them.
+proc via {kind x y {turned 0}} {
+    switch $kind {
+        mcon { set cut {viali 0.085 0.085}; set lower {li 0.085 0.085};     set upper {metal1 0.145 0.145} }
+        v1   { set cut {via1 0.13 0.13};    set lower {metal1 0.13 0.16};   set upper {metal2 0.16 0.13} }
+        v2   { set cut {via2 0.14 0.14};    set lower {metal2 0.185 0.14};  set upper {metal3 0.165 0.185} }
+        v3   { set cut {via3 0.16 0.16};    set lower {metal3 0.19 0.32};   set upper {metal4 0.19 0.19} }
+    }
+    foreach pad [list $lower $upper $cut] {
+        lassign $pad layer hx hy
+        if {$turned} { lassign [list $hy $hx] hx hy }
+        rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+}
+
+proc place {def orient x y name} {
+    getcell $def $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# mirror of a P coordinate into the N half
+proc mx {x} { global pitch; return [expr {$pitch - $x}] }
+
+proc channel_y {name} {
+    global channel_y0 channel_step channel_lines
+    return [expr {$channel_y0 + $channel_step * [lsearch -exact $channel_lines $name]}]
+}
+
+proc band_y {line} {
+    global band_y0 band_step
+    return [expr {$band_y0 + $band_step * $line}]
+}
+
+# ---------------------------------------------------------------- DEVICES
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 steer w 0.42 l 4 nf 1 m 1 \
+    guard 0 topc 1 botc 0 viasrc 0
+set steer [instance list celldef steer]
+delete
+
+# Steering devices turned so that node D is at the bottom (li only), the
+# destination drain at the top (met1) and the gate contact on the side.
+# P devices have the gate on the east, their N images on the west.
+set i 0
+foreach x $row_x k $row_p {
+    place $steer 90 $x $row_y sp$k
+    set n [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
+    place $steer 90h [mx $x] [expr {$row_y + $dy}] sn$n
+    incr i
+}
+
+# ---------------------------------------------------------------- CHANNEL
+
+foreach name $channel_lines {
+    set y [channel_y $name]
+    rect metal2 0 [expr {$y - 0.07}] $pitch [expr {$y + 0.07}]
+}
+
+# ---------------------------------------------------------------- NODE D
+
+# one li strap under the sources, stepped by dy at the axis
+set d_low [expr {$row_y - 2.40}]
+set d_high [expr {$row_y - 2.23}]
+rect li [expr {[lindex $row_x 0] - 0.385}] $d_low [expr {$axis - 0.085}] $d_high
+rect li [expr {$axis - 0.085}] $d_low [expr {$axis + 0.085}] [expr {$d_high + $dy}]
+rect li [expr {$axis - 0.085}] [expr {$d_low + $dy}] [expr {[mx [lindex $row_x 0]] + 0.385}] [expr {$d_high + $dy}]
+
+# ---------------------------------------------------------------- GATE STUBS
+
+foreach x $row_x k $row_p {
+    set n [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
+    set yp [channel_y SP$k]
+    rect metal1 [expr {$x + 0.215}] [expr {$yp - 0.13}] [expr {$x + 0.445}] [expr {$row_y - 1.9}]
+    via v1 [expr {$x + 0.33}] $yp
+    set yn [channel_y SN$n]
+    set xn [mx $x]
+    rect metal1 [expr {$xn - 0.445}] [expr {$yn - 0.13}] [expr {$xn - 0.215}] [expr {$row_y + $dy - 1.9}]
+    via v1 [expr {$xn - 0.33}] $yn
+}
+
+# ---------------------------------------------------------------- BAND
+
+# Every P shape below has an N image: mirrored about the axis and raised by
+# dy, which is two band lines. The band keeps a VSS shield between any two
+# destination tracks.
+proc band_seg {x1 x2 line} {
+    global dy
+    foreach {a b y} [list $x1 $x2 [band_y $line] [mx $x2] [mx $x1] [expr {[band_y $line] + $dy}]] {
+        rect metal2 $a [expr {$y - 0.07}] $b [expr {$y + 0.07}]
+    }
+}
+
+# destination drain of a steering device up to its track; the drain of a
+# through line goes on up to the line's upper track and so changes its track
+proc band_drain {x lines} {
+    global row_y dy
+    set xd [expr {$x - 0.155}]
+    foreach {xx shift} [list $xd 0 [mx $xd] $dy] {
+        set top [expr {[band_y [lindex $lines end]] + $shift}]
+        rect metal1 [expr {$xx - 0.07}] [expr {$row_y + $shift + 2.0}] [expr {$xx + 0.07}] $top
+        foreach line $lines {
+            via v1 $xx [expr {[band_y $line] + $shift}]
+        }
+    }
+}
+
+# met1 shield between neighbouring drains, tied to every band shield
+proc band_shield {x} {
+    global row_y dy band_lines
+    foreach {xx shift} [list $x 0 [mx $x] $dy] {
+        rect metal1 [expr {$xx - 0.07}] [expr {[band_y -2] + $shift - 0.13}] [expr {$xx + 0.07}] [expr {[band_y [expr {$band_lines - 1}]] + $shift}]
+        for {set line 0} {$line < $band_lines} {incr line 2} {
+            via v1 $xx [expr {[band_y $line] + $shift}]
+        }
+    }
+}
+
+for {set line 0} {$line < $band_lines} {incr line 2} {
+    set y [band_y $line]
+    rect metal2 0 [expr {$y - 0.07}] $pitch [expr {$y + 0.07}]
+}
+# The N row sits dy higher, just under the lowest shield. A shield over the
+# P row gives the P drains the same neighbourhood.
+set y [band_y -2]
+rect metal2 [expr {[lindex $row_x 0] - 0.6}] [expr {$y - 0.07}] [expr {$axis - 0.3}] [expr {$y + 0.07}]
+foreach x [lrange $row_x 0 end-1] {
+    via v1 [expr {$x + 0.445}] $y
+}
+
+# P tracks, top to bottom s1 to s6: west net | east net
+#   s1 DP1 | DP2    s2 CP  | DP5    s3 DP7 | DP8
+#   s4 DP0 | DP1    s5 DP3 | CP     s6 DP6 | DP7
+# The through nets change track on the drains of SP1, SP4 and SP7.
+array set slot {1 21 2 17 3 13 4 9 5 5 6 1}
+proc drain_x {k} {
+    global row_x row_p
+    return [expr {[lindex $row_x [lsearch -exact $row_p $k]] - 0.155}]
+}
+foreach {s west east ends starts} {1 DP1 DP2 1 2  2 CP DP5 4 5  3 DP7 DP8 7 8
+                                   4 DP0 DP1 0 1  5 DP3 CP 3 4  6 DP6 DP7 6 7} {
+    band_seg 0 [expr {[drain_x $ends] + 0.16}] $slot($s)
+    band_seg [expr {[drain_x $starts] - 0.16}] $pitch $slot($s)
+}
+
+foreach x $row_x k $row_p {
+    band_drain $x [dict get {0 9 1 {9 21} 2 21 3 5 4 {5 17} 5 17 6 1 7 {1 13} 8 13} $k]
+}
+foreach x [lrange $row_x 0 end-1] {
+    band_shield [expr {$x + 0.445}]
+}
+
+# ---------------------------------------------------------------- CAPACITORS
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $cap_w l $cap_w nx 1 ny 1 ccov 20
+set unit [instance list celldef unit]
+delete
+
+# The units of a column share the bottom-plate contact column between the
+# columns. Their top plates leave the block sideways, each to its own net.
+place $unit 0 [lindex $cap_x 0] [lindex $cap_y 1] c_tl
+place $unit h [lindex $cap_x 1] [lindex $cap_y 1] c_tr
+place $unit 0 [lindex $cap_x 0] [lindex $cap_y 0] c_bl
+place $unit h [lindex $cap_x 1] [lindex $cap_y 0] c_br
+
+# one VSS sheet under the four units, tied to the band shields between the columns
+rect metal3 [expr {[lindex $cap_x 0] - 5.325}] [expr {[lindex $cap_y 0] + 4.595}] \
+    [expr {[lindex $cap_x 1] + 5.325}] [expr {[lindex $cap_y 1] - 4.595}]
+for {set line 0} {$line < $band_lines} {incr line 2} {
+    via v2 $axis [band_y $line]
+}
+
+# top-plate straps (met4) and drops (met3) to the band, P and their N images
+proc cap_drop {x_plate x_drop y_strap line} {
+    global dy
+    foreach {xp xd y yt} [list $x_plate $x_drop $y_strap [band_y $line] \
+                               [mx $x_plate] [mx $x_drop] [expr {$y_strap + $dy}] [expr {[band_y $line] + $dy}]] {
+        set x1 [expr {min($xp, $xd)}]
+        set x2 [expr {max($xp, $xd)}]
+        rect metal4 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        via v3 $xd $y
+        rect metal3 [expr {$xd - 0.19}] [expr {min($yt, $y)}] [expr {$xd + 0.19}] [expr {max($yt, $y)}]
+        via v2 $xd $yt
+    }
+}
+cap_drop [expr {[lindex $cap_x 0] - 1.4}] $drop_tl $strap_tl $slot(2)
+cap_drop [expr {[lindex $cap_x 1] + 1.4}] $drop_br $strap_br $slot(5)
+
+# ---------------------------------------------------------------- VERTICALS
+
+# A vertical leaves the north or south edge and stops on its track. The N
+# image of a vertical keeps its length but is clipped to the cell, so its
+# south part starts at the edge and its north part ends dy short of it.
+proc vertical {x y1 y2 line} {
+    global dy pitch
+    foreach {xx shift} [list $x 0 [mx $x] $dy] {
+        set a [expr {max(0.0, $y1 + $shift)}]
+        set b [expr {min($pitch, $y2 + $shift)}]
+        if {$y1 == 0} { set a 0 }
+        if {$y2 == $pitch} { set b $pitch }
+        rect metal3 [expr {$xx - 0.15}] $a [expr {$xx + 0.15}] $b
+        via v2 $xx [expr {[band_y $line] + $shift}]
+    }
+}
+vertical $col_a [band_y $slot(1)] $pitch $slot(1)
+vertical $col_a 0 [band_y $slot(2)] $slot(2)
+vertical $col_b [band_y $slot(2)] $pitch $slot(2)
+vertical $col_b 0 [band_y $slot(3)] $slot(3)
+
+foreach x $col_shield {
+    foreach xx [list $x [mx $x]] {
+        rect metal3 [expr {$xx - 0.15}] 0 [expr {$xx + 0.15}] $pitch
+        via v2 $xx [channel_y VSS]
+        for {set line 0} {$line < $band_lines} {incr line 2} {
+            via v2 $xx [band_y $line]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- READ AND RESET
+
+# The devices on CP (follower gate, reset drain) sit by the upper west unit,
+# their images on CN by the upper east unit; so do the select switch and the
+# row reset device, lower down the corridor.
+proc rect_pn {layer x1 y1 x2 y2} {
+    global dy
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [mx $x2] [expr {$y1 + $dy}] [mx $x1] [expr {$y2 + $dy}]
+}
+proc via_pn {kind x y {turned 0}} {
+    global dy
+    via $kind $x $y $turned
+    via $kind [mx $x] [expr {$y + $dy}] $turned
+}
+proc place_pn {def x y name_p name_n} {
+    global dy
+    place $def 0 $x $y $name_p
+    place $def h [mx $x] [expr {$y + $dy}] $name_n
+}
+# a stack of vias from met1 up to met4
+proc stack_pn {x y {top 4}} {
+    via_pn v1 $x $y 1
+    via_pn v2 $x $y
+    if {$top == 4} { via_pn v3 $x $y }
+}
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 follower w 1 l 0.5 nf 1 m 1 guard 1
+set follower [instance list celldef follower]
+delete
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt reset w 0.42 l 1 nf 1 m 1 guard 1
+set reset [instance list celldef reset]
+delete
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt select w 4 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1
+set select [instance list celldef select]
+delete
+
+set follower_at {7.4 34.0}
+set column_reset_at {7.6 37.3}
+set select_at {6.6 17.7}
+set row_reset_at {7.4 4.8}
+set x_fp 6.27                  ;# follower source down to the select switch, met1
+set x_rp 6.8                   ;# row reset to column reset, met3
+
+place_pn $follower {*}$follower_at m25 m27
+place_pn $reset {*}$column_reset_at m22 m24
+place_pn $select {*}$select_at m26 m28
+place_pn $reset {*}$row_reset_at m21 m23
+
+# CP spine on from the upper west strap to the column reset drain
+lassign $follower_at fx fy
+lassign $column_reset_at cx cy
+rect_pn metal3 [expr {$drop_tl - 0.19}] $strap_tl [expr {$drop_tl + 0.19}] [expr {$cy + 0.25}]
+# follower gate
+rect_pn metal1 [expr {$fx - 0.23}] [expr {$fy - 0.89}] [expr {$drop_tl + 0.13}] [expr {$fy - 0.66}]
+via_pn v1 $drop_tl [expr {$fy - 0.775}] 1
+via_pn v2 $drop_tl [expr {$fy - 0.775}]
+# column reset drain
+stack_pn [expr {$cx + 0.645}] $cy 3
+
+# RP from the column reset source down to the row reset drain
+lassign $row_reset_at rx ry
+stack_pn [expr {$cx - 0.645}] $cy 3
+rect_pn metal3 [expr {$x_rp - 0.15}] [expr {$ry - 0.2}] [expr {$x_rp + 0.15}] [expr {$cy + 0.2}]
+rect_pn metal3 [expr {$cx - 0.81}] [expr {$cy - 0.2}] [expr {$x_rp + 0.15}] [expr {$cy + 0.2}]
+stack_pn [expr {$rx + 0.645}] $ry 3
+rect_pn metal3 [expr {$x_rp - 0.15}] [expr {$ry - 0.2}] [expr {$rx + 0.81}] [expr {$ry + 0.2}]
+
+# FP from the follower source down to the select drain
+lassign $select_at sx sy
+rect_pn metal1 [expr {$x_fp - 0.07}] $sy [expr {$x_fp + 0.07}] [expr {$fy + 0.2}]
+rect_pn metal1 [expr {$x_fp - 0.07}] [expr {$fy - 0.07}] [expr {$fx - 0.4}] [expr {$fy + 0.2}]
+rect_pn metal1 [expr {$x_fp - 0.07}] [expr {$sy - 0.3}] [expr {$sx - 0.2}] [expr {$sy + 0.3}]
+
+# VDD to the follower drain and to the row reset source, met2 to the met4 line
+proc to_line {x y line} {
+    rect_pn metal2 [expr {min($x, $line)}] [expr {$y - 0.13}] [expr {max($x, $line)}] [expr {$y + 0.13}]
+    via_pn v2 $line $y
+    via_pn v3 $line $y
+}
+via_pn v1 [expr {$fx + 0.395}] [expr {$fy + 0.3}] 1
+to_line [expr {$fx + 0.395}] [expr {$fy + 0.3}] $line_vdd
+via_pn v1 [expr {$rx - 0.645}] $ry 1
+to_line [expr {$rx - 0.645}] $ry $line_vdd
+
+# select source to the column line
+via_pn v1 [expr {$sx + 0.22}] [expr {$sy + 0.8}] 1
+to_line [expr {$sx + 0.22}] [expr {$sy + 0.8}] $line_colp
+
+# ---------------------------------------------------------------- CORRIDOR LINES
+
+foreach x [list $line_colp $line_vdd $line_rstc $line_vdi [mx $line_colp] [mx $line_vdd] [mx $line_rstc]] {
+    rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $pitch
+}
+set line_dump [mx $line_rstc]
+
+# channel VDD line to the met4 VDD lines
+foreach x [list $line_vdd [mx $line_vdd]] {
+    via v2 $x [channel_y VDD]
+    via v3 $x [channel_y VDD]
+}
+
+# select gates down to SEL, row reset gates up to RSTR
+foreach {x y} [list $sx $sy [mx $sx] [expr {$sy + $dy}]] {
+    rect metal1 [expr {$x - 0.145}] [expr {[channel_y SEL] - 0.13}] [expr {$x + 0.145}] [expr {$y - 2.16}]
+    via v1 $x [channel_y SEL]
+}
+foreach {x y} [list $rx $ry [mx $rx] [expr {$ry + $dy}]] {
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 0.415}] [expr {$x + 0.145}] [expr {[channel_y RSTR] + 0.13}]
+    via v1 $x [channel_y RSTR]
+}
+
+# column reset gates: the west one straight to RSTC, the east one by a met1
+# branch along the top edge of the cell, clear of the capacitors
+via v1 $cx [expr {$cy + 0.53}] 1
+rect metal2 $line_rstc [expr {$cy + 0.4}] $cx [expr {$cy + 0.66}]
+via v2 $line_rstc [expr {$cy + 0.53}]
+via v3 $line_rstc [expr {$cy + 0.53}]
+set y_branch 39.9
+rect metal1 [expr {$line_rstc - 0.07}] [expr {$y_branch - 0.07}] [expr {[mx $cx] + 0.115}] [expr {$y_branch + 0.07}]
+rect metal1 [expr {[mx $cx] - 0.115}] [expr {$cy + $dy + 0.5}] [expr {[mx $cx] + 0.115}] [expr {$y_branch + 0.07}]
+rect metal1 [expr {$line_rstc - 0.13}] 39.5 [expr {$line_rstc + 0.13}] [expr {$y_branch + 0.07}]
+via v1 $line_rstc 39.6
+via v2 $line_rstc 39.6
+via v3 $line_rstc 39.6
+
+# ---------------------------------------------------------------- DI, DUMP AND TIES
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 injection w 1 l 1 nf 1 m 1 \
+    guard 0 topc 1 botc 0 viasrc 0
+set injection [instance list celldef injection]
+delete
+
+# DI at the west end of the row: drain on node D, source up to PD
+set ix 8.0
+set iy [expr {$row_y - 1.615}]
+place $injection 90h $ix $iy m1
+rect li [expr {$ix - 0.365}] [expr {$row_y - 2.40}] [expr {[lindex $row_x 0] - 0.385}] [expr {$row_y - 2.23}]
+via v1 [expr {$ix - 0.62}] $iy
+rect metal2 $line_vdi [expr {$iy - 0.13}] [expr {$ix - 0.62}] [expr {$iy + 0.13}]
+via v2 $line_vdi $iy
+via v3 $line_vdi $iy
+set x_pd 8.7
+via v1 8.5 [expr {$iy + 0.645}] 1
+via v2 8.5 [expr {$iy + 0.645}]
+rect metal3 8.5 [expr {$iy + 0.48}] $x_pd [expr {$iy + 0.81}]
+rect metal3 [expr {$x_pd - 0.15}] 3.0 [expr {$x_pd + 0.15}] [expr {$iy + 0.81}]
+
+# dump device at the east end of the N row, drain to DUMP
+set dump_x [mx 8.4]
+place $steer 90h $dump_x [expr {$row_y + $dy}] m20
+rect li [expr {[mx [lindex $row_x 0]] + 0.385}] [expr {$row_y + $dy - 2.40}] [expr {$dump_x + 0.385}] [expr {$row_y + $dy - 2.23}]
+rect metal1 [expr {$dump_x - 0.445}] [expr {[channel_y SDUMP] - 0.13}] [expr {$dump_x - 0.215}] [expr {$row_y + $dy - 1.9}]
+via v1 [expr {$dump_x - 0.33}] [channel_y SDUMP]
+set y_dump [expr {$row_y + $dy + 2.145}]
+via v1 [expr {$dump_x + 0.155}] $y_dump
+rect metal2 [expr {$dump_x + 0.155}] [expr {$y_dump - 0.13}] $line_dump [expr {$y_dump + 0.13}]
+via v2 $line_dump $y_dump
+via v3 $line_dump $y_dump
+
+# substrate tap between the P and N rows, tied to the bottom band shield
+set tap_y 20.1
+rect psd [expr {$axis - 0.15}] [expr {$tap_y - 0.45}] [expr {$axis + 0.15}] [expr {$tap_y + 0.45}]
+rect psc [expr {$axis - 0.085}] [expr {$tap_y - 0.085}] [expr {$axis + 0.085}] [expr {$tap_y + 0.085}]
+rect li [expr {$axis - 0.085}] [expr {$tap_y - 0.25}] [expr {$axis + 0.085}] [expr {$tap_y + 0.25}]
+via mcon $axis $tap_y
+rect metal1 [expr {$axis - 0.13}] $tap_y [expr {$axis + 0.13}] [band_y 0]
+via v1 $axis [band_y 0]
+
+# follower guard rings to VSS, reset guard rings (n-wells) to VDD
+via_pn mcon [expr {$fx - 0.4}] [expr {$fy - 1.285}]
+rect_pn metal1 [expr {$fx - 0.53}] [band_y 24] [expr {$fx - 0.27}] [expr {$fy - 1.2}]
+via_pn v1 [expr {$fx - 0.4}] [band_y 24]
+foreach {x y} [list $cx $cy $rx $ry] {
+    set y [expr {$y - 0.55}]
+    via_pn mcon [expr {$x - 1.215}] $y
+    via_pn v1 [expr {$x - 1.215}] $y 1
+    to_line [expr {$x - 1.215}] $y $line_vdd
+}
+
+# ---------------------------------------------------------------- PORTS
+
+# name of the N image of a P net: k mirrors east-west, CP becomes CN
+proc image_of {net} {
+    if {$net eq "CP"} { return CN }
+    set k [string index $net end]
+    set k [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
+    return DN$k
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+proc edge_pins {name layer y half} {
+    global pitch
+    pin $name $layer 0 [expr {$y - $half}] 0.1 [expr {$y + $half}]
+    pin $name $layer [expr {$pitch - 0.1}] [expr {$y - $half}] $pitch [expr {$y + $half}]
+}
+proc end_pins {name layer x half {ends {0 1}}} {
+    global pitch
+    if {0 in $ends} { pin $name $layer [expr {$x - $half}] 0 [expr {$x + $half}] 0.1 }
+    if {1 in $ends} { pin $name $layer [expr {$x - $half}] [expr {$pitch - 0.1}] [expr {$x + $half}] $pitch }
+}
+
+# row lines and the band
+foreach name $channel_lines {
+    edge_pins $name metal2 [channel_y $name] 0.07
+}
+for {set line 0} {$line < $band_lines} {incr line 2} {
+    edge_pins VSS metal2 [band_y $line] 0.07
+}
+array set west_net {1 DP1 2 CP 3 DP7 4 DP0 5 DP3 6 DP6}
+array set east_net {1 DP2 2 DP5 3 DP8 4 DP1 5 CP 6 DP7}
+foreach s {1 2 3 4 5 6} {
+    set y [band_y $slot($s)]
+    pin $west_net($s) metal2 0 [expr {$y - 0.07}] 0.1 [expr {$y + 0.07}]
+    pin $east_net($s) metal2 [expr {$pitch - 0.1}] [expr {$y - 0.07}] $pitch [expr {$y + 0.07}]
+    set y [expr {$y + $dy}]
+    pin [image_of $east_net($s)] metal2 0 [expr {$y - 0.07}] 0.1 [expr {$y + 0.07}]
+    pin [image_of $west_net($s)] metal2 [expr {$pitch - 0.1}] [expr {$y - 0.07}] $pitch [expr {$y + 0.07}]
+}
+
+# column lines and verticals
+foreach {net x ends} [list DP1 $col_a 1 CP $col_a 0 CP $col_b 1 DP7 $col_b 0] {
+    end_pins $net metal3 $x 0.15 $ends
+    end_pins [image_of $net] metal3 [mx $x] 0.15 $ends
+}
+foreach x $col_shield {
+    end_pins VSS metal3 $x 0.15
+    end_pins VSS metal3 [mx $x] 0.15
+}
+end_pins COLP metal4 $line_colp 0.2
+end_pins COLN metal4 [mx $line_colp] 0.2
+end_pins VDD metal4 $line_vdd 0.2
+end_pins VDD metal4 [mx $line_vdd] 0.2
+end_pins RSTC metal4 $line_rstc 0.2
+end_pins VDI metal4 $line_vdi 0.2
+end_pins DUMP metal4 $line_dump 0.2
+pin PD metal3 [expr {$x_pd - 0.15}] 3.0 [expr {$x_pd + 0.15}] 3.3
+
+# node D, for probes
+box [um [expr {[lindex $row_x 0]}]] [um [expr {$row_y - 2.40}]] [um [expr {[lindex $row_x 0] + 0.1}]] [um [expr {$row_y - 2.23}]]
+label D c li
+
+# ---------------------------------------------------------------- OUTPUT
+
+select top cell
+file mkdir build/layout
+gds write build/layout/pixel.gds
+quit -noprompt
