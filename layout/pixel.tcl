@@ -13,14 +13,14 @@ set axis 20.0                 ;# N wiring is the P wiring mirrored about x = axi
 set dy 0.88                   ;# ... and raised by two band lines
 
 # steering channel, met2, bottom to top
-set channel_y0 7.11
+set channel_y0 6.75
 set channel_step 0.36
 set channel_lines {VSS RSTR SDUMP SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0
-                   SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0 SEL VDD}
+                   SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0 SEL VDD VDI}
 
 # steering row: device origins, P row at row_y, N row at row_y + dy
 set row_y 17.565
-set row_x {9.6 10.8 12.0 13.2 14.4 15.6 16.8 18.0 19.2}
+set row_x {8.9 10.1 11.3 12.5 13.7 14.9 16.1 17.3 18.5}
 set row_p {6 7 8 3 4 5 0 1 2}   ;# steering index k of the P device at each place
 
 # capacitor 2x2, mirrored about the axis: CP at upper west and lower east
@@ -42,7 +42,6 @@ set col_b 2.45                 ;# CP from the north edge, DP7 from the south edg
 set line_colp 3.95
 set line_vdd 4.65
 set line_rstc 5.35
-set line_vdi 6.05
 
 # destination band, met2 under the lower capacitor row: shields on even lines
 set band_y0 20.95
@@ -93,6 +92,28 @@ proc band_y {line} {
     return [expr {$band_y0 + $band_step * $line}]
 }
 
+proc rect_pn {layer x1 y1 x2 y2} {
+    global dy
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [mx $x2] [expr {$y1 + $dy}] [mx $x1] [expr {$y2 + $dy}]
+}
+proc via_pn {kind x y {turned 0}} {
+    global dy
+    via $kind $x $y $turned
+    via $kind [mx $x] [expr {$y + $dy}] $turned
+}
+proc place_pn {def x y name_p name_n} {
+    global dy
+    place $def 0 $x $y $name_p
+    place $def h [mx $x] [expr {$y + $dy}] $name_n
+}
+# a stack of vias from met1 up to met4
+proc stack_pn {x y {top 4}} {
+    via_pn v1 $x $y 1
+    via_pn v2 $x $y
+    if {$top == 4} { via_pn v3 $x $y }
+}
+
 # ---------------------------------------------------------------- DEVICES
 
 box 0 0 0 0
@@ -121,12 +142,25 @@ foreach name $channel_lines {
 
 # ---------------------------------------------------------------- NODE D
 
-# one li strap under the sources, stepped by dy at the axis
+# One li strap under the sources of each row. The DI device sits on the
+# axis between the rows, its drain on the P strap and a step up to the N one.
 set d_low [expr {$row_y - 2.40}]
 set d_high [expr {$row_y - 2.23}]
-rect li [expr {[lindex $row_x 0] - 0.385}] $d_low [expr {$axis - 0.085}] $d_high
-rect li [expr {$axis - 0.085}] $d_low [expr {$axis + 0.085}] [expr {$d_high + $dy}]
-rect li [expr {$axis - 0.085}] [expr {$d_low + $dy}] [expr {[mx [lindex $row_x 0]] + 0.385}] [expr {$d_high + $dy}]
+rect li [expr {[lindex $row_x 0] - 0.385}] $d_low [expr {$axis + 0.675}] $d_high
+rect li [expr {$axis + 0.5}] $d_low [expr {$axis + 0.675}] [expr {$d_high + $dy}]
+rect li [expr {$axis + 0.5}] [expr {$d_low + $dy}] [expr {[mx [lindex $row_x 0]] + 1.585}] [expr {$d_high + $dy}]
+
+# A li guard on VDD runs along each strap, on the channel side, so that node
+# D does not see the far steering lines, which would couple unequally to the
+# P and N halves: the P lines lie nearer the straps.
+set guard_y [expr {$d_low - 0.5 - 0.085}]
+set guard_x1 [expr {[lindex $row_x 0] + 0.6}]
+rect_pn li $guard_x1 [expr {$guard_y - 0.085}] [expr {$axis - 1.0}] [expr {$guard_y + 0.085}]
+via_pn mcon [expr {$guard_x1 + 0.4}] $guard_y
+foreach {x y} [list [expr {$guard_x1 + 0.4}] $guard_y [mx [expr {$guard_x1 + 0.4}]] [expr {$guard_y + $dy}]] {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [channel_y VDD]
+    via v1 $x [channel_y VDD]
+}
 
 # ---------------------------------------------------------------- GATE STUBS
 
@@ -285,28 +319,6 @@ foreach x $col_shield {
 # The devices on CP (follower gate, reset drain) sit by the upper west unit,
 # their images on CN by the upper east unit; so do the select switch and the
 # row reset device, lower down the corridor.
-proc rect_pn {layer x1 y1 x2 y2} {
-    global dy
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [mx $x2] [expr {$y1 + $dy}] [mx $x1] [expr {$y2 + $dy}]
-}
-proc via_pn {kind x y {turned 0}} {
-    global dy
-    via $kind $x $y $turned
-    via $kind [mx $x] [expr {$y + $dy}] $turned
-}
-proc place_pn {def x y name_p name_n} {
-    global dy
-    place $def 0 $x $y $name_p
-    place $def h [mx $x] [expr {$y + $dy}] $name_n
-}
-# a stack of vias from met1 up to met4
-proc stack_pn {x y {top 4}} {
-    via_pn v1 $x $y 1
-    via_pn v2 $x $y
-    if {$top == 4} { via_pn v3 $x $y }
-}
-
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 follower w 1 l 0.5 nf 1 m 1 guard 1
 set follower [instance list celldef follower]
@@ -372,7 +384,7 @@ to_line [expr {$sx + 0.22}] [expr {$sy + 0.8}] $line_colp
 
 # ---------------------------------------------------------------- CORRIDOR LINES
 
-foreach x [list $line_colp $line_vdd $line_rstc $line_vdi [mx $line_colp] [mx $line_vdd] [mx $line_rstc]] {
+foreach x [list $line_colp $line_vdd $line_rstc [mx $line_colp] [mx $line_vdd] [mx $line_rstc]] {
     rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $pitch
 }
 set line_dump [mx $line_rstc]
@@ -415,25 +427,19 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 injection w 1 l 1 nf 1 m 1 \
 set injection [instance list celldef injection]
 delete
 
-# DI at the west end of the row: drain on node D, source up to PD
-set ix 8.0
-set iy [expr {$row_y - 1.615}]
-place $injection 90h $ix $iy m1
-rect li [expr {$ix - 0.365}] [expr {$row_y - 2.40}] [expr {[lindex $row_x 0] - 0.385}] [expr {$row_y - 2.23}]
-via v1 [expr {$ix - 0.62}] $iy
-rect metal2 $line_vdi [expr {$iy - 0.13}] [expr {$ix - 0.62}] [expr {$iy + 0.13}]
-via v2 $line_vdi $iy
-via v3 $line_vdi $iy
-set x_pd 8.7
-via v1 8.5 [expr {$iy + 0.645}] 1
-via v2 8.5 [expr {$iy + 0.645}]
-rect metal3 8.5 [expr {$iy + 0.48}] $x_pd [expr {$iy + 0.81}]
-rect metal3 [expr {$x_pd - 0.15}] 3.0 [expr {$x_pd + 0.15}] [expr {$iy + 0.81}]
-
+# DI on the axis: drain on node D, gate down to the VDI line, source down
+# the axis to the PD pin at the top of the photodiode area
+set iy [expr {$d_high + 0.67}]
+place $injection 90h $axis $iy m1
+rect metal1 [expr {$axis - 0.735}] [expr {[channel_y VDI] - 0.13}] [expr {$axis - 0.505}] [expr {$iy - 0.2}]
+via v1 [expr {$axis - 0.62}] [channel_y VDI]
+via v1 [expr {$axis + 0.155}] [expr {$iy + 0.645}] 1
+via v2 [expr {$axis + 0.155}] [expr {$iy + 0.645}]
+set pd_y 6.1
+rect metal3 [expr {$axis - 0.15}] $pd_y [expr {$axis + 0.32}] [expr {$iy + 0.81}]
 # dump device at the east end of the N row, drain to DUMP
-set dump_x [mx 8.4]
+set dump_x [mx [expr {[lindex $row_x 0] - 1.2}]]
 place $steer 90h $dump_x [expr {$row_y + $dy}] m20
-rect li [expr {[mx [lindex $row_x 0]] + 0.385}] [expr {$row_y + $dy - 2.40}] [expr {$dump_x + 0.385}] [expr {$row_y + $dy - 2.23}]
 rect metal1 [expr {$dump_x - 0.445}] [expr {[channel_y SDUMP] - 0.13}] [expr {$dump_x - 0.215}] [expr {$row_y + $dy - 1.9}]
 via v1 [expr {$dump_x - 0.33}] [channel_y SDUMP]
 set y_dump [expr {$row_y + $dy + 2.145}]
@@ -520,9 +526,8 @@ end_pins COLN metal4 [mx $line_colp] 0.2
 end_pins VDD metal4 $line_vdd 0.2
 end_pins VDD metal4 [mx $line_vdd] 0.2
 end_pins RSTC metal4 $line_rstc 0.2
-end_pins VDI metal4 $line_vdi 0.2
 end_pins DUMP metal4 $line_dump 0.2
-pin PD metal3 [expr {$x_pd - 0.15}] 3.0 [expr {$x_pd + 0.15}] 3.3
+pin PD metal3 [expr {$axis - 0.15}] $pd_y [expr {$axis + 0.32}] [expr {$pd_y + 0.3}]
 
 # node D, for probes
 box [um [expr {[lindex $row_x 0]}]] [um [expr {$row_y - 2.40}]] [um [expr {[lindex $row_x 0] + 0.1}]] [um [expr {$row_y - 2.23}]]
