@@ -46,28 +46,6 @@ xp8 VDD VSS PD8 VDI DUMP SDUMP SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8
 + CP4 CP5 DUMP CP7 DUMP DUMP DUMP DUMP
 + CN4 CN5 DUMP CN7 DUMP DUMP DUMP DUMP
 + CP8 CN8 RSTR2 RSTC2 SEL2 COLP2 COLN2 pixel
-
-* ESTIMATED WIRE LOADS
-* destination lines at 0.1 fF/um: 10 um to the own pair, 40 um to an edge
-* neighbour, 57 um to a diagonal one, lumped on the capacitor they reach
-cwp0 CP0 VSS 14.7f
-cwn0 CN0 VSS 14.7f
-cwp1 CP1 VSS 24.4f
-cwn1 CN1 VSS 24.4f
-cwp2 CP2 VSS 14.7f
-cwn2 CN2 VSS 14.7f
-cwp3 CP3 VSS 24.4f
-cwn3 CN3 VSS 24.4f
-cwp4 CP4 VSS 39.8f
-cwn4 CN4 VSS 39.8f
-cwp5 CP5 VSS 24.4f
-cwn5 CN5 VSS 24.4f
-cwp6 CP6 VSS 14.7f
-cwn6 CN6 VSS 14.7f
-cwp7 CP7 VSS 24.4f
-cwn7 CN7 VSS 24.4f
-cwp8 CP8 VSS 14.7f
-cwn8 CN8 VSS 14.7f
-* steering lines that leave the tile end on the dump line, 3 x 40 um of wire
-cwdump DUMP VSS 12f
+* The destination wiring between pixels runs through the abutted pixels, so
+* it is in the extracted pixel and the tile adds no wire load of its own.
 .ends tile
