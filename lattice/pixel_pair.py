@@ -47,8 +47,6 @@ def control_waves():
         waves[name] = schedule.Wave(0)          # active low: held in reset through the wake
     waves["SEL"] = schedule.Wave(0)
     waves["COLSEL"] = schedule.Wave(0)
-    waves["EN"] = schedule.Wave(0)
-    waves["EN"].set(schedule.EN_AT, 1)
 
     for index, (_, slots) in enumerate(FRAMES):
         t0 = frame_start(index)
@@ -95,7 +93,7 @@ def stimulus():
         out.append(_pwl(wave.pwl(), invert=True) + ")")
         out.append(f"x{name.lower()} {name}_b 0 0 VDRV VDRV {name} sky130_fd_sc_hd__inv_1")
 
-    # dark through the wake, then lit for good
+    # dark for the first gap's length, then lit for good
     on = schedule.WAKE
     out += ["", "* PHOTOCURRENT",
             f"ipd PD 0 pwl(0 0 {on * 1e6:.4f}u 0 {(on + 10e-9) * 1e6:.4f}u {LIGHT * 1e9:.4f}n)"]
