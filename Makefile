@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture stim test lap signoff clean
+.PHONY: all netlists logic layout picture parasitics stim test lap signoff clean
 
 all: netlists logic layout
 
@@ -26,6 +26,11 @@ build/layout/pixel.gds: layout/pixel.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
+
+# wiring capacitance of the extracted pixel, for the block notes
+parasitics: build/layout/pixel.gds
+	signoff extract signoff/pixel.toml pixel
+	python3 -m lattice.parasitics build/extracted/pixel.spice
 
 # the committed picture of the layout
 picture: build/layout/pixel.gds
