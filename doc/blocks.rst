@@ -28,14 +28,16 @@ Cells
 -----
 
 ``pixel``
-  ``VDD VSS PD VDI DUMP SDUMP SP0 .. SP8 SN0 .. SN8 DP0 .. DP8 DN0 .. DN8 CP CN
-  RSTR RSTC SEL COLP COLN``
+  ``VDD VSS PD VDI DUMP SDUMP SP0 .. SP8 SN0 .. SN8 DP0 DP1 DP2 DP3 DP5 DP6 DP7
+  DP8 DN0 DN1 DN2 DN3 DN5 DN6 DN7 DN8 CP CN RSTR RSTC SEL COLP COLN``
 
   ``PD`` is the photodiode node, ``VDI`` the DI gate, ``DUMP`` the dump line.
   ``SPk``/``SNk`` are the steering gates, ``DPk``/``DNk`` the destination lines
   that the steering drains drive, and ``CP``/``CN`` the pixel's own capacitor
-  nodes. ``RSTR`` and ``RSTC`` are active low. ``COLP``/``COLN`` are the column
-  lines that the row-select switches drive.
+  nodes. The centre drains (k = 4) are joined to ``CP`` and ``CN`` inside the
+  cell. Each capacitor is two 160 fF ``cap_mim_m3_1`` units (8.79 um square).
+  ``RSTR`` and ``RSTC`` are active low. ``COLP``/``COLN`` are the column lines
+  that the row-select switches drive. The layout is described below.
 
   Steering index k names the destination by its offset from the source
   pixel, rows from north to south:
@@ -105,3 +107,232 @@ Cells
   blocks through ``sky130_fd_sc_hd__inv_1`` cells on ``VDRV``. A deck holds one
   instance and runs one transient, because the Icarus simulation runs once.
   The reset code is 16, mid scale.
+
+Pixel layout
+------------
+
+The pixel is drawn by ``layout/pixel.tcl`` on a 40 um pitch in both
+directions, with Magic's device generators for the kit devices and explicit
+coordinates for every wire. ``make layout`` writes ``build/layout/pixel.gds``,
+and ``doc/pixel_layout.png`` (``make picture``) shows it.
+
+From south to north the cell holds the photodiode area, the steering channel,
+the steering row and the capacitor 2x2, with the destination band under the
+lower capacitor row. The corridors at the west and east edges carry the
+column lines and the vertical destination tracks past the capacitors, and hold
+the read and reset devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 56
+
+   * - Region
+     - x (um)
+     - y (um)
+     - Contents
+   * - Photodiode
+     - 9 to 31
+     - 0 to 6
+     - Reserved, not drawn; the photodiode is a bench model. ``PD`` pin on
+       met3 at its north edge.
+   * - Steering channel
+     - 0 to 40
+     - 6.7 to 15.1
+     - met2, 0.36 um pitch, bottom to top: VSS, RSTR, SDUMP, SN8 .. SN0,
+       SP8 .. SP0, SEL, VDD, VDI.
+   * - Steering row
+     - 8.4 to 32.8
+     - 15.1 to 20.9
+     - P devices at x = 8.9 .. 18.5 in 1.2 um steps (SP6, SP7, SP8, SP3, SP4,
+       SP5, SP0, SP1, SP2), DI on the axis, N devices mirrored and 0.88 um
+       higher, dump device at the east end. Node D is a li strap under each
+       row's sources, with a li guard on VDD between it and the channel.
+   * - Destination band
+     - 0 to 40
+     - 20.9 to 31.6
+     - met2, 0.44 um pitch: twelve tracks, each between two VSS shields, and
+       met1 drains with a VSS met1 shield between neighbours.
+   * - Capacitor 2x2
+     - 9.6 to 30.4
+     - 20.8 to 39.8
+     - Four units, CP at upper west and lower east, CN on the other
+       diagonal, one VSS bottom-plate sheet. Each top plate leaves sideways
+       by a met4 strap to a met3 drop onto its net's track.
+   * - West corridor
+     - 0 to 9.6
+     - 0 to 40
+     - P verticals (met3) between VSS shields; COLP, VDD and RSTC on met4;
+       row reset and select switch below and above the channel, column reset
+       and follower of CP beside the upper west unit.
+   * - East corridor
+     - 30.4 to 40
+     - 0 to 40
+     - The mirror image for CN: N verticals, COLN, VDD, DUMP and the CN
+       devices.
+
+We keep the P and N halves images of each other. The N wiring is the P
+wiring mirrored about x = 20 and raised by 0.88 um (two band lines), with the
+steering index mirrored east to west (k = 0, 3, 6 become 2, 5, 8). No single
+mirror maps the 2x2 as well, so the 2x2 is mirrored about x = 20 without the
+rise, and each east top-plate strap leaves its plate 0.88 um higher than its
+west twin, which keeps every drop the image of its twin. The steering channel
+does not follow the image, since its order is fixed. A shield over the P row
+gives the P drains the neighbourhood that the band's lowest shield gives the
+N drains, and RSTC reaches the east column reset by a met1 branch along the
+north edge, clear of the capacitors.
+
+Node D must see every steering line alike, since each change of destination
+moves onto the new capacitor the difference of the two lines' coupling to D.
+The li guard keeps the far channel lines from D, and the DI device and the
+``PD`` line sit on the axis for the same reason.
+
+Pins
+~~~~
+
+Every port is labelled on metal in the top cell, at the cell edge where the
+neighbour's matching pin lies. Coordinates are the pin centres; W and E mean
+x = 0 and x = 40, S and N mean y = 0 and y = 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 50
+
+   * - Port
+     - Layer
+     - Edges
+     - Coordinate (um)
+   * - VSS
+     - met2, met3
+     - W, E; S, N
+     - y = 6.75 and y = 20.95 .. 31.51 in 0.88 steps; x = 0.35, 1.75, 3.15,
+       36.85, 38.25, 39.65
+   * - VDD
+     - met2, met4
+     - W, E; S, N
+     - y = 14.67; x = 4.65, 35.35
+   * - VDI
+     - met2
+     - W, E
+     - y = 15.03
+   * - DUMP
+     - met4
+     - S, N
+     - x = 34.65
+   * - PD
+     - met3
+     - inside
+     - (20.1, 6.25), at the north edge of the photodiode area
+   * - RSTR, SDUMP
+     - met2
+     - W, E
+     - y = 7.11, 7.47
+   * - SN8 .. SN0
+     - met2
+     - W, E
+     - y = 7.83 .. 10.71 in 0.36 steps
+   * - SP8 .. SP0
+     - met2
+     - W, E
+     - y = 11.07 .. 13.95 in 0.36 steps
+   * - SEL
+     - met2
+     - W, E
+     - y = 14.31
+   * - RSTC, COLP, COLN
+     - met4
+     - S, N
+     - x = 5.35, 3.95, 36.05
+   * - CP
+     - met2, met3
+     - W, E; S, N
+     - W y = 28.43, E y = 23.15; S x = 1.05, N x = 2.45
+   * - DP1
+     - met2, met3
+     - W, E, N
+     - W y = 30.19, E y = 24.91; N x = 1.05
+   * - DP7
+     - met2, met3
+     - W, E, S
+     - W y = 26.67, E y = 21.39; S x = 2.45
+   * - DP0, DP3, DP6
+     - met2
+     - W
+     - y = 24.91, 23.15, 21.39
+   * - DP2, DP5, DP8
+     - met2
+     - E
+     - y = 30.19, 28.43, 26.67
+   * - CN
+     - met2, met3
+     - W, E; S, N
+     - W y = 24.03, E y = 29.31; S x = 38.95, N x = 37.55
+   * - DN1
+     - met2, met3
+     - W, E, N
+     - W y = 25.79, E y = 31.07; N x = 38.95
+   * - DN7
+     - met2, met3
+     - W, E, S
+     - W y = 22.27, E y = 27.55; S x = 37.55
+   * - DN0, DN3, DN6
+     - met2
+     - W
+     - y = 31.07, 29.31, 27.55
+   * - DN2, DN5, DN8
+     - met2
+     - E
+     - y = 25.79, 24.03, 22.27
+
+At the edge of an array only the outgoing tracks are tied, net by net, to the
+dump line: DP0, DP3 and DP6 at the west edge, DP2, DP5 and DP8 at the east,
+DP1 at the north and DP7 at the south, and the same for N. CP, CN, DP1, DP7,
+DN1 and DN7 on the same edges belong to pixels inside the array and must not
+be tied.
+
+A 3x3 abutment of the cell was checked once by hand: Magic's full rules and
+the kit's KLayout deck found nothing, and in Magic's extraction every
+destination line landed on its neighbour's capacitor node. That check is not
+kept in the project.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Wiring capacitance per pixel from Magic's extraction (capacitance only, with
+coupling), as ``make parasitics`` prints it for this layout. Device
+capacitances are in the models and not included. The CP node is CP with
+DP0 .. DP8 of one pixel, which by translation is the wiring of one whole
+array node; its plates add 320.6 fF, and the ``cap_pair`` bench reads
+411.6 fF for the whole node at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Net
+     - fF
+   * - CP node, CN node (to every other net)
+     - 90.29, 90.32
+   * - CP node less CN node, to every net but each other
+     - -0.03
+   * - CP net, CN net alone
+     - 29.78, 29.73
+   * - Node D
+     - 3.79
+   * - SP0 .. SP8, each
+     - 11.0 to 11.4
+   * - SN0 .. SN8, each
+     - 11.3 to 11.9
+   * - SDUMP, SEL, RSTR
+     - 11.8, 10.0, 10.3
+   * - RSTC
+     - 11.5
+   * - Of a channel line, to VSS, VDD, VDI and DUMP
+     - 1.1 to 1.7 (SEL 5.0, RSTR 6.1)
+   * - Coupling between adjacent channel lines
+     - 3.9 to 4.9
+   * - Largest coupling between two different capacitor nodes (limit 0.35)
+     - 0.30
+
+Coupling across the cell boundary is not extracted. About 5.6 fF of each
+node is Magic's coupling from the top-plate met4 to the bottom plate through
+the MIM layer, which the kit's model already holds (see the failure notes).

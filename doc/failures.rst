@@ -323,3 +323,124 @@ Trim controller in ngspice: d_cosim traps
   known. The testbench uses an XOR reduction.
 - ``d_inverter`` takes scalar connections only. The harness has one instance
   for each output.
+
+Pixel layout: Magic counts the MIM twice
+----------------------------------------
+
+With the generator's full contact coverage, Magic extracted 7.4 fF between
+the top-plate met4 and the bottom plate of each 160 fF unit, and 0.9 fF from
+the top plate to the substrate, besides the MIM device itself (one unit
+extracted alone).
+
+- Cause: the extraction takes met4 over met3 as an overlap capacitance and
+  does not see the MIM layer between them as a shield, so the area already in
+  the kit's model is counted again.
+- Fix: units drawn with 20% contact coverage (``ccov 20``), which leaves
+  2.8 fF a unit. The series resistance of the top plate does not matter at
+  10 nA. The rest stays in the extraction and is stated with the figures.
+
+Pixel layout: a jog beside a drain coupled two nodes by 0.5 fF
+--------------------------------------------------------------
+
+The first band changed the track of each through line by a met1 jog between
+two steering drains. The extraction gave 0.51 to 0.56 fF between DP1 and
+DP2, CP and DP5, DP7 and DP8, all neighbours in a row, which added up to
+1.7 fF between two array nodes against the 0.35 fF limit.
+
+- Cause: each jog ran 0.37 um from the next drain over 4 to 7 um, with no
+  shield.
+- Fix: the through lines change track on their own steering drain (SP1, SP4,
+  SP7), which runs on up to the upper track, and a VSS met1 shield stands
+  between any two drains. The largest node coupling is now 0.30 fF.
+
+Pixel layout: N drains next to the lowest band shield
+-----------------------------------------------------
+
+After the band was mirrored, the N group of nets extracted 0.30 fF more than
+the P group, 0.07% of a node.
+
+- Cause: the N row sits 0.72 um higher than the P row (now 0.88 um), so its
+  drain pads lay 0.19 um under the band's lowest shield, while the P pads lay
+  0.9 um below it.
+- Fix: a VSS met2 segment over the P row at the same distance from the P
+  pads. The difference fell to 0.01 to 0.03 fF.
+
+Pixel pair: node D saw the P lines more than the N lines
+--------------------------------------------------------
+
+``pixel_pair`` read -0.33% of full scale on the alternating frame at tt on
+the first extraction (blocks -0.04%), against 0.01% on the schematic.
+
+- Cause: at each change of destination the new capacitor takes the
+  difference of the two lines' coupling to node D (about 90 aF each). The SP
+  lines lie nearer the straps of node D than the SN lines, and Magic couples
+  a li strap to met2 lines several um away with no shielding by the lines in
+  between: SP4 read 92.7 aF to D and SN4 88.6 aF. Moving the channel 1 or
+  2 um away only halved the difference.
+- Fix: a li guard on VDD along each strap, between it and the channel, 0.5 um
+  from it, which ends that far coupling in the extraction without adding to
+  node D (the guard takes the fringe that went to the substrate). SP4 and SN4
+  then read 85.2 and 84.1 aF, and the alternating frame -0.21%.
+
+Pixel pair: the DI device sat by the P devices
+----------------------------------------------
+
+With the guard in place the alternating frame still read -0.21%.
+
+- Cause: the photodiode node takes the same kind of charge as node D and
+  passes it on through the DI device. DI and its PD line were at the west end
+  of the row, beside the P steering gates: PD coupled 31.5 aF to SP4 and
+  26.8 aF to SN4. Removing the PD capacitances from the extracted netlist
+  alone took the error from -0.43 mV to -0.06 mV (debug run, not kept).
+- Fix: DI on the axis between the P and N rows, its PD line straight down the
+  axis to the photodiode area, and VDI as a channel line. The row reads
+  0.047 to 0.066% over the corners.
+
+Pixel pair: a bench on undrawn cells is not signed off
+------------------------------------------------------
+
+The first ``pixel_pair`` deck took VDI and the dump line from ``levels``, the
+sink bias from ``bias`` and the column from ``spice/column.spice``. In the
+pixel's own configuration the row failed with "has no layout yet; met on the
+schematic", since those cells are not drawn.
+
+- Fix: the bench builds the column load of ``spice/column.spice`` from kit
+  devices (select switch and 2 uA sink on each line, the junctions of 61 more
+  rows, the wire) and feeds VDI (1.0 V) and the dump line (VDD - 0.125 V)
+  through 10 kohm, so that only the drawn pixel is a cell.
+
+Pixel layout: DRC and LVS traps
+-------------------------------
+
+- Via pads on the 0.34 um channel pitch broke met2 spacing. Via pads on met2
+  lines are long along the line only, and the channel and band use 0.36 and
+  0.44 um.
+- A met2 VDD strap to the row reset source crossed the via stack of RP and
+  shorted RP to VDD (LVS: 3 PMOS against 4). The row reset was turned so that
+  its source faces the VDD line.
+- The met1 shields between drains started 0.12 um above the P gate contacts
+  and over the N gate contacts, which sit 0.72 um higher, shorting the SN
+  gates to VSS. They start above the rows, each at its own height.
+- Cutting the MIM contact coverage moved the top-plate met4 to a strip near
+  the unit centre, and the straps no longer reached it (LVS: four capacitors
+  against two). The straps run to the strip.
+- Met3 within 1.34 um of a MIM (capm.11) ruled the drops out of the margin
+  next to the 2x2; they sit 1.4 um out.
+- The substrate tap between the rows came 0.185 um from a poly contact
+  (licon.14, 0.19 um); it was narrowed to 0.3 um.
+- A via3 pad wider than a 0.3 um met4 line leaves a notch that Magic flags as
+  spacing. The met4 corridor lines are 0.4 um wide.
+
+Planted layout fault: the first slip was not caught
+---------------------------------------------------
+
+The first planted slip ran a CN drop on up the side of the 2x2 to the column
+reset. It added 2.2 fF to the N group, but ``pixel_pair`` read 0.04% at tt,
+within the 0.1% limit.
+
+- Cause: most of the added wire lay beside the RP line, which floats during
+  the frame, so only about 0.5 fF of it loaded CN.
+- Outcome: the planted slip is a CN drop run on down through the steering
+  channel instead (``tests/cases/pixel_cn_drop_through_channel.patch``), which
+  ``signoff run signoff/pixel.toml`` catches at 0.33% (ss_cold). The limit was
+  not changed.
