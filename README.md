@@ -111,6 +111,36 @@ loading included.
 run, with 15 conv runs and 40 wake runs, and 26 minutes in the `.ci/run` of
 commit a80ba12 on the same machine, which gave the same table.
 
+### Pixel layout
+
+The pixel is drawn (`layout/pixel.tcl`, picture in `doc/pixel_layout.png`)
+and every bench of the chain simulates its extracted netlist. Its own
+configuration, `signoff/pixel.toml`, holds DRC in both decks, LVS and one row
+on the pixel alone, `pixel_pair`: the pixel lit at 5 nA puts 40 fC on CP and
+on CN, once in two blocks of eight slots and once alternating every slot, and
+the difference of the two discharges at its followers, read by delta-reset
+sampling, is referred to the full-scale charge put on CP alone in the same
+run. Figures from `signoff run signoff/pixel.toml` at commit f215b93, extracted
+layout:
+
+| Check | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `pixel_pair` balance, %FS (at most 0.1) | 0.051 | 0.050 | 0.047 | 0.066 |
+| DRC (KLayout deck and Magic), LVS | pass | | | |
+| planted fault `pixel_cn_drop_through_channel` | caught, 0.33 at ss_cold | | | |
+
+The limit of 0.1% of full scale is the pixel's share of the error budget's
+line for steering and reset charge injection, 0.2% at typical counted twice
+under the gain normalisation. The alternating frame makes sixteen changes of
+destination, more than any of the three kernels, so a pixel that holds 0.1%
+there holds it in every frame. A slip of the kind the design review names,
+CN 2 fF heavier than CP, moves the row by about 0.25% at this charge.
+
+On the extracted pixel, `conv_lap` at tt read 0.79% of full scale (0.90% on
+the schematic) with a gain of 0.650, and took 275 s of ngspice analysis time
+against about 200 s on the schematic (`signoff sim signoff/lattice.toml
+conv_lap --corner tt`, commit f215b93, before the row-line loads of the top level).
+
 The benches `levels_dc`, `levels_dump`, `levels_vcmi` and `readout_cal` are
 design benches with no row. `.ci/run` does not run them; they run with
 `signoff sim signoff/lattice.toml BENCH --corner CORNER`.
@@ -143,6 +173,7 @@ edited.
 
 ## Tools
 
-xschem, ngspice 45, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and
-`signoff` come with the design machine. Python 3 with numpy and pytest is
+xschem, ngspice 45, Icarus Verilog, Magic, KLayout (with its Python module
+under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT` and `signoff` come
+with the design machine. Python 3 with numpy and pytest is
 installed by `.ci/run` from `requirements.txt`.
