@@ -1,6 +1,3 @@
-# Magic batch script: draws the Lattice pixel and writes build/layout/pixel.gds.
-# Coordinates are in um from the cell's lower left corner.
-
 drc off
 locking disable
 load pixel -silent
@@ -8,6 +5,7 @@ select top cell
 snap user
 
 # FLOORPLAN
+# um from the cell's lower left corner
 set pitch 40.0
 set axis 20.0                 ;# N wiring is the P wiring mirrored about x = axis ...
 set dy 0.88                   ;# ... and raised by two band lines
@@ -82,6 +80,9 @@ proc place {def orient x y name} {
 # mirror of a P coordinate into the N half
 proc mx {x} { global pitch; return [expr {$pitch - $x}] }
 
+# steering index of the N image of a P device: west and east swap
+proc image_k {k} { return [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}] }
+
 proc channel_y {name} {
     global channel_y0 channel_step channel_lines
     return [expr {$channel_y0 + $channel_step * [lsearch -exact $channel_lines $name]}]
@@ -125,12 +126,9 @@ delete
 # Steering devices turned so that node D is at the bottom (li only), the
 # destination drain at the top (met1) and the gate contact on the side.
 # P devices have the gate on the east, their N images on the west.
-set i 0
 foreach x $row_x k $row_p {
     place $steer 90 $x $row_y sp$k
-    set n [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
-    place $steer 90h [mx $x] [expr {$row_y + $dy}] sn$n
-    incr i
+    place $steer 90h [mx $x] [expr {$row_y + $dy}] sn[image_k $k]
 }
 
 # ---------------------------------------------------------------- CHANNEL
@@ -165,7 +163,7 @@ foreach {x y} [list [expr {$guard_x1 + 0.4}] $guard_y [mx [expr {$guard_x1 + 0.4
 # ---------------------------------------------------------------- GATE STUBS
 
 foreach x $row_x k $row_p {
-    set n [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
+    set n [image_k $k]
     set yp [channel_y SP$k]
     rect metal1 [expr {$x + 0.215}] [expr {$yp - 0.13}] [expr {$x + 0.445}] [expr {$row_y - 1.9}]
     via v1 [expr {$x + 0.33}] $yp
@@ -437,6 +435,7 @@ via v1 [expr {$axis + 0.155}] [expr {$iy + 0.645}] 1
 via v2 [expr {$axis + 0.155}] [expr {$iy + 0.645}]
 set pd_y 6.1
 rect metal3 [expr {$axis - 0.15}] $pd_y [expr {$axis + 0.32}] [expr {$iy + 0.81}]
+
 # dump device at the east end of the N row, drain to DUMP
 set dump_x [mx [expr {[lindex $row_x 0] - 1.2}]]
 place $steer 90h $dump_x [expr {$row_y + $dy}] m20
@@ -459,8 +458,9 @@ via v1 $axis [band_y 0]
 
 # follower guard rings to VSS, reset guard rings (n-wells) to VDD
 via_pn mcon [expr {$fx - 0.4}] [expr {$fy - 1.285}]
-rect_pn metal1 [expr {$fx - 0.53}] [band_y 24] [expr {$fx - 0.27}] [expr {$fy - 1.2}]
-via_pn v1 [expr {$fx - 0.4}] [band_y 24]
+set top_shield [band_y [expr {$band_lines - 1}]]
+rect_pn metal1 [expr {$fx - 0.53}] $top_shield [expr {$fx - 0.27}] [expr {$fy - 1.2}]
+via_pn v1 [expr {$fx - 0.4}] $top_shield
 foreach {x y} [list $cx $cy $rx $ry] {
     set y [expr {$y - 0.55}]
     via_pn mcon [expr {$x - 1.215}] $y
@@ -473,9 +473,7 @@ foreach {x y} [list $cx $cy $rx $ry] {
 # name of the N image of a P net: k mirrors east-west, CP becomes CN
 proc image_of {net} {
     if {$net eq "CP"} { return CN }
-    set k [string index $net end]
-    set k [expr {$k % 3 == 1 ? $k : ($k % 3 == 0 ? $k + 2 : $k - 2)}]
-    return DN$k
+    return DN[image_k [string index $net end]]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -530,7 +528,7 @@ end_pins DUMP metal4 $line_dump 0.2
 pin PD metal3 [expr {$axis - 0.15}] $pd_y [expr {$axis + 0.32}] [expr {$pd_y + 0.3}]
 
 # node D, for probes
-box [um [expr {[lindex $row_x 0]}]] [um [expr {$row_y - 2.40}]] [um [expr {[lindex $row_x 0] + 0.1}]] [um [expr {$row_y - 2.23}]]
+box [um [lindex $row_x 0]] [um $d_low] [um [expr {[lindex $row_x 0] + 0.1}]] [um $d_high]
 label D c li
 
 # ---------------------------------------------------------------- OUTPUT
