@@ -181,10 +181,13 @@ gives the P drains the neighbourhood that the band's lowest shield gives the
 N drains, and RSTC reaches the east column reset by a met1 branch along the
 north edge, clear of the capacitors.
 
-Node D must see every steering line alike, since each change of destination
-moves onto the new capacitor the difference of the two lines' coupling to D.
-The li guard keeps the far channel lines from D, and the DI device and the
-``PD`` line sit on the axis for the same reason.
+Node D is not one diffusion. The twenty sources are joined by a li strap
+along each row, because a diffusion bar of the row's length would add more
+junction capacitance than the strap adds wire. Node D must also see every
+steering line alike, since each change of destination moves onto the new
+capacitor the difference of the two lines' coupling to D. The li guard keeps
+the far channel lines from D, and the DI device and the ``PD`` line sit on
+the axis for the same reason.
 
 Pins
 ~~~~
@@ -316,7 +319,8 @@ array node; its plates add 320.6 fF, and the ``cap_pair`` bench reads
      - -0.03
    * - CP net, CN net alone
      - 29.78, 29.73
-   * - Node D
+   * - Node D (wiring; 10.3 fF in all with the devices, against 6.5 fF on the
+       schematic, from an AC run by hand at 1.1 V with every device off)
      - 3.79
    * - SP0 .. SP8, each
      - 11.0 to 11.4
