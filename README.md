@@ -136,18 +136,17 @@ destination, more than any of the three kernels, so a pixel that holds 0.1%
 there holds it in every frame. A slip of the kind the design review names,
 CN 2 fF heavier than CP, moves the row by about 0.25% at this charge.
 
-On the extracted pixel, `conv_lap` at tt read 0.79% of full scale (0.80%
-with the schematic pixel, which now has no wire load) with a gain of 0.650
-(0.837), before the row-line loads of the top level (`signoff sim
-signoff/lattice.toml conv_lap --corner tt`, with `--schematic` for the
-schematic, commit 5b89d57). On three fixed mismatch seeds it read 0.11 to
-0.74% (`--samples 3`, commit 1ce2eab), against 1.5%. The extracted pixel
-makes each conv run about
-1.5 times slower: its wiring adds 832 capacitors a pixel, which cost matrix
-load and factor time. The same deck cut to its first 100 us and run by hand
-side by side (not kept) took 69 s of ngspice analysis time with the
-extracted pixel and 45 s with the schematic one; whole runs on the shared
-machine took 275 to 376 s and 189 s.
+On the extracted pixel, `conv_lap` at tt read 0.79% of full scale (0.80% with
+the schematic pixel, which now has no wire load) with a gain of 0.650 (0.837),
+before the row-line loads of the top level (`signoff sim signoff/lattice.toml
+conv_lap --corner tt`, with `--schematic` for the schematic, commit 5b89d57).
+On three fixed mismatch seeds it read 0.11 to 0.74% (`--samples 3`, commit
+1ce2eab), against 1.5%. The extracted pixel makes each conv run about 1.5
+times slower: its wiring adds 832 capacitors a pixel, which cost matrix load
+and factor time. The same deck cut to its first 100 us and run by hand side by
+side (not kept) took 69 s of ngspice analysis time with the extracted pixel
+and 45 s with the schematic one; whole runs on the shared machine took 275 to
+376 s and 189 s.
 
 The benches `levels_dc`, `levels_dump`, `levels_vcmi` and `readout_cal` are
 design benches with no row. `.ci/run` does not run them; they run with
