@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic stim test lap signoff clean
+.PHONY: all netlists logic layout picture parasitics stim test lap signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,26 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# the pixel's GDS, drawn by Magic in batch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# wiring capacitance of the extracted pixel, for the block notes
+parasitics: build/layout/pixel.gds
+	signoff extract signoff/pixel.toml pixel
+	python3 -m lattice.parasitics build/extracted/pixel.spice
+
+# the committed picture of the layout
+picture: build/layout/pixel.gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/pixel.gds doc/pixel_layout.png
+
 logic: build/logic/trim_sar.vvp
 
 build/logic/trim_sar.vvp: rtl/trim_sar.sv
@@ -24,6 +44,7 @@ build/logic/trim_sar.vvp: rtl/trim_sar.sv
 
 stim:
 	python3 benches/stim/generate.py
+	python3 -m lattice.pixel_pair --stimulus benches/stim/pixel_pair.spice
 
 test: all
 	python3 -m pytest -q tests
