@@ -101,3 +101,9 @@ def test_samples_fall_inside_the_select_window():
 def test_committed_stimulus_is_current():
     path = ROOT / "benches" / "stim" / "pixel_pair.spice"
     assert path.read_text() == pixel_pair.stimulus()
+
+
+def test_committed_stimulus_is_current():
+    import pathlib
+    root = pathlib.Path(__file__).resolve().parents[1]
+    assert (root / "benches" / "stim" / "pixel_pair.spice").read_text() == pixel_pair.stimulus()
