@@ -13,13 +13,13 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=IB_DAC}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=IB_LEV}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=VBNCOL}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=P3A}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VN}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {mirror unit 1/4, long for output resistance} 60 -10 0 0 0.15 0.15 {}
+T {mirror unit 1/4, long for output resistance. M3 and M4 are each two stacks of two units (M51 to M56) to halve the mismatch of the pair, which moves the core current and with it the supply trip} 60 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=P4A}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=VP}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=VP}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
@@ -28,17 +28,17 @@ C {lab_pin.sym} 20 120 0 1 {name=l9 lab=VN}
 C {lab_pin.sym} 20 180 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} -20 150 0 0 {name=l11 lab=VN}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=VSS}
-T {4/4 and 4 x 4/4, long for low DIBL at low supply} 60 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/4 and 4 x 4/4, long for low DIBL at low supply. M2 is four separate devices (M2, M32 to M34), each with its own mismatch} 60 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l13 lab=VP}
 C {lab_pin.sym} 320 180 0 1 {name=l14 lab=RS}
 C {lab_pin.sym} 280 150 0 0 {name=l15 lab=VN}
 C {lab_pin.sym} 320 150 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 300 0 0 {name=R1 W=0.35 L=102.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 300 0 0 {name=R1 W=0.35 L=106.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 270 0 1 {name=l17 lab=RS}
 C {lab_pin.sym} 320 330 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 300 300 0 0 {name=l19 lab=VSS}
-T {sets 0.5 uA a branch at tt} 380 290 0 0 0.15 0.15 {}
+T {sets 0.5 uA a branch at tt, trimmed for the stacked PMOS pair} 380 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=VP}
@@ -128,13 +128,13 @@ C {lab_pin.sym} 20 1330 0 1 {name=l81 lab=SENSE}
 C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=VP}
 C {lab_pin.sym} 20 1300 0 1 {name=l83 lab=VDD}
 T {copy of the branch current} 60 1290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=M21 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=M21 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1420 0 1 {name=l84 lab=SENSE}
 C {lab_pin.sym} 20 1480 0 1 {name=l85 lab=RK}
 C {lab_pin.sym} -20 1450 0 0 {name=l86 lab=VN}
 C {lab_pin.sym} 20 1450 0 1 {name=l87 lab=VSS}
-T {replica of M2} 60 1440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 1600 0 0 {name=R2 W=0.35 L=133.3 model=res_high_po spiceprefix=X mult=1}
+T {replica of M2, four devices (M21, M35 to M37)} 60 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 20 1600 0 0 {name=R2 W=0.35 L=138.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1570 0 1 {name=l88 lab=RK}
 C {lab_pin.sym} 20 1630 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 0 1600 0 0 {name=l90 lab=VSS}
@@ -195,3 +195,156 @@ C {lab_pin.sym} 1220 1920 0 1 {name=l129 lab=BIAS_OK}
 C {lab_pin.sym} 1220 1980 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1180 1950 0 0 {name=l131 lab=TIMERB}
 C {lab_pin.sym} 1220 1950 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M51 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 1520 30 0 1 {name=l134 lab=P3A}
+C {lab_pin.sym} 1480 0 0 0 {name=l135 lab=VP}
+C {lab_pin.sym} 1520 0 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M52 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l137 lab=P3B}
+C {lab_pin.sym} 1820 30 0 1 {name=l138 lab=VN}
+C {lab_pin.sym} 1780 0 0 0 {name=l139 lab=VP}
+C {lab_pin.sym} 1820 0 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M53 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 2120 30 0 1 {name=l142 lab=P3B}
+C {lab_pin.sym} 2080 0 0 0 {name=l143 lab=VP}
+C {lab_pin.sym} 2120 0 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M54 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 2420 30 0 1 {name=l146 lab=P4A}
+C {lab_pin.sym} 2380 0 0 0 {name=l147 lab=VP}
+C {lab_pin.sym} 2420 0 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M55 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l149 lab=P4B}
+C {lab_pin.sym} 2720 30 0 1 {name=l150 lab=VP}
+C {lab_pin.sym} 2680 0 0 0 {name=l151 lab=VP}
+C {lab_pin.sym} 2720 0 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M56 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 3020 30 0 1 {name=l154 lab=P4B}
+C {lab_pin.sym} 2980 0 0 0 {name=l155 lab=VP}
+C {lab_pin.sym} 3020 0 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=M32 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 1 {name=l157 lab=VP}
+C {lab_pin.sym} 1520 180 0 1 {name=l158 lab=RS}
+C {lab_pin.sym} 1480 150 0 0 {name=l159 lab=VN}
+C {lab_pin.sym} 1520 150 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=M33 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 120 0 1 {name=l161 lab=VP}
+C {lab_pin.sym} 1820 180 0 1 {name=l162 lab=RS}
+C {lab_pin.sym} 1780 150 0 0 {name=l163 lab=VN}
+C {lab_pin.sym} 1820 150 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 150 0 0 {name=M34 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 120 0 1 {name=l165 lab=VP}
+C {lab_pin.sym} 2120 180 0 1 {name=l166 lab=RS}
+C {lab_pin.sym} 2080 150 0 0 {name=l167 lab=VN}
+C {lab_pin.sym} 2120 150 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1450 0 0 {name=M35 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1420 0 1 {name=l169 lab=SENSE}
+C {lab_pin.sym} 1520 1480 0 1 {name=l170 lab=RK}
+C {lab_pin.sym} 1480 1450 0 0 {name=l171 lab=VN}
+C {lab_pin.sym} 1520 1450 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1450 0 0 {name=M36 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1420 0 1 {name=l173 lab=SENSE}
+C {lab_pin.sym} 1820 1480 0 1 {name=l174 lab=RK}
+C {lab_pin.sym} 1780 1450 0 0 {name=l175 lab=VN}
+C {lab_pin.sym} 1820 1450 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1450 0 0 {name=M37 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1420 0 1 {name=l177 lab=SENSE}
+C {lab_pin.sym} 2120 1480 0 1 {name=l178 lab=RK}
+C {lab_pin.sym} 2080 1450 0 0 {name=l179 lab=VN}
+C {lab_pin.sym} 2120 1450 0 1 {name=l180 lab=VSS}
+T {SUPPLY DETECTOR} 0 2200 0 0 0.3 0.3 {}
+T {DET falls once k VDD - I (R3 || R4) exceeds VN. VN falls with temperature and I R rises, and the sizes balance the two} 0 2240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 20 2300 0 0 {name=R3 W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2270 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 20 2330 0 1 {name=l182 lab=TAP}
+C {lab_pin.sym} 0 2300 0 0 {name=l183 lab=VSS}
+T {divider top} 80 2290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 20 2450 0 0 {name=R4 W=0.35 L=718 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2420 0 1 {name=l184 lab=TAP}
+C {lab_pin.sym} 20 2480 0 1 {name=l185 lab=HYS}
+C {lab_pin.sym} 0 2450 0 0 {name=l186 lab=VSS}
+T {divider bottom, sets the rising trip} 80 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 20 2600 0 0 {name=R5 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2570 0 1 {name=l187 lab=HYS}
+C {lab_pin.sym} 20 2630 0 1 {name=l188 lab=FOOT}
+C {lab_pin.sym} 0 2600 0 0 {name=l189 lab=VSS}
+T {shorted while the supply is low, about 50 mV of hysteresis} 80 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=M38 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=l190 lab=HYS}
+C {lab_pin.sym} 320 2630 0 1 {name=l191 lab=FOOT}
+C {lab_pin.sym} 280 2600 0 0 {name=l192 lab=SUPPLY_LOW}
+C {lab_pin.sym} 320 2600 0 1 {name=l193 lab=VSS}
+T {hysteresis switch} 360 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2750 0 0 {name=M39 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2720 0 1 {name=l194 lab=FOOT}
+C {lab_pin.sym} 320 2780 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 280 2750 0 0 {name=l196 lab=EN}
+C {lab_pin.sym} 320 2750 0 1 {name=l197 lab=VSS}
+T {divider off while EN is low} 360 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2300 0 0 {name=M40 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l198 lab=TAP}
+C {lab_pin.sym} 620 2330 0 1 {name=l199 lab=RD}
+C {lab_pin.sym} 580 2300 0 0 {name=l200 lab=VN}
+C {lab_pin.sym} 620 2300 0 1 {name=l201 lab=VSS}
+T {replica of M2, pulls one branch current out of the tap} 660 2290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2300 0 0 {name=M41 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 1 {name=l202 lab=TAP}
+C {lab_pin.sym} 920 2330 0 1 {name=l203 lab=RD}
+C {lab_pin.sym} 880 2300 0 0 {name=l204 lab=VN}
+C {lab_pin.sym} 920 2300 0 1 {name=l205 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2300 0 0 {name=M42 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 1 {name=l206 lab=TAP}
+C {lab_pin.sym} 1220 2330 0 1 {name=l207 lab=RD}
+C {lab_pin.sym} 1180 2300 0 0 {name=l208 lab=VN}
+C {lab_pin.sym} 1220 2300 0 1 {name=l209 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2300 0 0 {name=M43 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2270 0 1 {name=l210 lab=TAP}
+C {lab_pin.sym} 1520 2330 0 1 {name=l211 lab=RD}
+C {lab_pin.sym} 1480 2300 0 0 {name=l212 lab=VN}
+C {lab_pin.sym} 1520 2300 0 1 {name=l213 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 620 2450 0 0 {name=R6 W=0.35 L=106.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 2420 0 1 {name=l214 lab=RD}
+C {lab_pin.sym} 620 2480 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 600 2450 0 0 {name=l216 lab=VSS}
+T {copy of R1} 680 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=M44 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2270 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 1820 2330 0 1 {name=l218 lab=DET}
+C {lab_pin.sym} 1780 2300 0 0 {name=l219 lab=VP}
+C {lab_pin.sym} 1820 2300 0 1 {name=l220 lab=VDD}
+T {one unit current} 1860 2290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2450 0 0 {name=M45 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2420 0 1 {name=l221 lab=DET}
+C {lab_pin.sym} 1820 2480 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 1780 2450 0 0 {name=l223 lab=TAP}
+C {lab_pin.sym} 1820 2450 0 1 {name=l224 lab=VSS}
+T {copy of M1, trips once the tap rises above VN} 1860 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2300 0 0 {name=M46 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2270 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 2120 2330 0 1 {name=l226 lab=SUPPLY_OK}
+C {lab_pin.sym} 2080 2300 0 0 {name=l227 lab=DET}
+C {lab_pin.sym} 2120 2300 0 1 {name=l228 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2450 0 0 {name=M47 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2420 0 1 {name=l229 lab=SUPPLY_OK}
+C {lab_pin.sym} 2120 2480 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 2080 2450 0 0 {name=l231 lab=DET}
+C {lab_pin.sym} 2120 2450 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2300 0 0 {name=M48 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2270 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 2420 2330 0 1 {name=l234 lab=SUPPLY_LOW}
+C {lab_pin.sym} 2380 2300 0 0 {name=l235 lab=SUPPLY_OK}
+C {lab_pin.sym} 2420 2300 0 1 {name=l236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2450 0 0 {name=M49 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2420 0 1 {name=l237 lab=SUPPLY_LOW}
+C {lab_pin.sym} 2420 2480 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 2380 2450 0 0 {name=l239 lab=SUPPLY_OK}
+C {lab_pin.sym} 2420 2450 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2450 0 0 {name=M50 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 2420 0 1 {name=l241 lab=TIMER}
+C {lab_pin.sym} 2720 2480 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 2680 2450 0 0 {name=l243 lab=SUPPLY_LOW}
+C {lab_pin.sym} 2720 2450 0 1 {name=l244 lab=VSS}
+T {holds the timer while the supply is low} 2760 2440 0 0 0.15 0.15 {}
