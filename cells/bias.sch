@@ -171,10 +171,10 @@ C {lab_pin.sym} 620 1920 0 1 {name=l111 lab=TIMER}
 C {lab_pin.sym} 620 1980 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 580 1950 0 0 {name=l113 lab=START}
 C {lab_pin.sym} 620 1950 0 1 {name=l114 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1950 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1950 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 1920 0 1 {name=l115 lab=TIMER}
 C {lab_pin.sym} 20 1980 0 1 {name=l116 lab=VSS}
-T {about 1 us at the unit current} 80 1940 0 0 0.15 0.15 {}
+T {about 1.4 us at the unit current, long enough that the start-up overshoot has decayed to within 5%} 80 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=M28 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 920 1830 0 1 {name=l118 lab=TIMERB}

@@ -88,6 +88,49 @@ Cells
 
   ``IB_OTA`` sources 2 uA, ``IB_DAC`` and ``IB_LEV`` 1 uA each.
 
+  ``BIAS_OK`` rises once three conditions have held for one timer period
+  (about 1.4 us at the unit current): the reference current is above its
+  sense level (about 80% of final), the start-up is off, and the supply
+  detector has seen VDD above its rising trip point. It falls as soon as one
+  of them is lost or EN falls.
+
+  The supply detector compares the tap of a ``res_high_po`` divider from VDD
+  (R3, R4 and R5, ratio k) with VN, through a copy of M1 that carries one
+  unit current. A replica of the M2 branch pulls one core current I out of
+  the tap, so the detector trips when::
+
+      k VDD - I (R3 || R4) = VN
+
+  VN falls with temperature while I R rises, and the divider is sized so that
+  the two cancel. Below the trip point M38 shorts R5, which lowers k and gives
+  about 50 mV of hysteresis. M39 opens the divider while EN is low, so the
+  detector then draws no current. At tt the detector takes about 1.9 uA and
+  the block 8.9 uA (``bias_start``, schematic).
+
+  Trip points on the schematic, from ``signoff sim signoff/lattice.toml
+  bias_supply --corner CORNER`` (nominal) and the same with ``--samples 10``
+  (ten fixed mismatch seeds). VDD ramps at 2 mV/us and ``BIAS_OK`` follows
+  the trip by one timer period, so the rising figure reads about 3 mV above
+  the static trip point. Over the seeds the hysteresis stays between 50 and
+  59 mV.
+
+  =======  ==========  ===========  ===============  =================  ==================
+  Corner   Rising (V)  Falling (V)  Hysteresis (mV)  Rising, seeds (V)  Falling, seeds (V)
+  =======  ==========  ===========  ===============  =================  ==================
+  tt       1.468       1.413        55               1.455 to 1.478     1.399 to 1.423
+  ss_cold  1.493       1.435        58               1.480 to 1.504     1.421 to 1.445
+  ss_hot   1.484       1.430        54               1.470 to 1.494     1.416 to 1.440
+  ff_hot   1.452       1.401        51               1.438 to 1.462     1.387 to 1.411
+  =======  ==========  ===========  ===============  =================  ==================
+
+  With EN held high through the 100 us supply ramp of ``bias_ramp``,
+  ``BIAS_OK`` rises at VDD of 1.47 to 1.53 V with 96 to 99% of the final
+  current. The trim that follows ends within one code of the trim of a wake at
+  the final supply. Over three mismatch seeds at every corner the two codes
+  were equal on ten seeds and one code apart on two seeds at ff_hot, where
+  the trim after the ramp ends at 1.72 V (``signoff sim signoff/lattice.toml
+  bias_ramp --corner CORNER --samples 3``, schematic).
+
 ``levels``
   ``VDD VSS IB VDI VCMI VCMO VDUMP``
 

@@ -274,8 +274,77 @@ trim stayed at its reset code.
   0.69 mV of input-referred offset. The timer still holds ``BIAS_OK`` for
   about 1 us after the sense trips, so the current at its rise is 100.8 to
   103.8% of final over the corners (``bias_start``). During a 100 us supply
-  ramp it now rises at 81 to 89% of the final current, at VDD of 1.24 to
-  1.31 V (``bias_ramp``), which stays open.
+  ramp it then rose at 81 to 89% of the final current, at VDD of 1.24 to
+  1.31 V (``bias_ramp``). The next entry closes that.
+
+BIAS_OK rose before the supply was up
+-------------------------------------
+
+With EN held high through a 100 us supply ramp, ``BIAS_OK`` rose at VDD of
+1.24 to 1.31 V, so the trim could run on a supply still far from its final
+value.
+
+- Cause: ``BIAS_OK`` looked at the reference current only, which passes its
+  sense level near 1.3 V.
+- Fix: a supply detector in ``bias`` that holds the timer until VDD has
+  passed a trip point between 1.35 and 1.55 V, with about 50 mV of
+  hysteresis (described with the ``bias`` cell in the block interfaces).
+  ``BIAS_OK`` then rises at 1.47 to 1.53 V with 96 to 99% of the final
+  current, and the trim after the ramp matches a wake at the final supply
+  within one code (``bias_ramp``, schematic, three seeds a corner).
+
+The supply trip moved with the core's mismatch
+----------------------------------------------
+
+The first cut of the detector (core pair M3 and M4 as single units, M2 one
+device with ``m=4``, the tap pulled down by a plain copy of M1) tripped at
+1.43 V at tt with a sigma of 30 mV. That figure came from a development deck
+with 20 copies of the bias block and detector, each with its own mismatch
+draw, swept in DC (not kept).
+
+- Cause: the detector's I R term is the core's own PTAT current, which moves
+  with the offsets of the core devices. Gate offsets applied one at a time
+  moved the trip by -15 mV/mV for M1, 8 for M2, -6 for M3 and 7 for M4. M1
+  counted twice, through the core current and through the copy on the tap,
+  and ``m=4`` gives M2 a single mismatch draw, as if it were one device.
+- Fix: the tap is pulled down by a replica of the whole M2 branch (four
+  devices and a copy of R1), M2 and the sense replica M21 are four separate
+  devices, and M3 and M4 are each two stacks of two units. The same deck
+  then gave a sigma of 8 mV, and ``bias_supply`` gives 7.5 mV over its ten
+  seeds at each corner.
+
+A larger mirror unit slowed the start-up
+----------------------------------------
+
+Before the stacks, every PMOS unit of the block was made W = 2 um,
+L = 8 um, which halves the mismatch at the same current. ``bias_start`` then
+settled in 5.19 us at ss_cold, over the 5 us limit, and ``BIAS_OK`` rose at
+179% of the final current at tt.
+
+- Cause: four times the gate capacitance on VP, whose settling is set by
+  the gm of M4 at 0.5 uA, so the start-up overshoot decayed more slowly.
+- Fix: the unit stays W = 1 um, L = 4 um, and only M3 and M4 are stacked.
+  The stacks raised every output by 4%, which R1 takes back (102.5 to
+  106.5 um, R2 and R6 with it). The overshoot still lifted the current at
+  ``BIAS_OK`` to 112% at tt and 118% at ff_hot, above the 10% window, so the
+  timer capacitor grew from 20 x 20 to 24 x 24 um. ``bias_start`` now
+  settles in 1.28 to 1.81 us, with 100.9 to 104.6% of the final current at
+  ``BIAS_OK`` (schematic, every corner). The later ``BIAS_OK`` moves READY
+  by one clock, and ``wake`` ends at 14.06 to 15.06 us, against 13.06 to
+  14.06 us before.
+
+The trim kicks the OTA's bias line
+----------------------------------
+
+With the readout and trim controller in ``bias_ramp``, the current into the
+OTA's bias input left its 2% band for a few nanoseconds at each trim step,
+so its settling read 5.0 to 7.0 us at ss_cold and ss_hot, where the trim
+runs after the ramp ends. The core current stayed within 0.1% of its final
+value from the end of the ramp.
+
+- Cause: the OTA's switching couples into its bias input.
+- Fix: the row reads the reference current as the drop across R1 in the
+  core. The line's settling is printed as ``ib_ota_settle_us``.
 
 Whole-chain Laplacian over 1.5% on one mismatch seed
 ----------------------------------------------------
@@ -316,6 +385,9 @@ Trim controller in ngspice: d_cosim traps
   signoff. A delay of 1 ns removed it.
 - Only one d_cosim Icarus instance runs in an ngspice process, and it runs
   once, so every deck with the controller has one instance and one transient.
+- ``bias_ramp`` with a largest step of 100 ns gave "time reversal" on one
+  of twelve seeds (tt, seed 3). A largest step of 50 ns removed it on all
+  sixteen runs.
 - The vectors take the module's ports in declaration order, MSB first, so the
   output vector begins with ``trim[4]``. A test ties the harness to the RTL
   port list.
