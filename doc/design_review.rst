@@ -74,7 +74,8 @@ First review
        ``BIAS_OK`` are both high after a synchroniser, and restarts whenever
        either falls.
      - ``sar_tb`` sequences with late and falling ``BIAS_OK``, and
-       ``bias_ramp``, which prints ``bias_ok_us``.
+       ``bias_ramp``, which prints VDD at ``BIAS_OK`` and compares the trim
+       code after the ramp with that of a wake (row ``ramp_trim_code``).
    * - R8
      - The input common mode exceeds the headroom of a plain PMOS pair at
        ss_cold.
@@ -193,6 +194,90 @@ Review of the changes
      - The model and its 16-bit reference must use correlation with zero
        padding.
      - The model benches, not built yet.
+
+Second review
+-------------
+
+The landed chain was run in a fresh clone on cases that no design work used,
+and the changed plan was reviewed by one reviewer who had only the
+specification and the plan. Findings W1 to W4 come from the runs and V1 to V5
+from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After READY the readout floated in its feedback loop holding the last
+       trial's residual, and the wake figure was the moment that drift
+       flattened (13.0 to 18.5 us over 16 seeds at ff_hot).
+     - high
+     - The readout idles in its sampling state after READY (P3 below). The
+       wake time is the latest of READY and the settling of VCMI, VCMO, VDI,
+       VDUMP, VBNCOL, the CMFB control node and the three bias currents, and a
+       dark read at the wake limit is compared with one 50 us later.
+     - ``wake``, which prints every ``settle_*_us``; rows ``wake_time`` and
+       ``wake_read_agreement``.
+   * - W2
+     - The dump line was shown only at the tile's 90 nA. On the array's
+       41 uA step VDUMP dipped to 0.76 V, below node D.
+     - high
+     - A 22 pF reservoir and a faster sense branch in the dump regulator.
+     - ``levels_dump`` with 4096 lumped pixels switched by 64 row drivers;
+       row ``dump_headroom`` (at least 150 mV at every corner).
+   * - W3
+     - Array-wide lines carried nine pixels' gates, so the edges and the
+       change-over in the benches were faster than the chip's.
+     - medium
+     - Every steering, reset and select line carries the gates of the rest
+       of its row or column through the line's resistance, driven by the row
+       driver ``sky130_fd_sc_hd__inv_2`` (P4 below).
+     - Every conv bench, which prints the edges at the tile and node D's dip
+       at a change.
+   * - W4
+     - Image lag is measured nowhere.
+     - medium
+     - A light-step bench for the model's lag parameter.
+     - Not built yet: it comes with the model (``signoff/pending``).
+   * - V1
+     - The CPU budget was never multiplied out.
+     - high
+     - CI is budgeted as a total, the clock stops after the wake, and faults
+       and seeds rerun only the benches they can move.
+     - The CPU table of the README, from the whole CI run.
+   * - V2
+     - A supply qualifier tracking a PMOS threshold trips at 1.64 V or more
+       at ss_cold, so BIAS_OK would never rise at 1.62 V.
+     - high
+     - A detector in ``bias`` that compares a resistor divider of VDD with
+       the beta multiplier's own NMOS gate and current, with about 50 mV of
+       hysteresis.
+     - ``bias_supply`` (rows ``supply_trip_rise``, ``supply_trip_fall``,
+       ``supply_hysteresis`` on ten seeds at every corner) and ``bias_ramp``
+       (row ``ramp_trim_code`` on three seeds at every corner).
+   * - V3
+     - A dark-frame pixel row cannot see an unbalanced pair.
+     - high
+     - The pixel's own row is lit: equal charge on CP and CN in blocks and
+       alternating, read at the followers.
+     - ``pixel_pair`` in ``signoff/pixel.toml``, and the planted layout
+       fault ``pixel_cn_drop_through_channel``, which it catches.
+   * - V4
+     - The model's ideal trim search can end one code from the chain's.
+     - high
+     - The model takes its offset from the transistor wake bench.
+     - Not built yet: it comes with the model (``signoff/pending``).
+   * - V5
+     - Node D entries under mismatch were budgeted once.
+     - medium
+     - Already met by the 4 um steering devices; nine entries in the budget.
+     - ``conv_laplacian_mismatch`` at tt and ``conv_laplacian_mismatch_hot``
+       at ss_hot, three seeds each.
 
 Review of the array-scale changes
 ---------------------------------
