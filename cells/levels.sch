@@ -29,28 +29,28 @@ C {lab_pin.sym} 620 30 0 1 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PBIAS}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {pmos reference, wide for low saturation voltage} 660 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M4 L=4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M4 L=4 W=0.84 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 330 0 1 {name=l14 lab=VDI}
 C {lab_pin.sym} -20 300 0 0 {name=l15 lab=PBIAS}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=VDD}
-T {0.1 uA} 60 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M5 L=1 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.1 uA into the replica} 60 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M5 L=1 W=1 nf=1 mult=176 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l17 lab=VDI}
 C {lab_pin.sym} 20 480 0 1 {name=l18 lab=PDREF}
 C {lab_pin.sym} -20 450 0 0 {name=l19 lab=VDI}
 C {lab_pin.sym} 20 450 0 1 {name=l20 lab=VSS}
-T {32 copies of the pixel DI at 3 nA each} 60 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {176 copies of the pixel DI at about 10 nA each} 60 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=1 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l21 lab=PDREF}
-C {lab_pin.sym} 20 630 0 1 {name=l22 lab=PDSRC}
+C {lab_pin.sym} 20 630 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l23 lab=PDREF}
 C {lab_pin.sym} 20 600 0 1 {name=l24 lab=VSS}
 T {sets the photodiode node near 0.5 V} 60 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 450 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 450 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l25 lab=VDI}
 C {lab_pin.sym} 320 480 0 1 {name=l26 lab=VSS}
-T {holds VDI against steering edges} 380 440 0 0 0.15 0.15 {}
+T {7 pF, holds VDI against steering edges and the array's gate charge at wake} 380 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 930 0 1 {name=l28 lab=CMOREF}
@@ -215,81 +215,116 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 2300 0 0 {name=C5 model=cap_mim_m3_1 W=16
 C {lab_pin.sym} 1520 2270 0 1 {name=l138 lab=DAMP}
 C {lab_pin.sym} 1520 2330 0 1 {name=l139 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 20 2630 0 1 {name=l204 lab=ENB}
-C {lab_pin.sym} -20 2600 0 0 {name=l205 lab=EN}
-C {lab_pin.sym} 20 2600 0 1 {name=l206 lab=VDD}
+C {lab_pin.sym} 20 2570 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 20 2630 0 1 {name=l141 lab=ENB}
+C {lab_pin.sym} -20 2600 0 0 {name=l142 lab=EN}
+C {lab_pin.sym} 20 2600 0 1 {name=l143 lab=VDD}
 T {enable inverter, long against leakage} 60 2590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2720 0 1 {name=l207 lab=ENB}
-C {lab_pin.sym} 20 2780 0 1 {name=l208 lab=VSS}
-C {lab_pin.sym} -20 2750 0 0 {name=l209 lab=EN}
-C {lab_pin.sym} 20 2750 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 20 2720 0 1 {name=l144 lab=ENB}
+C {lab_pin.sym} 20 2780 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} -20 2750 0 0 {name=l146 lab=EN}
+C {lab_pin.sym} 20 2750 0 1 {name=l147 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2570 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 320 2630 0 1 {name=l212 lab=PBIAS}
-C {lab_pin.sym} 280 2600 0 0 {name=l213 lab=EN}
-C {lab_pin.sym} 320 2600 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 320 2570 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 320 2630 0 1 {name=l149 lab=PBIAS}
+C {lab_pin.sym} 280 2600 0 0 {name=l150 lab=EN}
+C {lab_pin.sym} 320 2600 0 1 {name=l151 lab=VDD}
 T {mirrors off} 360 2590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2720 0 1 {name=l215 lab=IB}
-C {lab_pin.sym} 320 2780 0 1 {name=l216 lab=VSS}
-C {lab_pin.sym} 280 2750 0 0 {name=l217 lab=ENB}
-C {lab_pin.sym} 320 2750 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 320 2720 0 1 {name=l152 lab=IB}
+C {lab_pin.sym} 320 2780 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 280 2750 0 0 {name=l154 lab=ENB}
+C {lab_pin.sym} 320 2750 0 1 {name=l155 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2570 0 1 {name=l219 lab=NGATE}
-C {lab_pin.sym} 620 2630 0 1 {name=l220 lab=VSS}
-C {lab_pin.sym} 580 2600 0 0 {name=l221 lab=ENB}
-C {lab_pin.sym} 620 2600 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 620 2570 0 1 {name=l156 lab=NGATE}
+C {lab_pin.sym} 620 2630 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 580 2600 0 0 {name=l158 lab=ENB}
+C {lab_pin.sym} 620 2600 0 1 {name=l159 lab=VSS}
 T {followers off} 660 2590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2750 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2720 0 1 {name=l223 lab=NSINK}
-C {lab_pin.sym} 620 2780 0 1 {name=l224 lab=VSS}
-C {lab_pin.sym} 580 2750 0 0 {name=l225 lab=ENB}
-C {lab_pin.sym} 620 2750 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 620 2720 0 1 {name=l160 lab=NSINK}
+C {lab_pin.sym} 620 2780 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 580 2750 0 0 {name=l162 lab=ENB}
+C {lab_pin.sym} 620 2750 0 1 {name=l163 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2570 0 1 {name=l227 lab=CMIGATE}
-C {lab_pin.sym} 920 2630 0 1 {name=l228 lab=VSS}
-C {lab_pin.sym} 880 2600 0 0 {name=l229 lab=ENB}
-C {lab_pin.sym} 920 2600 0 1 {name=l230 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2570 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 1220 2630 0 1 {name=l232 lab=VDI}
-C {lab_pin.sym} 1180 2600 0 0 {name=l233 lab=EN}
-C {lab_pin.sym} 1220 2600 0 1 {name=l234 lab=VDD}
-T {VDI to VDD, so it settles fast through M5 at the next wake} 1260 2590 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2570 0 1 {name=l164 lab=CMIGATE}
+C {lab_pin.sym} 920 2630 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 880 2600 0 0 {name=l166 lab=ENB}
+C {lab_pin.sym} 920 2600 0 1 {name=l167 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2720 0 1 {name=l235 lab=VCMI}
+C {lab_pin.sym} 1220 2720 0 1 {name=l168 lab=VCMI}
 T {VCMI and VCMO to VSS} 1260 2740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2780 0 1 {name=l236 lab=VSS}
-C {lab_pin.sym} 1180 2750 0 0 {name=l237 lab=ENB}
-C {lab_pin.sym} 1220 2750 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 1220 2780 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 1180 2750 0 0 {name=l170 lab=ENB}
+C {lab_pin.sym} 1220 2750 0 1 {name=l171 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2570 0 1 {name=l239 lab=VCMO}
-C {lab_pin.sym} 1520 2630 0 1 {name=l240 lab=VSS}
-C {lab_pin.sym} 1480 2600 0 0 {name=l241 lab=ENB}
-C {lab_pin.sym} 1520 2600 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 1520 2570 0 1 {name=l172 lab=VCMO}
+C {lab_pin.sym} 1520 2630 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 1480 2600 0 0 {name=l174 lab=ENB}
+C {lab_pin.sym} 1520 2600 0 1 {name=l175 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2900 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2870 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 1520 2930 0 1 {name=l244 lab=PASSGATE}
-C {lab_pin.sym} 1480 2900 0 0 {name=l245 lab=EN}
-C {lab_pin.sym} 1520 2900 0 1 {name=l246 lab=VDD}
+C {lab_pin.sym} 1520 2870 0 1 {name=l176 lab=VDD}
+C {lab_pin.sym} 1520 2930 0 1 {name=l177 lab=PASSGATE}
+C {lab_pin.sym} 1480 2900 0 0 {name=l178 lab=EN}
+C {lab_pin.sym} 1520 2900 0 1 {name=l179 lab=VDD}
 T {pass device off} 1560 2890 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2900 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2870 0 1 {name=l247 lab=VDUMP}
-C {lab_pin.sym} 1820 2930 0 1 {name=l248 lab=VSS}
-C {lab_pin.sym} 1780 2900 0 0 {name=l249 lab=ENB}
-C {lab_pin.sym} 1820 2900 0 1 {name=l250 lab=VSS}
-T {dump line to VSS, so node D and the photodiode of every pixel on the dump sit at zero bias} 1860 2890 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 2870 0 1 {name=l180 lab=VDUMP}
+C {lab_pin.sym} 1820 2930 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 1780 2900 0 0 {name=l182 lab=ENB}
+C {lab_pin.sym} 1820 2900 0 1 {name=l183 lab=VSS}
+T {dump line to VSS, so node D of every pixel on the dump sits at zero bias} 1860 2890 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2900 0 0 {name=M40 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2870 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} 1220 2930 0 1 {name=l252 lab=DUMPGATE}
-C {lab_pin.sym} 1180 2900 0 0 {name=l253 lab=EN}
-C {lab_pin.sym} 1220 2900 0 1 {name=l254 lab=VDD}
+C {lab_pin.sym} 1220 2870 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} 1220 2930 0 1 {name=l185 lab=DUMPGATE}
+C {lab_pin.sym} 1180 2900 0 0 {name=l186 lab=EN}
+C {lab_pin.sym} 1220 2900 0 1 {name=l187 lab=VDD}
 T {sense device off} 1260 2890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=M41 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 1 {name=l255 lab=PDSRC}
-C {lab_pin.sym} 20 2930 0 1 {name=l256 lab=VSS}
-C {lab_pin.sym} -20 2900 0 0 {name=l257 lab=EN}
-C {lab_pin.sym} 20 2900 0 1 {name=l258 lab=VSS}
-T {opens the VDI replica while VDI is held at VDD} 60 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l188 lab=VDI}
+C {lab_pin.sym} 1220 2630 0 1 {name=l189 lab=VSS}
+C {lab_pin.sym} 1180 2600 0 0 {name=l190 lab=ENB}
+C {lab_pin.sym} 1220 2600 0 1 {name=l191 lab=VSS}
+T {VDI to VSS, so every DI is off and no photodiode node is charged} 1260 2590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M42 L=1 W=1 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 420 0 1 {name=l192 lab=SENSE}
+C {lab_pin.sym} 620 480 0 1 {name=l193 lab=PDREF}
+C {lab_pin.sym} 580 450 0 0 {name=l194 lab=VDI}
+C {lab_pin.sym} 620 450 0 1 {name=l195 lab=VSS}
+T {28 more replica copies, a sixth of the replica's current} 660 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M43 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l196 lab=VDD}
+C {lab_pin.sym} 620 330 0 1 {name=l197 lab=SENSE}
+C {lab_pin.sym} 580 300 0 0 {name=l198 lab=SENSE}
+C {lab_pin.sym} 620 300 0 1 {name=l199 lab=VDD}
+T {folds the sensed current} 660 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=M44 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 920 330 0 1 {name=l201 lab=BOOSTGATE}
+C {lab_pin.sym} 880 300 0 0 {name=l202 lab=SENSE}
+C {lab_pin.sym} 920 300 0 1 {name=l203 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M45 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 1220 330 0 1 {name=l205 lab=BOOSTGATE}
+C {lab_pin.sym} 1180 300 0 0 {name=l206 lab=BOOSTGATE}
+C {lab_pin.sym} 1220 300 0 1 {name=l207 lab=VDD}
+T {takes what the sensed current leaves of 0.35 uA} 1260 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M46 L=0.5 W=1 nf=1 mult=21 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 1520 330 0 1 {name=l209 lab=VDI}
+C {lab_pin.sym} 1480 300 0 0 {name=l210 lab=BOOSTGATE}
+C {lab_pin.sym} 1520 300 0 1 {name=l211 lab=VDD}
+T {21 times that into VDI, about 0.7 uA settled and 7 uA at wake} 1560 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=M47 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 1 {name=l212 lab=BOOSTGATE}
+C {lab_pin.sym} 1220 480 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 1180 450 0 0 {name=l214 lab=NSINK}
+C {lab_pin.sym} 1220 450 0 1 {name=l215 lab=VSS}
+T {0.35 uA} 1260 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2900 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2870 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 920 2930 0 1 {name=l217 lab=BOOSTGATE}
+C {lab_pin.sym} 880 2900 0 0 {name=l218 lab=EN}
+C {lab_pin.sym} 920 2900 0 1 {name=l219 lab=VDD}
+T {boost off} 960 2890 0 0 0.15 0.15 {}
