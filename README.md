@@ -111,8 +111,8 @@ loading included.
 run, with 15 conv runs and 40 wake runs, and 26 minutes in the `.ci/run` of
 commit a80ba12 on the same machine, which gave the same table.
 
-The benches `levels_dc` and `readout_cal` are design benches with no row.
-`.ci/run` does not run them; they run with
+The benches `levels_dc`, `levels_vdi` and `readout_cal` are design benches
+with no row. `.ci/run` does not run them; they run with
 `signoff sim signoff/lattice.toml BENCH --corner CORNER`.
 
 ## Commands
