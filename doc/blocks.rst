@@ -100,21 +100,65 @@ Cells
   =========  ===========  =================================================
   Output     ``EN`` low   Why
   =========  ===========  =================================================
-  ``VDI``    ``VDD``      It settles from above at the next wake, through
-                          the VDI replica diode, which is faster than its
-                          0.1 uA source could charge the array's DI gates.
+  ``VDI``    ``VSS``      Every DI device is off, so no photodiode node is
+                          charged while the dump line rises at the next
+                          wake. ``VDI`` then comes up from below and the
+                          photodiode nodes follow it.
   ``VCMI``   ``VSS``
   ``VCMO``   ``VSS``
-  ``VDUMP``  ``VSS``      Node D of every pixel on the dump, and through
-                          its DI device the photodiode, then sit at zero
+  ``VDUMP``  ``VSS``      Node D of every pixel on the dump sits at zero
                           bias, so the array draws no junction leakage.
   =========  ===========  =================================================
 
-  The cell then draws 0.6 to 1.0 nA over the corners, 3 us after ``EN``
+  The cell then draws 0.4 to 0.7 nA over the corners, 3 us after ``EN``
   falls (``idd_levels_off_na`` of ``bias_start``, schematic). The dump
   regulator sources up to 41 uA, the dumped photocurrent of a 64x64 array at
   full light, and holds ``VDUMP`` at least 150 mV above node D while the
   whole array switches onto the dump line and off it (``levels_dump``).
+
+  ``VDI`` is made by a replica of the pixel: 176 copies of the DI device
+  (W = 1 um, L = 1 um) at about 10 nA each, over an NMOS diode that puts
+  their sources where a photodiode node sits (near 0.5 V). A 1.1 uA source
+  feeds the replica, whose diode sinks any excess on ``VDI`` exponentially.
+  The sourcing side is a boost. Another 28 replica copies, on the same gate
+  and source, take a sixth of the replica's current, and whatever they leave
+  of a 0.35 uA reference is mirrored 21 times into ``VDI`` by a PMOS. Far
+  below its level the boost gives about 7 uA, which brings the array's gates
+  up in 2 to 4 us. Near its level it tapers to about 0.7 uA and stays on, so
+  its loop lowers the output resistance about threefold, to 11 to 15 kohm
+  (``levels_vdi``). A 7.2 pF MIM capacitor holds ``VDI`` against steering edges and
+  against the gate charge that the array gives back at wake.
+
+  The load on ``VDI`` is the gates of 4096 DI devices, an estimated 12 to
+  34 pF with the wire depending on their state. With capacitors alone the generator comes
+  up without overshoot and answers a 0.2 uA load step without ringing
+  (``levels_vdi``, 12 pF and 40 pF). With the array's DI devices and
+  photodiodes lumped into ``wake``, the dark photodiode nodes keep creeping
+  up after ``VDI`` arrives, and the charge that their DI gates give back
+  lifts ``VDI`` a few millivolts above its level for 1 to 2 us. A lit
+  pixel's node follows by the same amount, which is under 0.05% of full
+  scale in charge, and it is gone long before the first frame.
+
+  ==========  =======  ==========  ==========  ==========  ==========
+  Corner      ``VDI``  Settled,    Lift by     Settled,    Settled,
+                       array       the array   12 pF       40 pF
+  ==========  =======  ==========  ==========  ==========  ==========
+  tt          1.046 V  4.1 us      4.1 mV      3.6 us      8.6 us
+  ss_cold     1.135 V  5.0 us      3.3 mV      4.9 us      11.0 us
+  ss_hot      0.988 V  5.6 us      2.9 mV      4.6 us      10.5 us
+  ff_hot      0.929 V  3.5 us      5.5 mV      2.7 us      6.7 us
+  ==========  =======  ==========  ==========  ==========  ==========
+
+  Settled is within 0.5 mV of the final level, from ``EN``. The level is
+  ``vdi_v`` of ``levels_dc``, the array columns are ``settle_vdi_us`` of
+  ``wake`` and the peak of ``VDI`` above its final level in the same runs,
+  and the capacitor columns are ``vdi_settle_12p_us`` and
+  ``vdi_settle_40p_us`` of ``levels_vdi`` (``signoff sim
+  signoff/lattice.toml BENCH --corner CORNER --samples 0``, schematic). With
+  three mismatch samples ``settle_vdi_us`` of ``wake`` reads 5.1 to 5.6 us at
+  ss_cold and 3.5 to 3.7 us at ff_hot. The cell draws 11.5 uA at tt and
+  14.5 uA at ff_hot (``levels_dc``), of which the ``VDI`` generator takes
+  2.5 uA at tt.
 
 ``trim_sar``
   SystemVerilog, ports ``clk rst_n en bias_ok cmp`` in and

@@ -200,9 +200,77 @@ Levels power-down state
   ff_hot (development deck).
 - With ``VDI`` pulled to ``VSS``, its 0.1 uA source took about 50 us to
   charge the gates of 4096 DI devices at the next wake (development deck
-  with the array's DI devices lumped). ``VDI`` is now held at ``VDD`` and
-  the VDI replica is opened at its foot (M41), so it settles from above
-  through the replica diode, to within 10 mV in about 9 us at tt.
+  with the array's DI devices lumped). ``VDI`` was then held at ``VDD`` and
+  the VDI replica opened at its foot (M41), so that it settled from above
+  through the replica diode, to within 10 mV in about 9 us at tt. That state
+  was a fault of its own, and ``VDI`` rests at ``VSS`` again (next entry).
+
+VDI at wake
+-----------
+
+With ``VDI`` held at ``VDD`` in power-down and the array's DI devices and
+photodiodes lumped into ``wake`` (4095 of each), the wake failed in three
+ways.
+
+- The bench stopped at 1.18 us at tt with "Timestep too small ... trouble
+  with node pda". The cause was the circuit, not the lumped model. With
+  ``VDI`` at ``VDD`` every DI device is fully on as the dump line rises, and
+  the 4095 photodiode nodes (about 20 pF) are dragged up with the line in
+  tens of nanoseconds. The lumped node starts at 0 V, where a photodiode
+  node sits after a long power-down with the dump line at ``VSS``, so the
+  model was kept as it is.
+- Every photodiode node was charged to about ``VDD`` - Vth (1.2 V), far
+  above its operating point near 0.5 V. Only its own photocurrent brings it
+  down, so a dim pixel's first frame loses that charge (5 fF x 0.7 V =
+  3.5 fC, 4% of full scale, for about 35 us at 0.1 nA).
+- From above, ``VDI`` came within 0.5 mV of its level only 20 to 25 us
+  after ``EN``.
+
+We also found that the replica's source, a 0.84/4 um PMOS marked 0.1 uA,
+gives 0.28 uA (narrow-width effect), so the 32 replica copies ran at about
+9 nA each and not at 3 nA. The new replica keeps that density, so ``VDI``
+stays within 4 mV of its former level (1.046 V against 1.042 V at tt,
+``levels_dc``).
+
+- Cause: ``VDI`` must start where every DI device is off and still reach
+  its level within 0.5 mV in a few microseconds, into a load whose charge
+  depends on how far the photodiode nodes have followed.
+- Attempts (development decks of ``wake`` with the lumped array, schematic,
+  unless named):
+
+  1. ``VDI`` to ``VSS``, the replica scaled to 1 uA, and an NMOS follower
+     as boost, its gate precharged to ``VDD`` and pulled down by replica
+     copies as ``VDI`` neared its level. ``VDI`` crossed its last 100 mV at
+     1.9 V/us, faster than the follower's 0.1 pF gate could be pulled down,
+     and overshot by 80 mV at tt. Limited to 4 uA it overshot by 4 mV. The
+     follower also cannot bring ``VDI`` near its level at ss_cold, where
+     its gate would need 1.67 V on a 1.62 V supply. Dropped.
+  2. With the boost off near the level, the replica diode alone (2.2 uA)
+     held ``VDI``, and the array kept it 0.5 to 4 mV high for several
+     microseconds: the dark photodiode nodes keep creeping up after ``VDI``
+     arrives, and their DI gates give charge back. An ideal 2 us ramp of
+     ``VDI`` into the lumped array drew back 840 nA 0.1 us after the ramp,
+     48 nA after 2 us and 9 nA after 7 us. Through the replica's 32 kohm
+     ``VDI`` settled at 10.0 us at ss_hot. Dropped.
+  3. A PMOS boost mirrored from what replica copies leave of a reference,
+     which stays on in the settled state, so that its loop lowers the
+     output resistance. At 8.7 uA of boost ``VDI`` settled in 2.5 to 3.1 us,
+     but the array's returned charge lifted it 13 to 15 mV above its level.
+     A PMOS limiter in the boost's source slowed the arrival but
+     degenerated the boost, and ``VDI`` settled at 12.6 us at ss_hot.
+     Dropped.
+  4. The boost of attempt 3 at 7 uA (21 times a 0.35 uA reference) with
+     0.7 uA left on when settled, and the MIM capacitor on ``VDI`` at
+     7.2 pF (from 1.8 pF). Kept.
+
+- Result: ``VDI`` settles within 0.5 mV in 4.1, 5.0, 5.6 and 3.5 us after
+  ``EN`` at tt, ss_cold, ss_hot and ff_hot, and the array lifts it 4.1,
+  3.3, 2.9 and 5.5 mV above its level for 1 to 2 us on the way
+  (``settle_vdi_us`` of ``signoff sim signoff/lattice.toml wake``,
+  schematic). Into capacitors alone it comes up without overshoot, and a
+  0.2 uA load step passes its new level by 0.6% at most (``levels_vdi``,
+  12 pF and 40 pF). The cell draws 11.5 uA at tt, 2.2 uA more than before
+  (``levels_dc``).
 
 Power-down current over the stretch limit
 -----------------------------------------
