@@ -148,7 +148,8 @@ side (not kept) took 69 s of ngspice analysis time with the extracted pixel
 and 45 s with the schematic one; whole runs on the shared machine took 275 to
 376 s and 189 s.
 
-The benches `levels_dc` and `readout_cal` are design benches with no row. `.ci/run` does not run them; they run with
+The benches `levels_dc`, `levels_vdi` and `readout_cal` are design benches
+with no row. `.ci/run` does not run them; they run with
 `signoff sim signoff/lattice.toml BENCH --corner CORNER`.
 
 ## Commands
