@@ -177,17 +177,17 @@ C {lab_pin.sym} 1520 690 0 1 {name=l93 lab=CN}
 C {lab_pin.sym} 1480 660 0 0 {name=l94 lab=RSTC}
 C {lab_pin.sym} 1520 630 0 1 {name=l95 lab=RN}
 C {lab_pin.sym} 1520 660 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 T {160 fF units, two in parallel on each node, drawn as a common-centroid 2x2; two of them equal one 12.5 um square within the kit's model} 40 800 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 850 0 1 {name=l117 lab=CP}
 C {lab_pin.sym} 0 910 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 880 0 0 {name=C2 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 880 0 0 {name=C2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 850 0 1 {name=l119 lab=CP}
 C {lab_pin.sym} 150 910 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 880 0 0 {name=C3 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 880 0 0 {name=C3 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 850 0 1 {name=l121 lab=CN}
 C {lab_pin.sym} 300 910 0 1 {name=l122 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 880 0 0 {name=C4 model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 880 0 0 {name=C4 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 850 0 1 {name=l123 lab=CN}
 C {lab_pin.sym} 450 910 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

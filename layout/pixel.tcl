@@ -22,12 +22,11 @@ set row_x {8.9 10.1 11.3 12.5 13.7 14.9 16.1 17.3 18.5}
 set row_p {6 7 8 3 4 5 0 1 2}   ;# steering index k of the P device at each place
 
 # capacitor 2x2, mirrored about the axis: CP at upper west and lower east
-set cap_w 8.79                 ;# two 160 fF units make one 320 fF capacitor
-set cap_x [list 14.935 25.065] ;# west and east unit centres; the east units are flipped
-set cap_y [list 25.355 35.155] ;# lower and upper rows
+set cap_w 7.43                 ;# two units and the node's wiring make 320 fF
+set cap_box {9.61 20.76 30.39 39.75}
 set drop_tl 8.2                ;# CP drop from the upper west unit, on up as the CP spine
 set drop_br 32.5               ;# CP drop from the lower east unit
-set strap_tl 32.1              ;# heights of the top-plate straps of the P units
+set strap_tl 32.6              ;# heights of the top-plate straps of the P units
 set strap_br 22.2
 
 # P verticals in the west corridor, met3 between VSS shields
@@ -251,16 +250,25 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $cap_w l $cap_w nx 1 ny
 set unit [instance list celldef unit]
 delete
 
-# The units of a column share the bottom-plate contact column between the
-# columns. Their top plates leave the block sideways, each to its own net.
+# Each unit sits in its own corner of the footprint, so the 2x2 keeps its
+# centroid whatever the unit size. The generator centres the bottom plate on
+# the origin and makes it cap_w + 1.86 wide (contact column on the axis side)
+# and cap_w + 0.4 high. The top plate and its contact strip are centred
+# 0.73 um from the origin towards the outer edge.
+lassign $cap_box box_x1 box_y1 box_x2 box_y2
+set plate_w [expr {$cap_w + 1.86}]
+set plate_h [expr {$cap_w + 0.4}]
+set cap_x [list [expr {$box_x1 + $plate_w / 2}] [expr {$box_x2 - $plate_w / 2}]]
+set cap_y [list [expr {$box_y1 + $plate_h / 2}] [expr {$box_y2 - $plate_h / 2}]]
 place $unit 0 [lindex $cap_x 0] [lindex $cap_y 1] c_tl
 place $unit h [lindex $cap_x 1] [lindex $cap_y 1] c_tr
 place $unit 0 [lindex $cap_x 0] [lindex $cap_y 0] c_bl
 place $unit h [lindex $cap_x 1] [lindex $cap_y 0] c_br
 
-# one VSS sheet under the four units, tied to the band shields between the columns
-rect metal3 [expr {[lindex $cap_x 0] - 5.325}] [expr {[lindex $cap_y 0] + 4.595}] \
-    [expr {[lindex $cap_x 1] + 5.325}] [expr {[lindex $cap_y 1] - 4.595}]
+# One VSS sheet on met3 fills the footprint and joins the bottom plates, so
+# the band below keeps its shield whatever the unit size. It is tied to the
+# band shields on the axis.
+rect metal3 $box_x1 $box_y1 $box_x2 $box_y2
 for {set line 0} {$line < $band_lines} {incr line 2} {
     via v2 $axis [band_y $line]
 }
@@ -278,8 +286,8 @@ proc cap_drop {x_plate x_drop y_strap line} {
         via v2 $xd $yt
     }
 }
-cap_drop [expr {[lindex $cap_x 0] - 1.4}] $drop_tl $strap_tl $slot(2)
-cap_drop [expr {[lindex $cap_x 1] + 1.4}] $drop_br $strap_br $slot(5)
+cap_drop [expr {[lindex $cap_x 0] - 0.73}] $drop_tl $strap_tl $slot(2)
+cap_drop [expr {[lindex $cap_x 1] + 0.73}] $drop_br $strap_br $slot(5)
 
 # ---------------------------------------------------------------- VERTICALS
 
