@@ -178,7 +178,7 @@ C {lab_pin.sym} 1480 660 0 0 {name=l94 lab=RSTC}
 C {lab_pin.sym} 1520 630 0 1 {name=l95 lab=RN}
 C {lab_pin.sym} 1520 660 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
-T {160 fF units, two in parallel on each node, drawn as a common-centroid 2x2; two of them equal one 12.5 um square within the kit's model} 40 800 0 0 0.12 0.12 {}
+T {115 fF units, two in parallel on each node, drawn as a common-centroid 2x2; with the node's 89 fF of extracted wiring they make 320 fF} 40 800 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 850 0 1 {name=l117 lab=CP}
 C {lab_pin.sym} 0 910 0 1 {name=l118 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 880 0 0 {name=C2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}

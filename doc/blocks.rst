@@ -36,7 +36,9 @@ Cells
   ``SPk``/``SNk`` are the steering gates, ``DPk``/``DNk`` the destination lines
   that the steering drains drive, and ``CP``/``CN`` the pixel's own capacitor
   nodes. The centre drains (k = 4) are joined to ``CP`` and ``CN`` inside the
-  cell. Each capacitor is two 160 fF ``cap_mim_m3_1`` units (8.79 um square).
+  cell. Each capacitor node is two ``cap_mim_m3_1`` units of 7.43 um square
+  (114.9 fF each at tt) and the wiring of one array node, 320 fF in all at tt
+  once extracted.
   ``RSTR`` and ``RSTC`` are active low. ``COLP``/``COLN`` are the column lines
   that the row-select switches drive. The layout is described below.
 
@@ -221,8 +223,10 @@ the read and reset devices.
      - 9.6 to 30.4
      - 20.8 to 39.8
      - Four units, CP at upper west and lower east, CN on the other
-       diagonal, one VSS bottom-plate sheet. Each top plate leaves sideways
-       by a met4 strap to a met3 drop onto its net's track.
+       diagonal, each in its own corner of the footprint. A VSS met3 sheet
+       joins the bottom plates and fills the rest of the footprint, over the
+       band. Each top plate leaves sideways by a met4 strap to a met3 drop
+       onto its net's track.
    * - West corridor
      - 0 to 9.6
      - 0 to 40
@@ -366,11 +370,14 @@ Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
 Wiring capacitance per pixel from Magic's extraction (capacitance only, with
-coupling), as ``make parasitics`` prints it for this layout. Device
+coupling), as ``make parasitics`` printed it at commit bd2eecb. Device
 capacitances are in the models and not included. The CP node is CP with
 DP0 .. DP8 of one pixel, which by translation is the wiring of one whole
-array node; its plates add 320.6 fF, and the ``cap_pair`` bench reads
-411.6 fF for the whole node at tt.
+array node. Its plates add 229.8 fF at tt in the kit's model, and the
+``cap_pair`` bench reads 320.4 fF for the whole node, devices included
+(``signoff sim signoff/lattice.toml cap_pair --corner tt --samples 0``,
+commit bd2eecb, extracted). The node is 289.2 fF at ff_hot and 353.5 fF at
+ss_cold and ss_hot, with the kit's low and high capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -379,11 +386,11 @@ array node; its plates add 320.6 fF, and the ``cap_pair`` bench reads
    * - Net
      - fF
    * - CP node, CN node (to every other net)
-     - 90.29, 90.32
+     - 88.81, 88.84
    * - CP node less CN node, to every net but each other
      - -0.03
    * - CP net, CN net alone
-     - 29.78, 29.73
+     - 28.31, 28.25
    * - Node D (wiring; 10.3 fF in all with the devices, against 6.5 fF on the
        schematic, from an AC run by hand at 1.1 V with every device off)
      - 3.79
@@ -400,8 +407,9 @@ array node; its plates add 320.6 fF, and the ``cap_pair`` bench reads
    * - Coupling between adjacent channel lines
      - 3.9 to 4.9
    * - Largest coupling between two different capacitor nodes (limit 0.35)
-     - 0.30
+     - 0.29
 
-Coupling across the cell boundary is not extracted. About 5.6 fF of each
-node is Magic's coupling from the top-plate met4 to the bottom plate through
-the MIM layer, which the kit's model already holds (see the failure notes).
+Coupling across the cell boundary is not extracted. About 4.4 fF of each
+node (2.2 fF a unit, from one unit extracted alone) is Magic's coupling from
+the top-plate met4 to the bottom plate through the MIM layer and to the
+substrate, which the kit's model already holds (see the failure notes).
