@@ -623,3 +623,28 @@ within the 0.1% limit.
   channel instead (``tests/cases/pixel_cn_drop_through_channel.patch``), which
   ``signoff run signoff/pixel.toml`` catches at 0.33% (ss_cold). The limit was
   not changed.
+
+Pixel layout: the wiring took each node to 410 fF
+-------------------------------------------------
+
+The first drawn pixel had four 160 fF units (8.79 um square), two to a node,
+as the schematic had them. The extraction adds about 90 fF of wiring to each
+node, so ``cap_pair`` read 411.6 fF at tt. Full scale at the pixel (80 fC)
+fell from 0.25 V to 0.195 V, and the chain's absolute gain from 0.837 to
+0.650 (``conv_lap`` at tt, commit 5b89d57). The rows still passed, since the
+errors are normalised, but the output's full scale was 22% short of 0.5 V and
+every fixed offset in volts weighed more against it.
+
+- Cause: the units were sized for 320 fF of plate alone. A node also carries
+  the destination lines that reach it from its nine source pixels, its
+  straps and drops, and Magic's coupling from the top-plate contacts to the
+  bottom plate.
+- Fix: units of 7.43 um (114.9 fF each at tt), sized so that plates and
+  wiring make 320 fF. Each unit sits in its own corner of the old 2x2
+  footprint, so the centroid and the straps stay where they were, and a VSS
+  met3 sheet fills the rest of the footprint over the band. The wiring fell
+  to 88.8 fF a node and ``cap_pair`` reads 320.4 fF at tt (extracted, commit
+  bd2eecb). ``conv_lap`` at tt then gave a gain of 0.834 (see the README for
+  the run). The planted fault ``pixel_cn_drop_through_channel`` now reads
+  0.41% at ss_cold, since the same stray wire is a larger share of a smaller
+  node.

@@ -114,39 +114,61 @@ commit a80ba12 on the same machine, which gave the same table.
 ### Pixel layout
 
 The pixel is drawn (`layout/pixel.tcl`, picture in `doc/pixel_layout.png`)
-and every bench of the chain simulates its extracted netlist. Its own
-configuration, `signoff/pixel.toml`, holds DRC in both decks, LVS and one row
-on the pixel alone, `pixel_pair`: the pixel lit at 5 nA puts 40 fC on CP and
-on CN, once in two blocks of eight slots and once alternating every slot, and
-the difference of the two discharges at its followers, read by delta-reset
-sampling, is referred to the full-scale charge put on CP alone in the same
-run. Figures from `signoff run signoff/pixel.toml` at commit 5b89d57, extracted
-layout:
+and every bench of the chain simulates its extracted netlist. Each capacitor
+node is two 7.43 um `cap_mim_m3_1` units and the wiring of one array node,
+which together make 320 fF at tt, so full scale at the pixel is the
+specification's 0.25 V. Its own configuration, `signoff/pixel.toml`, holds
+DRC in both decks, LVS and one row on the pixel alone, `pixel_pair`: the pixel
+lit at 5 nA puts 40 fC on CP and on CN, once in two blocks of eight slots and
+once alternating every slot, and the difference of the two discharges at its
+followers, read by delta-reset sampling, is referred to the full-scale charge
+put on CP alone in the same run. Figures from `signoff run signoff/pixel.toml
+-j 2` at commit bd2eecb, extracted layout:
 
 | Check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| `pixel_pair` balance, %FS (at most 0.1) | 0.051 | 0.050 | 0.047 | 0.066 |
+| `pixel_pair` balance, %FS (at most 0.1) | 0.052 | 0.055 | 0.050 | 0.067 |
 | DRC (KLayout deck and Magic), LVS | pass | | | |
-| planted fault `pixel_cn_drop_through_channel` | caught, 0.33 at ss_cold | | | |
+| planted fault `pixel_cn_drop_through_channel` | caught, 0.41 at ss_cold | | | |
 
 The limit of 0.1% of full scale is the pixel's share of the error budget's
 line for steering and reset charge injection, 0.2% at typical counted twice
 under the gain normalisation. The alternating frame makes sixteen changes of
 destination, more than any of the three kernels, so a pixel that holds 0.1%
 there holds it in every frame. A slip of the kind the design review names,
-CN 2 fF heavier than CP, moves the row by about 0.25% at this charge.
+CN 2 fF heavier than CP, moves the row by about 0.32% at this charge (tt, a
+copy of the bench with 2 fF added to CN, not kept).
 
-On the extracted pixel, `conv_lap` at tt read 0.79% of full scale (0.80% with
-the schematic pixel, which now has no wire load) with a gain of 0.650 (0.837),
-before the row-line loads of the top level (`signoff sim signoff/lattice.toml
-conv_lap --corner tt`, with `--schematic` for the schematic, commit 5b89d57).
-On three fixed mismatch seeds it read 0.11 to 0.74% (`--samples 3`, commit
-1ce2eab), against 1.5%. The extracted pixel makes each conv run about 1.5
-times slower: its wiring adds 832 capacitors a pixel, which cost matrix load
-and factor time. The same deck cut to its first 100 us and run by hand side by
-side (not kept) took 69 s of ngspice analysis time with the extracted pixel
-and 45 s with the schematic one; whole runs on the shared machine took 275 to
-376 s and 189 s.
+The capacitor node and the hold on the extracted pixel, commit bd2eecb, from
+`signoff sim signoff/lattice.toml BENCH --corner CORNER --samples 0` (the
+mismatch line with `--samples 30`):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `cap_pair` node capacitance `cp_ff`, fF | 320.4 | 353.5 | 353.5 | 289.2 |
+| `cap_pair` mismatch sigma over 30 seeds, % (stretch, at most 0.2) | 0.049 | | | |
+| `hold` drift over 12.3 ms, %FS (at most 1.5) | | | 1.14 | 1.29 |
+
+The extraction adds 88.8 fF of wiring to each node (`make parasitics`, CP
+88.81 fF, CN 88.84 fF), and the plates give 229.8 fF at tt. With the first
+units of 8.79 um the node was 411.6 fF and the chain's gain 0.650 (see the
+failure notes).
+
+`conv_lap` at tt read 0.56% of full scale with a gain of 0.834 and 52.3 uA of
+active current on the extracted pixel (`signoff sim signoff/lattice.toml
+conv_lap --corner tt --samples 0`, 415 s of ngspice analysis time on the
+shared machine). That run took the `levels` cell from commit 224112e, which
+wakes VDI from VSS, because with the `levels` cell of this commit
+`conv_lap` stops at 1.18 us in the wake with a time step too small on the
+array's photodiode node (`signoff/pending`). The mismatch seeds were not rerun with
+the new units. With the 8.79 um units they read 0.11 to 0.74% on three seeds
+(`--samples 3`, commit 1ce2eab), against 1.5%.
+
+The extracted pixel makes each conv run about 1.5 times slower: its wiring
+adds 832 capacitors a pixel, which cost matrix load and factor time. The same
+deck cut to its first 100 us and run by hand side by side (not kept) took 69 s
+of ngspice analysis time with the extracted pixel and 45 s with the schematic
+one; whole runs on the shared machine took 275 to 376 s and 189 s.
 
 The benches `levels_dc` and `readout_cal` are design benches with no row. `.ci/run` does not run them; they run with
 `signoff sim signoff/lattice.toml BENCH --corner CORNER`.
