@@ -23,7 +23,7 @@ set row_p {6 7 8 3 4 5 0 1 2}   ;# steering index k of the P device at each plac
 
 # capacitor 2x2, mirrored about the axis: CP at upper west and lower east
 set cap_w 7.43                 ;# two units and the node's wiring make 320 fF
-set cap_box {9.61 20.76 30.39 39.75}
+set cap_box {9.61 20.76 30.39 39.75}  ;# footprint of the 2x2
 set drop_tl 8.2                ;# CP drop from the upper west unit, on up as the CP spine
 set drop_br 32.5               ;# CP drop from the lower east unit
 set strap_tl 32.6              ;# heights of the top-plate straps of the P units
