@@ -84,7 +84,7 @@ xpha PHA_in 0 0 VDRV VDRV PH_AMP sky130_fd_sc_hd__buf_2
 .control
 save v(VOUTP) v(VOUTN) v(VCMI) v(VCMO) v(VDI) v(DUMP) v(VBNCOL) v(xota.VTOP) v(EN) v(READY)
 + v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(VDRV) i(vib_ota) i(vib_dac) i(vib_lev)
-tran 20n 80.5u
+tran 20n 80.5u 0 0.2u
 let half = v(VDRV)[0] / 2
 meas tran t_en when v(EN)=$&half rise=1
 meas tran t_ready when v(READY)=$&half rise=1
