@@ -219,6 +219,41 @@ Cells
   instance and runs one transient, because the Icarus simulation runs once.
   The reset code is 16, mid scale.
 
+Top level
+---------
+
+``spice/top.spice`` holds the 3x3 tile, three loaded columns, the readout
+bus, the readout, ``bias`` and ``levels``. The tile stands at the far end of
+its rows and columns, and every net that the array shares carries the
+array's load.
+
+- Each steering and dump line is driven at the near end by the row driver,
+  ``sky130_fd_sc_hd__inv_2``, and runs to the tile through
+  ``spice/channel.spice`` (written by ``spice/generate.py``): the 19 lines in
+  their channel order (SP0 .. SP8, SN0 .. SN8, SDUMP), each with 36 ohm and
+  1.6 fF to ground a pixel, 4.5 fF a pixel to each adjacent line, and one
+  steering gate for each of the 61 other pixels of the row, in three
+  sections. The channel is shared by the tile's three rows, so its lines
+  carry six pixels more than a row of the chip.
+- RSTR, RSTC and SEL run through ``spice/rows.spice``: 2.56 mm of line and
+  two gates in each of the 61 other pixels of their row or column.
+- VDI carries the gates of the 4087 other DI devices, whose photodiode nodes
+  are one lumped dark junction, and the dump line carries those pixels' dump
+  drains.
+
+A change of destination breaks before it makes: the row driver of the old
+line switches 2 ns before that of the new one (``lattice/schedule.py``), so
+that a rising line never couples onto a neighbour that still conducts. At the
+tile the new line rises in 14 to 19 ns (10 to 90%) and the old one falls in
+5 to 6 ns, and node D dips by the same amount at every change, which moves
+both ends of every slot alike.
+
+After ``READY`` the readout idles in its sampling state between reads. The
+array's sequencer gives ``PH_SAMPLE = (READY and IDLE) or SAMPLE``, which the
+benches build from one ``sky130_fd_sc_hd__a21o_1``: ``IDLE`` is low only in
+the second and third cycles of a read, and ``SAMPLE`` alone serves a read
+with the trim controller held in reset.
+
 Pixel layout
 ------------
 

@@ -716,3 +716,45 @@ every fixed offset in volts weighed more against it.
   the run). The planted fault ``pixel_cn_drop_through_channel`` now reads
   0.41% at ss_cold, since the same stray wire is a larger share of a smaller
   node.
+
+Make-before-break at the far end of a row
+-----------------------------------------
+
+With the row lines loaded as in the array, node D of the centre pixel dipped
+by 60 mV at the change from the dump to the first destination (``conv_lap``,
+tt, schematic pixel, inv_4 row driver, 5 ns of overlap at the drivers). The
+new steering device conducts only when its gate is within a few tens of
+millivolts of VDD, which the far end of a 2.3 kohm line reaches late in its
+rise, while the old device had already turned off. The design review then
+showed that a longer overlap is worse: a rising line couples onto its
+neighbour in the channel while that one still conducts, and lifts node D with
+charge from the old destination (E1).
+
+- Fix: the drivers break before they make, 2 ns apart, and the steering
+  channel in the top level couples each line to its neighbours. Node D then
+  dips by the same 86 to 126 mV at every change of one pixel, which shifts
+  both ends of every slot alike, and the conv rows hold (0.78% at tt and
+  1.12% at ss_hot on the schematic pixel).
+
+Row drivers and the simulation time
+-----------------------------------
+
+With ``sky130_fd_sc_hd__inv_4`` on the 31 row and column lines, the first
+120 us of ``conv_lap`` took 89 s against 62 s with ``inv_1`` (schematic pixel,
+tt).
+
+- Cause: the drivers add four transistors each for every line, about a third
+  of the chain's devices.
+- Fix: the row driver is ``sky130_fd_sc_hd__inv_2``, whose far-end rise of
+  14 to 19 ns still keeps every change of destination alike.
+
+The wake bench spent half its time idle
+---------------------------------------
+
+The 80 us wake bench took 75 s, and its first 25 us took 38 s, although
+nothing switches after the trim.
+
+- Cause: with no largest step given, ngspice keeps the step at the 20 ns print
+  step.
+- Fix: a largest step of 0.2 us, and the clock stops after the trim. The run
+  takes 60 s, and the two reads agree within 0.07 mV at tt.
