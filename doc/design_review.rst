@@ -338,8 +338,9 @@ Its findings are E1 to E12.
        4.3 mV at the output through 21.7 kohm at ss_cold.
      - high
      - The VCMO switches are 4 um (NMOS) and 8 um (PMOS) low-Vt devices,
-       about 5 kohm at ss_cold, so the term stays near 0.1% of full scale.
-       It is part of every read, so the offset rows measure it.
+       2.3 kohm at ss_cold against 10.3 kohm before (operating point of the
+       pair at 0.9 V, development deck), so the term stays under 0.1% of
+       full scale. It is part of every read, so the offset rows measure it.
      - ``wake`` (``offset_trimmed`` on ten seeds at every corner) and every
        conv bench's dark frame.
    * - E4
@@ -371,8 +372,8 @@ Its findings are E1 to E12.
      - No bench reads two pixels back to back. With a plain transmission
        gate the previous output would survive the sampling cycle.
      - medium
-     - The VCMO switches are low-Vt and, after E3, about 5 kohm into 1 pF
-       at ss_cold, a time constant of about 5 ns.
+     - The VCMO switches are low-Vt and, after E3, 2.3 kohm into 1 pF at
+       ss_cold, a time constant of about 2.3 ns.
      - ``readout_settle`` reads a full-scale pixel of the other sign at the
        3 us pace before the measured read, and prints the difference
        (``memory_mv``, project row ``readout_memory``).
