@@ -350,8 +350,9 @@ Its findings are E1 to E12.
      - high
      - The sign-off models (``libs.tech/combined``) give 0.47%/sqrt(um2) per
        unit, 0.05% for the pair (``cap_pair``), and the other model set 2.8%.
-       We carry the larger in the budget, which closes with the offset at
-       its expected 0.75 mV, and state both in the datasheet.
+       We carry the larger in the budget, which closes at every corner with
+       the offset at its expected 0.75 mV instead of its 1.5 mV limit. The
+       datasheet, not written yet, must state both.
      - ``cap_pair`` (30 seeds), ``conv_laplacian_mismatch`` at tt and
        ``conv_laplacian_mismatch_hot`` at ss_hot, three seeds each.
    * - E5
