@@ -61,7 +61,7 @@ cloadn outn 0 1p
 
 .control
 save outp outn sump sumn busp busn vdd#branch
-tran 0.5n 6u
+tran 0.5n 6u 0 2n
 let vd = v(outp) - v(outn)
 meas tran vd_prev find vd at=2.9u
 meas tran vd_end find vd at=5.218u
@@ -76,7 +76,7 @@ set end_plot = $curplot
 * SAME READ AFTER A READ OF ZERO
 alterparam prev = 0
 reset
-tran 0.5n 6u
+tran 0.5n 6u 0 2n
 let vd = v(outp) - v(outn)
 meas tran vd_alone find vd at=5.218u
 set alone_plot = $curplot
@@ -84,7 +84,7 @@ set alone_plot = $curplot
 * REFERENCE WITH A LONG AMPLIFYING PHASE
 alterparam tamp = 6u
 reset
-tran 0.5n 10.25u
+tran 0.5n 10.25u 0 2n
 let vd = v(outp) - v(outn)
 meas tran vd_ref find vd at=10.2u
 let err = 1000 * abs({$alone_plot}.vd_alone - vd_ref)
