@@ -35,29 +35,39 @@ The blocks, their ports and the steering index table are in
 
 ## Results
 
-All figures below are from the schematics (no block is drawn yet), with the
-kit's junction areas and the estimated wire loads of `spice/`. The table is
-the specification table that `signoff run signoff/lattice.toml` wrote
-(`build/signoff/lattice/spec/table.md`) in the `.ci/run` of commit 21e536f,
-copied here unchanged. Rows without a figure are parts not built yet, and
-every row not met stands in `signoff/pending`.
+The chain simulates the drawn pixel: every bench that holds a pixel takes the
+netlist that `signoff` extracts from `build/layout/pixel.gds` (capacitance
+only, with coupling), and every other block is a schematic with the kit's
+junction areas. The array's shared lines carry the array's load in
+`spice/top.spice`: the row and column lines with the rest of their row or
+column through the line's resistance, driven by the row driver
+`sky130_fd_sc_hd__inv_2`, the steering lines coupled to their neighbours in
+channel order, and VDI and the dump line with the other pixels' DI gates,
+photodiodes and dump drains. The table is the specification table that
+`signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
+in the `.ci/run` of commit a5fc6ad, copied here unchanged. `signoff` writes
+"on the schematic" for every row whose bench holds a schematic block, so a
+row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
+`cap_pair`) comes from the extracted pixel with the other blocks as
+schematics. Rows without a figure are parts not built yet, and every row not
+met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Laplacian kernel, maximum error at typical | at most 1.5 | 0.89522 | %FS | tt | 0.89522 | 0.89522 | met on the schematic |
-| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.89889 | %FS | tt | 0.89889 | 0.89889 | met on the schematic |
-| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.85841 | %FS | tt | 0.85841 | 0.85841 | met on the schematic |
-| Laplacian kernel, maximum error | at most 3 | 1.0604 | %FS | ss_hot | 0.86563 | 1.0604 | met on the schematic |
-| vertical-edge kernel, maximum error | at most 3 | 1.1545 | %FS | ss_hot | 0.89889 | 1.1545 | met on the schematic |
-| lower-left-corner kernel, maximum error | at most 3 | 1.1379 | %FS | ss_hot | 0.85841 | 1.1379 | met on the schematic |
-| input-referred readout offset after trim, magnitude | at most 1.5 | 1.1827 | mV | ff_hot sample 7 | 0.007858 | 1.1827 | met on the schematic |
-| input-referred readout offset before trim, magnitude (printed) | no limit | 1.1479 | mV | tt sample 1 | 0.76967 | 14.12 | measured on the schematic (stretch) |
-| enable to calibrated and settled, bias start-up included | at most 20 | 14.059 | us | tt | 13.059 | 14.059 | met on the schematic |
-| loaded OTA, differential loop in the amplifying phase | at least 55 | 95.919 | deg | ff_hot | 95.919 | 99.856 | met on the schematic |
-| loaded OTA, common-mode feedback loop | at least 55 | 74.796 | deg | ff_hot | 74.796 | 78.514 | met on the schematic |
-| beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.2621 | us | ss_cold | 0.8812 | 1.2621 | met on the schematic |
+| Laplacian kernel, maximum error at typical | at most 1.5 | 0.56372 | %FS | tt | 0.56372 | 0.56372 | met on the schematic |
+| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.83673 | %FS | tt | 0.83673 | 0.83673 | met on the schematic |
+| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55898 | %FS | tt | 0.55898 | 0.55898 | met on the schematic |
+| Laplacian kernel, maximum error | at most 3 | 1.1903 | %FS | ss_hot | 0.56372 | 1.1903 | met on the schematic |
+| vertical-edge kernel, maximum error | at most 3 | 1.0103 | %FS | ss_hot | 0.82757 | 1.0103 | met on the schematic |
+| lower-left-corner kernel, maximum error | at most 3 | 1.2021 | %FS | ss_hot | 0.55898 | 1.2021 | met on the schematic |
+| input-referred readout offset after trim, magnitude | at most 1.5 | 0.91119 | mV | ff_hot sample 9 | 0.015856 | 0.91119 | met on the schematic |
+| input-referred readout offset before trim, magnitude (printed) | no limit | 6.7223 | mV | tt sample 1 | 0.40595 | 12.854 | measured on the schematic (stretch) |
+| enable to calibrated and settled, bias start-up included | at most 20 | 15.499 | us | ss_cold | 14.439 | 15.499 | met on the schematic |
+| loaded OTA, differential loop in the amplifying phase | at least 55 | 95.925 | deg | ff_hot | 95.925 | 99.857 | met on the schematic |
+| loaded OTA, common-mode feedback loop | at least 55 | 74.839 | deg | ff_hot | 74.839 | 78.55 | met on the schematic |
+| beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.8045 | us | ss_cold | 1.2724 | 1.8045 | met on the schematic |
 | beta multiplier with enable held high, end of a slow supply ramp to reference current within 2% | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| active supply current, integration and readout | at most 150 | 48.017 | uA | tt | 48.017 | 48.017 | met on the schematic |
+| active supply current, integration and readout | at most 150 | 52.311 | uA | tt | 52.311 | 52.311 | met on the schematic |
 | model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
 | model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
 | model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
@@ -67,14 +77,23 @@ every row not met stands in `signoff/pending`.
 | trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | trim controller after the stock flow, worst hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | trim controller after the stock flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| power-down supply current at 70 C on the fast corner | at most 50 | 140.44 | nA | ff_hot | 140.44 | 140.44 | missed on the schematic (stretch) |
-| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.06 | % | tt, sigma of 30 samples | 0.06 | 0.06 | met on the schematic (stretch) |
-| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2533 | %FS | ff_hot | 0.00062838 | 1.2533 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 1.1053 | %FS | tt sample 3 | 0.16571 | 1.1053 | met on the schematic |
-| readout output, error left at the end of the amplifying phase, 0.1% of full scale | at most 0.5 | 0.0811 | mV | ss_hot | 0.0259 | 0.0811 | met on the schematic |
+| power-down supply current at 70 C on the fast corner | at most 50 | 4.1829 | nA | ff_hot | 4.1829 | 4.1829 | met on the schematic (stretch) |
+| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.049138 | % | tt, sigma of 30 samples | 0.049138 | 0.049138 | met (stretch) |
+| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2849 | %FS | ff_hot | 0.010666 | 1.2849 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 0.71756 | %FS | ss_hot sample 3 | 0.13134 | 0.71756 | met on the schematic |
+| dark read at the wake limit against one 50 us later, output difference, 0.1% of full scale | at most 0.5 | 0.06312 | mV | tt | 0.038087 | 0.06312 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.4394 | %FS | tt sample 1 | 0.24908 | 0.4394 | met on the schematic |
+| readout output, error left at the end of the amplifying phase, 0.1% of full scale | at most 0.5 | 0.0818 | mV | ss_hot | 0.0261 | 0.0818 | met on the schematic |
+| readout output, change left by a previous read of the other sign at full scale, 0.1% of full scale | at most 0.5 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
 | trim residual after the calibration search with its -0.5 LSB shift, over a fine sweep of offsets | at most 0.5 | 0.49768 | LSB | tt | 0.49592 | 0.49768 | met on the schematic |
-| StrongARM decision for 1 mV of input | at most 100 | 1.2 | ns | ss_cold | 0.724 | 1.2 | met on the schematic |
-| reference current when BIAS_OK rises, share of its final value | at least 90 | 100.76 | % | ss_cold | 100.76 | 103.75 | met on the schematic |
+| StrongARM decision for 1 mV of input | at most 100 | 1.331 | ns | ss_cold | 0.763 | 1.331 | met on the schematic |
+| reference current when BIAS_OK rises, share of its final value | at least 90 | 100.88 | % | ss_cold | 100.88 | 104.82 | met on the schematic |
+| VCMI back within 1 mV after the readout's kick | at most 100 | 65.317 | ns | ss_cold | 48.629 | 65.317 | met on the schematic |
+| dump line over node D through the array's 0 to 41 uA step | at least 150 | 286.57 | mV | ff_hot | 286.57 | 332.98 | met on the schematic |
+| trim code after a slow supply ramp with EN held high, difference from the code of a wake at the final supply | at most 1 | 0 | LSB | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| supply detector, VDD at the rise of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.5037 | V | ss_cold sample 3 | 1.4378 | 1.5037 | met on the schematic |
+| supply detector, VDD at the fall of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.3869 | V | ff_hot sample 2 | 1.3869 | 1.4453 | met on the schematic |
+| supply detector hysteresis: wide enough that a small dip does not restart the trim, narrow enough that both trip points fit between 1.35 and 1.55 V | at least 20, at most 100 | 50.456 | mV | ff_hot sample 5 | 50.456 | 59.226 | met on the schematic |
 
 Convolution figures are errors against the ideal charge sum after the
 one-point gain normalisation on the positive full-scale frame, in percent of
@@ -83,53 +102,90 @@ search) and then runs ten frames of 21 us: the positive and negative
 full-scale patterns, uniform 0, 5 and 10 nA, a diagonal line, a half-plane
 edge and three seeded random images. Each frame follows a 20 us gap with node
 D on the dump, in which the light changes. The conv benches also print each
-frame's error (`err_<frame>_pct`), the absolute gain and node D's spread
-across destinations (`d_spread_mv`). The offset before trim is read with the
-trim controller reset to its mid-scale code 16, whose level is +0.5 LSB, so it
-reads about 0.75 mV with no offset at all.
+frame's error (`err_<frame>_pct`), the absolute gain, node D's spread across
+destinations (`d_spread_mv`), the steering edges at the tile
+(`edge_rise_ns`, `edge_fall_ns`), the overlap of a change at half supply
+(`overlap_ns`, negative for the break before make) and node D's dip at a
+change (`d_dip_mv`). The offset before trim is read with the trim controller
+reset to its mid-scale code 16, whose level is +0.5 LSB, so it reads about
+0.75 mV with no offset at all.
 
-CPU time of one run of each bench at typical, on one core of the design
-machine. The conv figures are ngspice's own analysis time in the `.ci/run` of
-commit 21e536f, where the conv runs at the other corners took 167 to 201 s.
-The others are the user time of one `signoff sim ... --corner tt --samples 0`
-of commit 45ed00b, which differs in the width of the row-select switches in
-the pixel and the column load (for `cap_pair`, of its 30 seeds), model
-loading included.
+Each conv run of the same `.ci/run` (extracted pixel), as its post script
+printed it:
 
-| Bench | CPU (s) | Bench | CPU (s) |
+| Bench | Corner | Gain | Worst frame (%FS) | Rise at tile (ns) | Fall at tile (ns) | Node D dip (mV) | Active current (uA) |
+|---|---|---|---|---|---|---|---|
+| conv_lap | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
+| conv_lap | ss_cold | 0.754 | 1.01 | 20 | 6 | 83 | 42.7 |
+| conv_lap | ss_hot | 0.752 | 1.19 | 19 | 6 | 88 | 49.9 |
+| conv_lap | ff_hot | 0.935 | 1.06 | 12 | 6 | 96 | 67.4 |
+| conv_vedge | tt | 0.834 | 0.84 | 14 | 6 | 87 | 52.3 |
+| conv_vedge | ss_cold | 0.754 | 0.83 | 20 | 6 | 83 | 42.7 |
+| conv_vedge | ss_hot | 0.752 | 1.01 | 19 | 6 | 88 | 49.9 |
+| conv_vedge | ff_hot | 0.935 | 0.84 | 12 | 6 | 96 | 67.4 |
+| conv_corner | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
+| conv_corner | ss_cold | 0.754 | 1.02 | 20 | 6 | 83 | 42.7 |
+| conv_corner | ss_hot | 0.751 | 1.20 | 19 | 6 | 88 | 49.9 |
+| conv_corner | ff_hot | 0.935 | 1.07 | 12 | 6 | 96 | 67.4 |
+
+The wake time is EN to the latest of READY and the settling of VCMI, VCMO,
+VDI, VDUMP, VBNCOL, the CMFB control node (each within 0.5 mV of its final
+value) and the three bias currents (each within 0.1%). After READY the
+readout idles in its sampling state, and a dark read at the wake limit, 20 us
+after EN, agrees with one 50 us later (`wake_read_agreement`).
+
+CPU time of the runs of each bench in the same `.ci/run`, which ran 8 at once
+on 8 cores: the time from a run's deck to its log, which for one-threaded
+ngspice is its CPU time under that load. `signoff run signoff/lattice.toml`
+took 21.6 minutes, and the whole `.ci/run` 22.3 minutes.
+
+| Bench | Runs | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
-| conv_lap | 201 | wake | 33 |
-| conv_vedge | 179 | powerdown | 18 |
-| conv_corner | 201 | hold | 12 |
-| conv_lap, one mismatch seed | 192 to 202 | ota_loop | 6 |
-| readout_settle | 35 | bias_start | 5 |
-| readout_trim | 16 | bias_ramp | 4 |
-| readout_cmp | 82 | cap_pair, 30 seeds | 16 |
-| sar_tb | 2 | | |
+| conv_lap | 10 | 342 to 386 | 3544 |
+| wake | 44 | 48 to 78 | 2589 |
+| conv_corner | 4 | 363 to 402 | 1559 |
+| conv_vedge | 4 | 299 to 351 | 1274 |
+| bias_ramp | 10 | 29 to 54 | 423 |
+| readout_cmp | 4 | 63 to 79 | 275 |
+| bias_supply | 40 | 3 to 6 | 186 |
+| levels_dump | 4 | 37 to 46 | 164 |
+| readout_settle | 4 | 17 to 19 | 72 |
+| hold | 4 | 13 to 17 | 61 |
+| levels_vcmi | 4 | 8 to 9 | 35 |
+| readout_trim | 4 | 5 to 12 | 33 |
+| powerdown | 1 | 31 | 31 |
+| bias_start | 4 | 3 to 4 | 14 |
+| cap_pair | 30 | 0 to 1 | 14 |
+| ota_loop | 4 | 2 to 3 | 11 |
+| all | 175 | | 10286 |
 
-`signoff run` took 12 minutes for the specification rows on 8 cores in that
-run, with 15 conv runs and 40 wake runs, and 26 minutes in the `.ci/run` of
-commit a80ba12 on the same machine, which gave the same table.
+Five of the 18 conv runs took longer than the plan's 6 CPU minutes a run
+(299 to 402 s in all), which stays open in `signoff/pending`, while the whole
+run stays within its 30 minutes. The extracted pixel makes a conv run about 1.5 times
+slower than the schematic pixel, because its wiring adds 832 capacitors a
+pixel, and the row drivers and lines about 1.5 times again (development runs
+of the first 120 us of `conv_lap` at tt, not kept).
 
 ### Pixel layout
 
 The pixel is drawn (`layout/pixel.tcl`, picture in `doc/pixel_layout.png`)
-and every bench of the chain simulates its extracted netlist. Each capacitor
-node is two 7.43 um `cap_mim_m3_1` units and the wiring of one array node,
-which together make 320 fF at tt, so full scale at the pixel is the
-specification's 0.25 V. Its own configuration, `signoff/pixel.toml`, holds
-DRC in both decks, LVS and one row on the pixel alone, `pixel_pair`: the pixel
-lit at 5 nA puts 40 fC on CP and on CN, once in two blocks of eight slots and
-once alternating every slot, and the difference of the two discharges at its
-followers, read by delta-reset sampling, is referred to the full-scale charge
-put on CP alone in the same run. Figures from `signoff run signoff/pixel.toml
--j 2` at commit bd2eecb, extracted layout:
+on a 40 um pitch. Each capacitor node is two 7.43 um `cap_mim_m3_1` units and
+the wiring of one array node, which together make 320 fF at tt, so full scale
+at the pixel is the specification's 0.25 V. Its own configuration,
+`signoff/pixel.toml`, holds DRC in both decks, LVS and one row on the pixel
+alone, `pixel_pair`: the pixel lit at 5 nA puts 40 fC on CP and on CN, once in
+two blocks of eight slots and once alternating every slot, and the difference
+of the two discharges at its followers, read by delta-reset sampling, is
+referred to the full-scale charge put on CP alone in the same run. Every DPk
+is tied to CP and every DNk to CN, which by translation gives each node the
+wiring and drains of one whole array node. Figures from `signoff run
+signoff/pixel.toml` in the same `.ci/run`, extracted layout:
 
 | Check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | `pixel_pair` balance, %FS (at most 0.1) | 0.052 | 0.055 | 0.050 | 0.067 |
 | DRC (KLayout deck and Magic), LVS | pass | | | |
-| planted fault `pixel_cn_drop_through_channel` | caught, 0.41 at ss_cold | | | |
+| planted fault `pixel_cn_drop_through_channel`, %FS | 0.17 to 0.41, caught at every corner | | | |
 
 The limit of 0.1% of full scale is the pixel's share of the error budget's
 line for steering and reset charge injection, 0.2% at typical counted twice
@@ -139,36 +195,11 @@ there holds it in every frame. A slip of the kind the design review names,
 CN 2 fF heavier than CP, moves the row by about 0.32% at this charge (tt, a
 copy of the bench with 2 fF added to CN, not kept).
 
-The capacitor node and the hold on the extracted pixel, commit bd2eecb, from
-`signoff sim signoff/lattice.toml BENCH --corner CORNER --samples 0` (the
-mismatch line with `--samples 30`):
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| `cap_pair` node capacitance `cp_ff`, fF | 320.4 | 353.5 | 353.5 | 289.2 |
-| `cap_pair` mismatch sigma over 30 seeds, % (stretch, at most 0.2) | 0.049 | | | |
-| `hold` drift over 12.3 ms, %FS (at most 1.5) | | | 1.14 | 1.29 |
-
-The extraction adds 88.8 fF of wiring to each node (`make parasitics`, CP
-88.81 fF, CN 88.84 fF), and the plates give 229.8 fF at tt. With the first
-units of 8.79 um the node was 411.6 fF and the chain's gain 0.650 (see the
-failure notes).
-
-`conv_lap` at tt read 0.56% of full scale with a gain of 0.834 and 52.3 uA of
-active current on the extracted pixel (`signoff sim signoff/lattice.toml
-conv_lap --corner tt --samples 0`, 415 s of ngspice analysis time on the
-shared machine). That run took the `levels` cell from commit 224112e, which
-wakes VDI from VSS, because with the `levels` cell of this commit
-`conv_lap` stops at 1.18 us in the wake with a time step too small on the
-array's photodiode node (`signoff/pending`). The mismatch seeds were not rerun with
-the new units. With the 8.79 um units they read 0.11 to 0.74% on three seeds
-(`--samples 3`, commit 1ce2eab), against 1.5%.
-
-The extracted pixel makes each conv run about 1.5 times slower: its wiring
-adds 832 capacitors a pixel, which cost matrix load and factor time. The same
-deck cut to its first 100 us and run by hand side by side (not kept) took 69 s
-of ngspice analysis time with the extracted pixel and 45 s with the schematic
-one; whole runs on the shared machine took 275 to 376 s and 189 s.
+The extraction adds 88.8 fF of wiring to each node (`make parasitics` at
+commit bd2eecb, CP 88.81 fF, CN 88.84 fF), and the plates give 229.8 fF at
+tt. The largest coupling between capacitor nodes of different pixels is
+0.29 fF. With the first units of 8.79 um the node was 411.6 fF and the
+chain's gain 0.650 (see the failure notes).
 
 The benches `levels_dc`, `levels_vdi` and `readout_cal` are design benches
 with no row. `.ci/run` does not run them; they run with
@@ -186,6 +217,13 @@ testbench in Icarus):
 
     make test
 
+Draw the pixel into `build/layout/pixel.gds`, print the wiring capacitance of
+its extraction, and redraw the committed picture:
+
+    make layout
+    make parasitics
+    make picture
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -198,7 +236,10 @@ reason.
 
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
-edited.
+edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
+`pixel_pair`). In the `.ci/run` of commit a5fc6ad the chain ended `SIGNOFF
+OPEN`, with the model rows and the trim controller's flow rows open, and the
+pixel `SIGNOFF PASS`.
 
 ## Tools
 
