@@ -189,6 +189,9 @@ tt: the line fell by 795 mV onto node D (development deck, schematic).
   length, M22 at half its width, R5 retuned), so the cell draws 9.34 uA at
   tt (``levels_dc``), as before. ``VDUMP`` sits 125, 115, 117 and 134 mV
   below ``VDD`` at tt, ss_cold, ss_hot and ff_hot (``levels_dc``).
+- The bench has since taken the chain's row driver (``inv_2``) and its break
+  before make. The headroom was then 287 to 333 mV over the corners (the
+  ``.ci/run`` of commit a5fc6ad, schematic).
 
 Levels power-down state
 -----------------------
