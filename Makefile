@@ -44,7 +44,6 @@ build/logic/trim_sar.vvp: rtl/trim_sar.sv
 
 stim:
 	python3 benches/stim/generate.py
-	python3 -m lattice.pixel_pair --stimulus benches/stim/pixel_pair.spice
 
 test: all
 	python3 -m pytest -q tests

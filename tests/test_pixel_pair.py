@@ -1,10 +1,8 @@
-import pathlib
 
 import pytest
 
 from lattice import conv, pixel_pair, schedule
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def log_for(full=0.160, common=0.085, balance=(0.0, 0.0), reset=0.928):
@@ -97,13 +95,3 @@ def test_samples_fall_inside_the_select_window():
         for at in pixel_pair.sample_times(index):
             assert read < at < read + 2 * schedule.SLOT
 
-
-def test_committed_stimulus_is_current():
-    path = ROOT / "benches" / "stim" / "pixel_pair.spice"
-    assert path.read_text() == pixel_pair.stimulus()
-
-
-def test_committed_stimulus_is_current():
-    import pathlib
-    root = pathlib.Path(__file__).resolve().parents[1]
-    assert (root / "benches" / "stim" / "pixel_pair.spice").read_text() == pixel_pair.stimulus()

@@ -6,13 +6,14 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from lattice import schedule  # noqa: E402
+from lattice import pixel_pair, schedule  # noqa: E402
 
 
 def files():
     """Every stimulus file of this folder, with its text."""
     out = {HERE / f"conv_{name}.spice": schedule.stimulus(name) for name in schedule.KERNELS}
     out[HERE / "powerdown.spice"] = schedule.stimulus("lap", 0, enable=False)
+    out[HERE / "pixel_pair.spice"] = pixel_pair.stimulus()
     return out
 
 
