@@ -1,8 +1,6 @@
-
 import pytest
 
 from lattice import conv, pixel_pair, schedule
-
 
 
 def log_for(full=0.160, common=0.085, balance=(0.0, 0.0), reset=0.928):
