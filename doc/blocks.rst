@@ -231,12 +231,13 @@ array's load.
   ``sky130_fd_sc_hd__inv_2``, and runs to the tile through
   ``spice/channel.spice`` (written by ``spice/generate.py``): the 19 lines in
   their channel order (SP0 .. SP8, SN0 .. SN8, SDUMP), each with 36 ohm and
-  1.6 fF to ground a pixel, 4.5 fF a pixel to each adjacent line, and one
-  steering gate for each of the 61 other pixels of the row, in three
-  sections. The channel is shared by the tile's three rows, so its lines
+  1.4 fF to ground a pixel, 4.4 fF a pixel to each adjacent line (the drawn
+  pixel's extraction, below), and one steering gate for each of the 61 other
+  pixels of the row, in three sections. The channel is shared by the tile's three rows, so its lines
   carry six pixels more than a row of the chip.
-- RSTR, RSTC and SEL run through ``spice/rows.spice``: 2.56 mm of line and
-  two gates in each of the 61 other pixels of their row or column.
+- RSTR, RSTC and SEL run through ``spice/rows.spice``: 36 ohm and 10.5 fF of
+  line a pixel, as the extraction gives them, and two gates in each of the 61
+  other pixels of their row or column.
 - VDI carries the gates of the 4087 other DI devices, whose photodiode nodes
   are one lumped dark junction, and the dump line carries those pixels' dump
   drains.

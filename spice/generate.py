@@ -7,10 +7,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 LINES = [f"SP{k}" for k in range(9)] + [f"SN{k}" for k in range(9)] + ["SDUMP"]
 SECTIONS = (20, 20, 21)     # the 61 pixels of a row outside the tile
 
-# per pixel of 40 um, until the drawn pixel's extraction replaces them
+# per pixel of 40 um, from the drawn pixel's extraction (doc/blocks.rst)
 R_PIXEL = 36                # metal2 at 0.14 um, 0.125 ohm/sq
-C_GROUND = 1.6e-15
-C_NEIGHBOUR = 4.5e-15       # to each adjacent line at minimum spacing
+C_GROUND = 1.4e-15          # to VSS, VDD, VDI and DUMP
+C_NEIGHBOUR = 4.4e-15       # to each adjacent line of the channel
 
 
 def wrap(head, words, tail=""):

@@ -1,7 +1,8 @@
 * Reset and select lines of a 64x64 array, from the row driver to the tile at the far end
 
-* 2.56 mm of metal2 at 0.14 um (0.125 ohm/sq) and 0.15 fF/um, in three sections
-.param rline=2286 cline=384f
+* 61 pixels of metal2 at 0.14 um (36 ohm a pixel) and 10.5 fF a pixel, as the
+* drawn pixel's extraction gives RSTR, RSTC and SEL, in three sections
+.param rline=2196 cline=640f
 
 * RESET LINES
 * Two high-Vt reset PMOS gates in each of the 61 other pixels of a row (RSTR)
