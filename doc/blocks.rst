@@ -245,9 +245,10 @@ array's load.
 A change of destination breaks before it makes: the row driver of the old
 line switches 2 ns before that of the new one (``lattice/schedule.py``), so
 that a rising line never couples onto a neighbour that still conducts. At the
-tile the new line rises in 14 to 19 ns (10 to 90%) and the old one falls in
-5 to 6 ns, and node D dips by the same amount at every change, which moves
-both ends of every slot alike.
+tile the new line rises in 12 to 20 ns (10 to 90%) and the old one falls in
+5 to 6 ns over the corners, and node D dips by 83 to 96 mV, the same at every
+change of one pixel, which moves both ends of every slot alike (conv benches
+in the ``.ci/run`` of commit 4ae209c, extracted pixel).
 
 After ``READY`` the readout idles in its sampling state between reads. The
 array's sequencer gives ``PH_SAMPLE = (READY and IDLE) or SAMPLE``, which the

@@ -737,7 +737,8 @@ charge from the old destination (E1).
   channel in the top level couples each line to its neighbours. Node D then
   dips by the same 86 to 126 mV at every change of one pixel, which shifts
   both ends of every slot alike, and the conv rows hold (0.78% at tt and
-  1.12% at ss_hot on the schematic pixel).
+  1.12% at ss_hot on the schematic pixel). On the extracted pixel the dip is
+  83 to 96 mV over the corners (``.ci/run`` of commit 4ae209c).
 
 Row drivers and the simulation time
 -----------------------------------

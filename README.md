@@ -45,7 +45,7 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit a5fc6ad, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit 4ae209c, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
@@ -54,12 +54,12 @@ met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Laplacian kernel, maximum error at typical | at most 1.5 | 0.56372 | %FS | tt | 0.56372 | 0.56372 | met on the schematic |
-| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.83673 | %FS | tt | 0.83673 | 0.83673 | met on the schematic |
-| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55898 | %FS | tt | 0.55898 | 0.55898 | met on the schematic |
-| Laplacian kernel, maximum error | at most 3 | 1.1903 | %FS | ss_hot | 0.56372 | 1.1903 | met on the schematic |
-| vertical-edge kernel, maximum error | at most 3 | 1.0103 | %FS | ss_hot | 0.82757 | 1.0103 | met on the schematic |
-| lower-left-corner kernel, maximum error | at most 3 | 1.2021 | %FS | ss_hot | 0.55898 | 1.2021 | met on the schematic |
+| Laplacian kernel, maximum error at typical | at most 1.5 | 0.56172 | %FS | tt | 0.56172 | 0.56172 | met on the schematic |
+| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.84704 | %FS | tt | 0.84704 | 0.84704 | met on the schematic |
+| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55414 | %FS | tt | 0.55414 | 0.55414 | met on the schematic |
+| Laplacian kernel, maximum error | at most 3 | 1.1794 | %FS | ss_hot | 0.56172 | 1.1794 | met on the schematic |
+| vertical-edge kernel, maximum error | at most 3 | 0.99558 | %FS | ss_hot | 0.8179 | 0.99558 | met on the schematic |
+| lower-left-corner kernel, maximum error | at most 3 | 1.1956 | %FS | ss_hot | 0.55414 | 1.1956 | met on the schematic |
 | input-referred readout offset after trim, magnitude | at most 1.5 | 0.91119 | mV | ff_hot sample 9 | 0.015856 | 0.91119 | met on the schematic |
 | input-referred readout offset before trim, magnitude (printed) | no limit | 6.7223 | mV | tt sample 1 | 0.40595 | 12.854 | measured on the schematic (stretch) |
 | enable to calibrated and settled, bias start-up included | at most 20 | 15.499 | us | ss_cold | 14.439 | 15.499 | met on the schematic |
@@ -80,9 +80,9 @@ met stands in `signoff/pending`.
 | power-down supply current at 70 C on the fast corner | at most 50 | 4.1829 | nA | ff_hot | 4.1829 | 4.1829 | met on the schematic (stretch) |
 | pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.049138 | % | tt, sigma of 30 samples | 0.049138 | 0.049138 | met (stretch) |
 | one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2849 | %FS | ff_hot | 0.010666 | 1.2849 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 0.71756 | %FS | ss_hot sample 3 | 0.13134 | 0.71756 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 0.71237 | %FS | ss_hot sample 3 | 0.12387 | 0.71237 | met on the schematic |
 | dark read at the wake limit against one 50 us later, output difference, 0.1% of full scale | at most 0.5 | 0.06312 | mV | tt | 0.038087 | 0.06312 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.4394 | %FS | tt sample 1 | 0.24908 | 0.4394 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.42383 | %FS | tt sample 1 | 0.24083 | 0.42383 | met on the schematic |
 | readout output, error left at the end of the amplifying phase, 0.1% of full scale | at most 0.5 | 0.0818 | mV | ss_hot | 0.0261 | 0.0818 | met on the schematic |
 | readout output, change left by a previous read of the other sign at full scale, 0.1% of full scale | at most 0.5 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
 | trim residual after the calibration search with its -0.5 LSB shift, over a fine sweep of offsets | at most 0.5 | 0.49768 | LSB | tt | 0.49592 | 0.49768 | met on the schematic |
@@ -116,17 +116,17 @@ printed it:
 | Bench | Corner | Gain | Worst frame (%FS) | Rise at tile (ns) | Fall at tile (ns) | Node D dip (mV) | Active current (uA) |
 |---|---|---|---|---|---|---|---|
 | conv_lap | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
-| conv_lap | ss_cold | 0.754 | 1.01 | 20 | 6 | 83 | 42.7 |
-| conv_lap | ss_hot | 0.752 | 1.19 | 19 | 6 | 88 | 49.9 |
-| conv_lap | ff_hot | 0.935 | 1.06 | 12 | 6 | 96 | 67.4 |
-| conv_vedge | tt | 0.834 | 0.84 | 14 | 6 | 87 | 52.3 |
-| conv_vedge | ss_cold | 0.754 | 0.83 | 20 | 6 | 83 | 42.7 |
-| conv_vedge | ss_hot | 0.752 | 1.01 | 19 | 6 | 88 | 49.9 |
-| conv_vedge | ff_hot | 0.935 | 0.84 | 12 | 6 | 96 | 67.4 |
-| conv_corner | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
-| conv_corner | ss_cold | 0.754 | 1.02 | 20 | 6 | 83 | 42.7 |
-| conv_corner | ss_hot | 0.751 | 1.20 | 19 | 6 | 88 | 49.9 |
-| conv_corner | ff_hot | 0.935 | 1.07 | 12 | 6 | 96 | 67.4 |
+| conv_lap | ss_cold | 0.754 | 1.01 | 20 | 5 | 83 | 42.7 |
+| conv_lap | ss_hot | 0.752 | 1.18 | 18 | 6 | 88 | 49.9 |
+| conv_lap | ff_hot | 0.935 | 1.05 | 12 | 6 | 96 | 67.4 |
+| conv_vedge | tt | 0.834 | 0.85 | 14 | 6 | 87 | 52.3 |
+| conv_vedge | ss_cold | 0.754 | 0.83 | 20 | 5 | 83 | 42.7 |
+| conv_vedge | ss_hot | 0.752 | 1.00 | 18 | 6 | 88 | 49.9 |
+| conv_vedge | ff_hot | 0.935 | 0.82 | 12 | 6 | 96 | 67.4 |
+| conv_corner | tt | 0.834 | 0.55 | 14 | 6 | 86 | 52.3 |
+| conv_corner | ss_cold | 0.754 | 1.02 | 20 | 5 | 83 | 42.7 |
+| conv_corner | ss_hot | 0.751 | 1.20 | 18 | 6 | 88 | 49.9 |
+| conv_corner | ff_hot | 0.935 | 1.05 | 12 | 6 | 96 | 67.4 |
 
 The wake time is EN to the latest of READY and the settling of VCMI, VCMO,
 VDI, VDUMP, VBNCOL, the CMFB control node (each within 0.5 mV of its final
@@ -137,34 +137,36 @@ after EN, agrees with one 50 us later (`wake_read_agreement`).
 CPU time of the runs of each bench in the same `.ci/run`, which ran 8 at once
 on 8 cores: the time from a run's deck to its log, which for one-threaded
 ngspice is its CPU time under that load. `signoff run signoff/lattice.toml`
-took 21.6 minutes, and the whole `.ci/run` 22.3 minutes.
+took 25.4 minutes, and the whole `.ci/run` 26.2 minutes.
 
 | Bench | Runs | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
-| conv_lap | 10 | 342 to 386 | 3544 |
-| wake | 44 | 48 to 78 | 2589 |
-| conv_corner | 4 | 363 to 402 | 1559 |
-| conv_vedge | 4 | 299 to 351 | 1274 |
-| bias_ramp | 10 | 29 to 54 | 423 |
-| readout_cmp | 4 | 63 to 79 | 275 |
-| bias_supply | 40 | 3 to 6 | 186 |
-| levels_dump | 4 | 37 to 46 | 164 |
-| readout_settle | 4 | 17 to 19 | 72 |
-| hold | 4 | 13 to 17 | 61 |
-| levels_vcmi | 4 | 8 to 9 | 35 |
-| readout_trim | 4 | 5 to 12 | 33 |
-| powerdown | 1 | 31 | 31 |
-| bias_start | 4 | 3 to 4 | 14 |
-| cap_pair | 30 | 0 to 1 | 14 |
-| ota_loop | 4 | 2 to 3 | 11 |
-| all | 175 | | 10286 |
+| conv_lap | 10 | 406 to 440 | 4191 |
+| wake | 44 | 61 to 79 | 3085 |
+| conv_corner | 4 | 410 to 442 | 1687 |
+| conv_vedge | 4 | 361 to 394 | 1511 |
+| bias_ramp | 10 | 43 to 62 | 502 |
+| readout_cmp | 4 | 96 to 106 | 402 |
+| bias_supply | 40 | 3 to 5 | 176 |
+| levels_dump | 4 | 38 to 45 | 168 |
+| readout_settle | 4 | 25 to 28 | 107 |
+| hold | 4 | 23 to 28 | 106 |
+| readout_trim | 4 | 8 to 18 | 51 |
+| powerdown | 1 | 42 | 42 |
+| levels_vcmi | 4 | 8 to 10 | 35 |
+| bias_start | 4 | 5 | 21 |
+| cap_pair | 30 | 1 | 19 |
+| ota_loop | 4 | 3 to 5 | 14 |
+| all | 175 | | 12118 |
 
-Five of the 18 conv runs took longer than the plan's 6 CPU minutes a run
-(299 to 402 s in all), which stays open in `signoff/pending`, while the whole
-run stays within its 30 minutes. The extracted pixel makes a conv run about 1.5 times
-slower than the schematic pixel, because its wiring adds 832 capacitors a
-pixel, and the row drivers and lines about 1.5 times again (development runs
-of the first 120 us of `conv_lap` at tt, not kept).
+Every one of the 18 conv runs took longer than the plan's 6 CPU minutes a
+run (361 to 442 s), which stays open in `signoff/pending`, while the whole run
+stays within its 30 minutes. The `.ci/run` of commit a5fc6ad, whose row and
+column lines carried the earlier wire estimates, took 299 to 402 s a conv
+run and 21.6 minutes for the chain. The extracted pixel makes a conv run
+about 1.5 times slower than the schematic pixel, because its wiring adds 832
+capacitors a pixel, and the row drivers and lines about 1.5 times again
+(development runs of the first 120 us of `conv_lap` at tt, not kept).
 
 ### Pixel layout
 
@@ -185,7 +187,7 @@ signoff/pixel.toml` in the same `.ci/run`, extracted layout:
 |---|---|---|---|---|
 | `pixel_pair` balance, %FS (at most 0.1) | 0.052 | 0.055 | 0.050 | 0.067 |
 | DRC (KLayout deck and Magic), LVS | pass | | | |
-| planted fault `pixel_cn_drop_through_channel`, %FS | 0.17 to 0.41, caught at every corner | | | |
+| planted fault `pixel_cn_drop_through_channel`, %FS | 0.17 to 0.41, caught at 4 of 4 corners | | | |
 
 The limit of 0.1% of full scale is the pixel's share of the error budget's
 line for steering and reset charge injection, 0.2% at typical counted twice
@@ -237,7 +239,7 @@ reason.
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
 edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
-`pixel_pair`). In the `.ci/run` of commit a5fc6ad the chain ended `SIGNOFF
+`pixel_pair`). In the `.ci/run` of commit 4ae209c the chain ended `SIGNOFF
 OPEN`, with the model rows and the trim controller's flow rows open, and the
 pixel `SIGNOFF PASS`.
 
