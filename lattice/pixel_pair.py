@@ -55,13 +55,7 @@ def control_waves():
 
         # integrate, with the change-over of the kernel schedule
         start = t0 + schedule.RESET_SLOTS * schedule.SLOT
-        previous = "SDUMP"
-        for i, name in enumerate([LINE[s] for s in slots] + ["SDUMP"]):
-            t = start + i * schedule.SLOT
-            if name != previous:
-                waves[name].set(t - schedule.OVERLAP, 1)
-                waves[previous].set(t + schedule.OVERLAP, 0)
-            previous = name
+        schedule.steer(waves, start, [LINE[s] for s in slots], "SDUMP")
 
         # delta-reset read: signal level, pixel reset, reset level
         read = read_start(index)
@@ -75,11 +69,6 @@ def control_waves():
     return waves
 
 
-def _pwl(points, invert=False):
-    pairs = [f"{time * 1e6:.4f}u {'{vdd}' if level != invert else '0'}" for time, level in points]
-    return "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
-
-
 def stimulus():
     """SPICE text driving the pixel_pair bench."""
     stop = frame_start(len(FRAMES) - 1) + FRAME_LENGTH
@@ -90,7 +79,7 @@ def stimulus():
     # each input through an inverter on the bench supply, so every edge is real
     for name, wave in control_waves().items():
         out.append(f"v{name.lower()} {name}_b 0 pwl(")
-        out.append(_pwl(wave.pwl(), invert=True) + ")")
+        out.append(schedule.pwl_text(wave.pwl(), invert=True) + ")")
         out.append(f"x{name.lower()} {name}_b 0 0 VDRV VDRV {name} sky130_fd_sc_hd__inv_1")
 
     # dark for the first gap's length, then lit for good

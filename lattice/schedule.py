@@ -144,6 +144,17 @@ class Wave:
         return points
 
 
+def steer(waves, start, names, dump):
+    """One slot on each named line from start, from the dump line and back to it."""
+    previous = dump
+    for i, name in enumerate(names + [dump]):
+        t = start + i * SLOT
+        if name != previous:
+            waves[name].set(t - OVERLAP, 1)
+            waves[previous].set(t + OVERLAP, 0)
+        previous = name
+
+
 def control_waves(kernel, frame_count, enable=True):
     """Logic level of every bench-driven control input over a whole run."""
     slots = slot_list(kernel)
@@ -182,16 +193,10 @@ def control_waves(kernel, frame_count, enable=True):
         for c in range(COLS):
             waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, 1)
 
-        # integrate, make before break
+        # integrate
         start = t0 + RESET_SLOTS * SLOT
         names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
-        previous = "STEER_DUMP"
-        for i, name in enumerate(names + ["STEER_DUMP"]):
-            t = start + i * SLOT
-            if name != previous:
-                waves[name].set(t - OVERLAP, 1)
-                waves[previous].set(t + OVERLAP, 0)
-            previous = name
+        steer(waves, start, names, "STEER_DUMP")
 
         # read the centre pixel
         read = start + len(slots) * SLOT
@@ -224,7 +229,7 @@ def sample_time(kernel, index):
     return frame_start(kernel, index) + frame_length(kernel) - 0.1 * SLOT
 
 
-def _pwl_text(points, invert=False):
+def pwl_text(points, invert=False):
     pairs = []
     for time, level in points:
         pairs.append(f"{time * 1e6:.4f}u {'{vdd}' if level != invert else '0'}")
@@ -277,7 +282,7 @@ def stimulus(name, frame_count=None, enable=True):
     for signal, wave in waves.items():
         cell = ROW_DRIVER if signal.startswith(ROW_LINES) else LOCAL_DRIVER
         out.append(f"v{signal.lower()} {signal}_b 0 pwl(")
-        out.append(_pwl_text(wave.pwl(), invert=True) + ")")
+        out.append(pwl_text(wave.pwl(), invert=True) + ")")
         out.append(f"x{signal.lower()} {signal}_b 0 0 VDRV VDRV {signal} {cell}")
 
     out += ["", "* PHOTOCURRENTS"]
