@@ -97,6 +97,8 @@ echo "vout_prev_v = $&vd_prev"
 let vd_end = {$end_plot}.vd_end
 echo "vout_diff_v = $&vd_end"
 echo "vout_ref_v = $&vd_ref"
+let vd_alone = {$alone_plot}.vd_alone
+echo "vout_alone_v = $&vd_alone"
 echo "hold_step_mv = $&hold"
 let idd = -1e6 * {$end_plot}.idd_hold
 echo "idd_readout_ua = $&idd"

@@ -32,7 +32,7 @@ def deck_text(source, header, netlist):
     Decks name the project's files through $ROOT, as signoff's own decks do.
     """
     lines = pathlib.Path(source).read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
+    if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise MeasureError(f"{source} has no title line")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     if "$" in body.replace("$&", ""):

@@ -1,0 +1,208 @@
+"""The real-number model's benches: block parameters at the corner, then frames through the model."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from lattice import blocks, conv, image, model_pixel, schedule, wake
+from lattice.conv import MeasureError, need
+
+ROOT = blocks.ROOT
+SOURCES = [ROOT / "model" / "pixel_array.sv", ROOT / "model" / "readout.sv",
+           ROOT / "benches" / "model_frames.sv"]
+DECKS = ROOT / "benches" / "model"
+HOLD_LAST = 12.3e-3         # the last of 4096 reads, 3 us apart
+CHAIN_HOLD = 1e-6           # the conv benches read as soon as the slots end
+# Clipping is not simulated: the OTA swings well beyond the 0.42 V that full
+# scale gives at the output, so the model's limit only has to lie above it.
+OUT_SWING = 1.0
+
+
+# BLOCK PARAMETERS
+def readout_parameters(values):
+    """Gain, memory of the last read and settling, from readout_settle."""
+    deck = (ROOT / "benches" / "readout_settle.sp").read_text()
+    step = re.search(r"(?m)^\.param dsig = (\S+)$", deck)
+    if not step:
+        raise MeasureError("readout_settle.sp has no bus step dsig")
+    alone = need(values, "vout_alone_v")
+    previous = need(values, "vout_prev_v")
+    if alone <= 0 or previous >= 0:
+        raise MeasureError(f"readout reads {alone:g} V after {previous:g} V: wrong signs")
+    return {
+        "readout_gain": alone / float(step.group(1)),
+        "readout_memory": (need(values, "vout_diff_v") - alone) / previous,
+    }
+
+
+def lag_parameters(values):
+    """Share of a step of light left in the next frame, as the model applies it."""
+    return {"lag_fall": need(values, "lag_fall_pct") / 100.0,
+            "lag_rise": -need(values, "lag_rise_pct") / 100.0}
+
+
+def parameters(folder, hold=True, lag=True):
+    """Every model parameter at this corner, from the block benches."""
+    folder = pathlib.Path(folder)
+    values, _ = blocks.simulate(DECKS / "pixel.sp", folder)
+    params = model_pixel.parameters(values)
+
+    values, _ = blocks.simulate(ROOT / "benches" / "readout_settle.sp", folder)
+    params.update(readout_parameters(values))
+
+    # offset after trim from the transistor wake at this corner and seed
+    values, work = blocks.simulate(ROOT / "benches" / "wake.sp", folder)
+    woken = wake.measure(values, wake.read_waves(work / "wake.dat"))
+    params["out_offset"] = woken["offset_signed_mv"] * wake.READOUT_GAIN / 1e3
+    params["trim_code"] = woken["trim_code"]
+
+    if hold:
+        values, _ = blocks.simulate(ROOT / "benches" / "hold.sp", folder)
+        params["drift"] = need(values, "drift_signed_pct") / 100.0
+    else:
+        params["drift"] = 0.0
+    if lag:
+        values, _ = blocks.simulate(DECKS / "lag.sp", folder)
+        params.update(lag_parameters(values))
+    else:
+        params["lag_fall"] = params["lag_rise"] = 0.0
+
+    values, _ = blocks.simulate(DECKS / "noise.sp", folder)
+    params["out_noise"] = need(values, "noise_out_mv") / 1e3
+    params["out_swing"] = OUT_SWING
+    return params
+
+
+# MODEL RUNS
+def frames_text(rows, cols, slots, frames):
+    """The model bench's input: array, slot list, then each frame's light and reads."""
+    out = [f"{rows} {cols} {len(slots)}"]
+    out += [f"{line} {sign}" for line, sign in slots]
+    out.append(str(len(frames)))
+    for light, reads in frames:
+        light = np.asarray(light, dtype=float)
+        if light.shape != (rows, cols):
+            raise MeasureError(f"a frame of {light.shape} for a {rows}x{cols} array")
+        out += [" ".join(f"{x:.6e}" for x in row) for row in light]
+        out.append(str(len(reads)))
+        out += [f"{pixel} {hold:.6e}" for pixel, hold in reads]
+    return "\n".join(out) + "\n"
+
+
+def run(params, rows, cols, slots, frames, folder, seed):
+    """Frames through the model; the output of every read, in order."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image_file = folder / f"model_{rows}x{cols}.vvp"
+    built = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", f"-Pmodel_frames.ROWS={rows}", f"-Pmodel_frames.COLS={cols}",
+         "-o", str(image_file)] + [str(s) for s in SOURCES], capture_output=True, text=True)
+    if built.returncode or built.stderr.strip():
+        raise MeasureError(f"iverilog failed:\n{built.stderr}")
+    inputs = folder / f"frames_{rows}x{cols}.txt"
+    outputs = folder / f"outputs_{rows}x{cols}.txt"
+    inputs.write_text(frames_text(rows, cols, slots, frames))
+    if outputs.exists():
+        outputs.unlink()
+    args = [f"+{name}={value:.9g}" for name, value in params.items()]
+    ran = subprocess.run(["vvp", "-n", str(image_file), f"+frames={inputs}", f"+out={outputs}",
+                          "+reads", f"+seed={seed}"] + args, capture_output=True, text=True)
+    if ran.returncode or "FATAL" in ran.stdout + ran.stderr or not outputs.is_file():
+        raise MeasureError(f"the model failed:\n{ran.stdout}\n{ran.stderr}")
+    lines = outputs.read_text().split("\n")
+    reads = [float(line.split()[2]) for line in lines if line.strip()]
+    if len(reads) != sum(len(r) for _, r in frames):
+        raise MeasureError(f"the model gave {len(reads)} reads")
+    return np.array(reads)
+
+
+def model_seed():
+    return int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+def gain_frame(kernel):
+    """Positive full scale on a 3x3 array, read at once: the one-point gain."""
+    return schedule.frames(kernel)[0][1], [(4, CHAIN_HOLD)]
+
+
+# IMAGE
+def image_errors(kernel, params, picture, folder, seed):
+    """Model output on the whole image against the 16-bit reference, in percent of full scale."""
+    slots = schedule.slot_list(kernel)
+    light, reads = gain_frame(kernel)
+    gain = run(params, 3, 3, slots, [(np.zeros((3, 3)), []), (light, reads)], folder, seed)[0]
+    if gain <= 0:
+        raise MeasureError(f"model gain {gain:g} V is not positive")
+    rows, cols = picture.shape
+    count = rows * cols
+    reads = [(p, HOLD_LAST * p / (count - 1)) for p in range(count)]
+    # a still scene: the frame before is the same picture
+    outputs = run(params, rows, cols, slots, [(picture, []), (picture, reads)], folder, seed)
+    reference = image.reference(kernel, picture)
+    return 100.0 * (outputs.reshape(rows, cols) / gain - reference), gain
+
+
+def measure_image(folder):
+    params = parameters(folder, hold=True, lag=False)
+    picture = image.generate()
+    figures = {}
+    for name, short in (("lap", "lap"), ("vedge", "vedge"), ("corner", "corner")):
+        errors, gain = image_errors(schedule.KERNELS[name], params, picture, folder, model_seed())
+        np.save(pathlib.Path(folder) / f"errors_{name}.npy", errors)
+        figures[f"rms_{short}_pct"] = float(np.sqrt(np.mean(errors ** 2)))
+        figures[f"max_{short}_pct"] = float(np.abs(errors).max())
+    figures.update(printed(params))
+    return figures
+
+
+# AGREEMENT
+def agreement(model_outputs, chain_outputs, kernel):
+    """Largest difference of the two after each one's own gain normalisation, in percent."""
+    _, model_errors = conv.frame_errors(kernel, list(model_outputs))
+    _, chain_errors = conv.frame_errors(kernel, list(chain_outputs))
+    return max(abs(m - c) for m, c in zip(model_errors, chain_errors)), model_errors, chain_errors
+
+
+def measure_agree(folder):
+    kernel = schedule.KERNELS["lap"]
+    values, _ = blocks.simulate(ROOT / "benches" / "conv_lap.sp", folder, "chain")
+    chain = [need(values, f"vout_f{i + 1}") for i in range(len(schedule.frames(kernel)))]
+    params = parameters(folder, hold=False, lag=True)
+    frames = [(light, [(4, CHAIN_HOLD)]) for _, light in schedule.frames(kernel)]
+    outputs = run(params, 3, 3, schedule.slot_list(kernel), frames, folder, model_seed())
+    diff, model_errors, chain_errors = agreement(outputs, chain, kernel)
+    figures = {"lap_diff_pct": diff,
+               "gain_model": outputs[0] / conv.FULL_SCALE_V,
+               "gain_chain": chain[0] / conv.FULL_SCALE_V}
+    for (frame, _), m, c in zip(schedule.frames(kernel), model_errors, chain_errors):
+        figures[f"model_{frame}_pct"] = m
+        figures[f"chain_{frame}_pct"] = c
+    figures.update(printed(params))
+    return figures
+
+
+def printed(params):
+    """The parameters as figures, for the datasheet."""
+    names = {"kappa": 1, "xi": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
+             "out_noise": 1e3, "out_offset": 1e3, "readout_gain": 1, "readout_memory": 1,
+             "trim_code": 1}
+    units = {"lag_fall": "lag_fall_pct", "lag_rise": "lag_rise_pct", "drift": "drift_pct",
+             "out_noise": "noise_out_mv", "out_offset": "offset_out_mv"}
+    return {f"param_{units.get(name, name)}": params[name] * scale for name, scale in names.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("image", "agree"))
+    args = parser.parse_args(argv)
+    measure = {"image": measure_image, "agree": measure_agree}[args.bench]
+    return conv.report(f"model {args.bench}", lambda: measure(conv.run_folder(None)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
