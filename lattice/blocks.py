@@ -26,17 +26,41 @@ def corner_files():
     return paths
 
 
+def expand(lines, folder):
+    """The project's files that a deck includes, put in line by line.
+
+    They are put in, not included, so that $ROOT reaches the files that they
+    include in turn (the trim controller's d_cosim names its image by it).
+    """
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1].replace("$ROOT", str(ROOT)))
+            path = path if path.is_absolute() else folder / path
+            if ROOT in path.resolve().parents:
+                if not path.is_file():
+                    raise MeasureError(f"{path} is included but does not exist")
+                out += [f"* from {path.relative_to(ROOT)}"] + expand(path.read_text().splitlines(), path.parent)
+                continue
+            line = f".include {path}"
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
 def deck_text(source, header, netlist):
     """A bench deck with the corner and the cells put in after its title line.
 
     Decks name the project's files through $ROOT, as signoff's own decks do.
     """
-    lines = pathlib.Path(source).read_text().splitlines()
+    source = pathlib.Path(source)
+    lines = source.read_text().splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise MeasureError(f"{source} has no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    if "$" in body.replace("$&", ""):
-        raise MeasureError(f"{source} names a variable that is not $ROOT")
+    body = "\n".join(expand(lines[1:], source.parent))
+    foreign = re.search(r"\$[A-Z][A-Z_]+", body)
+    if foreign:
+        raise MeasureError(f"{source} names {foreign.group(0)}, which only signoff's own decks get")
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 

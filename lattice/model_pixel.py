@@ -5,20 +5,19 @@ from lattice.conv import MeasureError, need
 
 SAMPLE_BEFORE = 0.1e-6      # follower levels are read this long before each read cycle ends
 OWN = {"P": "SP4", "N": "SN4"}
-OTHERS = {side: [f"S{side}{k}" for k in range(9) if k != 4] for side in "PN"}
+LINES = {side: [f"S{side}{k}" for k in (4, 0, 1, 2, 3, 5, 6, 7)] for side in "PN"}
 STEERING = [f"SP{k}" for k in range(9)] + [f"SN{k}" for k in range(9)] + ["SDUMP"]
 
 # Name, light in amperes and the slot list of each frame. A frame with no
 # slots only settles the photodiode after a change of light, or gives the
-# dark read that every other frame is taken against. Every DPk and DNk of
-# the pixel is tied to its own CP or CN, so any line reaches the pair.
+# dark read that every other frame is taken against.
 FRAMES = [
     ("settle_dark", 0.0, []),
     ("base", 0.0, []),
     ("dark_p", 0.0, [OWN["P"]] * 8),
     ("dark_n", 0.0, [OWN["N"]] * 8),
-    ("dark_p_lines", 0.0, OTHERS["P"]),
-    ("dark_n_lines", 0.0, OTHERS["N"]),
+    ("dark_p_lines", 0.0, LINES["P"]),
+    ("dark_n_lines", 0.0, LINES["N"]),
     ("settle_half", 5e-9, []),
     ("half_p", 5e-9, [OWN["P"]] * 8),
     ("half_n", 5e-9, [OWN["N"]] * 8),
@@ -27,6 +26,8 @@ FRAMES = [
     ("full_n", 10e-9, [OWN["N"]] * 8),
     ("full_pn", 10e-9, [OWN["P"]] * 8 + [OWN["N"]] * 8),
     ("full_np", 10e-9, [OWN["N"]] * 8 + [OWN["P"]] * 8),
+    ("split_p", 10e-9, [OWN["P"]] * 4 + ["SDUMP"] + [OWN["P"]] * 4),
+    ("split_n", 10e-9, [OWN["N"]] * 4 + ["SDUMP"] + [OWN["N"]] * 4),
 ]
 
 
@@ -134,9 +135,7 @@ def parameters(values):
     s = swings(values)
     out = {}
     for i, side in enumerate("pn"):
-        j = 1 - i
-        visit, visit_cross = s[f"dark_{side}"][i], s[f"dark_{side}"][j]
-        lines, lines_cross = s[f"dark_{side}_lines"][i], s[f"dark_{side}_lines"][j]
+        visit = s[f"dark_{side}"][i]
         full = s[f"full_{side}"][i] - visit
         half = s[f"half_{side}"][i] - visit
         if full <= 0 or half <= 0:
@@ -144,25 +143,30 @@ def parameters(values):
         if not 0.3 < half / full < 0.7:
             raise MeasureError(f"half light gave {half / full:.3f} of full light on {side.upper()}")
         # r(1) = full and r(1/2) = half
-        g2 = 2 * full - 4 * half
-        g1 = full - g2
-        change = (lines - visit) / 7 / g1
-        change_cross = (lines_cross - visit_cross) / 7 / g1
-        out[f"g1_{side}"] = g1
-        out[f"g2_{side}"] = g2
-        out[f"change_{side}"] = change
-        out[f"change_cross_{side}"] = change_cross
-        out[f"dump_entry_{side}"] = visit / g1 - change
-        out[f"dump_cross_{side}"] = visit_cross / g1 - change_cross
+        out[f"g2_{side}"] = 2 * full - 4 * half
+        out[f"g1_{side}"] = full - out[f"g2_{side}"]
 
     # a lit node pulls its pair partner by their coupling
     xis = []
     for i, side in enumerate("pn"):
-        other = "np"[i]
-        lit = s[f"full_{side}"][i] / out[f"g1_{side}"]
-        moved = s[f"full_{side}"][1 - i] - s[f"dark_{side}"][1 - i]
-        xis.append(moved / out[f"g1_{other}"] / lit)
-    out["xi"] = sum(xis) / 2
+        own, other = out[f"g1_{side}"], out[f"g1_{'np'[i]}"]
+        lit = (s[f"full_{side}"][i] - s[f"dark_{side}"][i]) / own
+        moved = (s[f"full_{side}"][1 - i] - s[f"dark_{side}"][1 - i]) / other
+        xis.append(moved / lit)
+    xi = out["xi"] = sum(xis) / 2
+
+    # line pairs and the dump entry, each on its own node and, less the
+    # coupling that the read adds back, on the pixel's other node
+    for i, side in enumerate("pn"):
+        own, other = out[f"g1_{side}"], out[f"g1_{'np'[i]}"]
+        visit = s[f"dark_{side}"][i] / own
+        lines = s[f"dark_{side}_lines"][i] / own
+        visit_cross = s[f"dark_{side}"][1 - i] / other - xi * visit
+        lines_cross = s[f"dark_{side}_lines"][1 - i] / other - xi * lines
+        out[f"change_{side}"] = (lines - visit) / 7
+        out[f"change_cross_{side}"] = (lines_cross - visit_cross) / 7
+        out[f"dump_entry_{side}"] = visit - out[f"change_{side}"]
+        out[f"dump_cross_{side}"] = visit_cross - out[f"change_cross_{side}"]
 
     # P then N: N is joined from a node at full swing, and the same the other way
     kappas = []
@@ -174,4 +178,12 @@ def parameters(values):
         kappas.append((entered - alone - out["xi"] * swung) / swung)
     out["kappa"] = sum(kappas) / 2
     out["kappa_spread"] = abs(kappas[0] - kappas[1])
+
+    # a second arrival from the dump, halfway through the slots
+    shares = []
+    for i, side in enumerate("pn"):
+        full = s[f"full_{side}"][i] / out[f"g1_{side}"]
+        extra = s[f"split_{side}"][i] / out[f"g1_{side}"] - full
+        shares.append((out[f"dump_entry_{side}"] + out[f"change_{side}"] - extra) / (full / 2))
+    out["kappa_dump"] = sum(shares) / 2
     return out

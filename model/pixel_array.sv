@@ -22,6 +22,7 @@ module pixel_array #(
     real dump_cross [0:1];
     real xi;                    // coupling share between the nodes of a pair
     real kappa;                 // share of a swing difference that node D carries
+    real kappa_dump;            // the same from the dump line
     real lag_fall, lag_rise;    // share of the last frame's light step left in a frame
     real drift;                 // loss of the held differential over HOLD_FULL
 
@@ -42,6 +43,7 @@ module pixel_array #(
         dump_cross[0] = need("dump_cross_p");  dump_cross[1] = need("dump_cross_n");
         xi       = need("xi");
         kappa    = need("kappa");
+        kappa_dump = need("kappa_dump");
         lag_fall = need("lag_fall");
         lag_rise = need("lag_rise");
         drift    = need("drift");
@@ -98,7 +100,7 @@ module pixel_array #(
                 side    = node % 2;
                 partner = node ^ 1;
                 if (at[p] == DUMP) begin
-                    charge[node]    += dump_entry[side] - kappa * held[node];
+                    charge[node]    += dump_entry[side] - kappa_dump * held[node];
                     charge[partner] += dump_cross[side];
                 end else begin
                     charge[node]    += change[side] + kappa * (held[at[p]] - held[node]);

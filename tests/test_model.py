@@ -1,0 +1,273 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from lattice import blocks, image, model, model_pixel, schedule
+from lattice.conv import MeasureError
+
+LAP = schedule.KERNELS["lap"]
+VEDGE = schedule.KERNELS["vedge"]
+
+IDEAL = {
+    "g1_p": 1.0, "g1_n": 1.0, "g2_p": 0.0, "g2_n": 0.0,
+    "change_p": 0.0, "change_n": 0.0, "change_cross_p": 0.0, "change_cross_n": 0.0,
+    "dump_entry_p": 0.0, "dump_entry_n": 0.0, "dump_cross_p": 0.0, "dump_cross_n": 0.0,
+    "xi": 0.0, "kappa": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
+    "readout_gain": 2.0, "readout_memory": 0.0, "out_offset": 0.0, "out_swing": 10.0,
+    "out_noise": 0.0,
+}
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+# IMAGE AND REFERENCE
+def test_correlation_of_one_lit_pixel():
+    light = np.zeros((5, 5))
+    light[2, 2] = schedule.I_FULL
+    out = image.correlate(LAP, light)
+    assert out[2, 2] == pytest.approx(1.0)
+    assert out[1, 1] == pytest.approx(-1 / 8)
+    assert out[0, 0] == 0.0
+
+
+def test_vertical_edge_sign():
+    # light on the right: the kernel's positive column sees it
+    light = np.zeros((3, 3))
+    light[:, 2] = schedule.I_FULL
+    assert image.correlate(VEDGE, light)[1, 1] == pytest.approx(1.0)
+    assert image.correlate(VEDGE, np.fliplr(light))[1, 1] == pytest.approx(-1.0)
+
+
+def test_reference_is_sixteen_bits():
+    light = image.generate()
+    exact = image.correlate(LAP, light)
+    ref = image.reference(LAP, light)
+    assert np.abs(ref - exact).max() <= 0.5 / 32767 + 1e-12
+    assert np.abs(image.reference(LAP, light, bits=8) - exact).max() > 1e-3
+
+
+def test_generated_image():
+    light = image.generate()
+    assert light.shape == (64, 64)
+    assert light.min() == 0.0 and light.max() == pytest.approx(schedule.I_FULL)
+    assert (light == 0).sum() > 300
+    assert np.array_equal(light, image.generate())
+
+
+def test_bad_kernel_fails():
+    with pytest.raises(schedule.ScheduleError):
+        image.correlate([[9, 0, 0], [0, 0, 0], [0, 0, 0]], np.zeros((3, 3)))
+
+
+# PIXEL BENCH PARAMETERS
+def pixel_values(g1=0.2, g2=-0.002, visit=(1.0e-3, 0.4e-3), change=(-2e-5, 3e-6), xi=0.007, kappa=0.01):
+    """Follower levels of the pixel bench for known parameters, the same on both sides."""
+    reads = {}
+    for name, light, slots in model_pixel.FRAMES:
+        swing = [0.0, 0.0]
+        u = light / schedule.I_FULL
+        if slots:
+            first = 0 if slots[0][1] == "P" else 1
+            lines = len(set(slots))
+            own = g1 * u + g2 * u * u + visit[0] + (lines - 1) * change[0] * g1
+            swing[first] = own
+            swing[1 - first] = visit[1] + (lines - 1) * change[1] * g1 + xi * own
+            if len({line[1] for line in slots}) == 2:
+                swung = own / g1
+                swing[1 - first] = g1 * (u + change[0] + (xi + kappa) * swung) + g2 * u * u
+        reads[name] = swing
+    values = {}
+    for index, (name, _, _) in enumerate(model_pixel.FRAMES):
+        p, n = reads[name]
+        values[f"p_rst_f{index + 1}"] = 0.93
+        values[f"n_rst_f{index + 1}"] = 0.92
+        values[f"p_sig_f{index + 1}"] = 0.93 - p - 0.0017
+        values[f"n_sig_f{index + 1}"] = 0.92 - n - 0.0016
+    return values
+
+
+def test_pixel_parameters_known_answer():
+    got = model_pixel.parameters(pixel_values())
+    assert got["g1_p"] == pytest.approx(0.2, rel=1e-9)
+    assert got["g2_p"] == pytest.approx(-0.002, rel=1e-6)
+    assert got["change_p"] == pytest.approx(-2e-5, rel=1e-6)
+    assert got["dump_entry_p"] == pytest.approx(1e-3 / 0.2 + 2e-5, rel=1e-6)
+    assert got["dump_cross_p"] == pytest.approx(0.4e-3 / 0.2 - 3e-6, rel=1e-6)
+    assert got["change_cross_n"] == pytest.approx(3e-6, rel=1e-6)
+    assert got["xi"] == pytest.approx(0.007, rel=1e-6)
+    assert got["kappa"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_pixel_parameters_sign_of_coupling():
+    assert model_pixel.parameters(pixel_values(xi=-0.007))["xi"] == pytest.approx(-0.007, rel=1e-6)
+    assert model_pixel.parameters(pixel_values(kappa=-0.01))["kappa"] == pytest.approx(-0.01, abs=1e-6)
+
+
+def test_pixel_parameters_dark_bench_fails():
+    values = pixel_values()
+    for index, (name, _, _) in enumerate(model_pixel.FRAMES):
+        if name.startswith("full"):
+            for side in "pn":
+                values[f"{side}_sig_f{index + 1}"] = values[f"{side}_rst_f{index + 1}"] - 0.0017
+    with pytest.raises(MeasureError):
+        model_pixel.parameters(values)
+
+
+def test_pixel_parameters_missing_read_fails():
+    values = pixel_values()
+    del values["n_sig_f12"]
+    with pytest.raises(MeasureError):
+        model_pixel.parameters(values)
+
+
+def test_pixel_stimulus_reads_every_frame():
+    text = model_pixel.stimulus()
+    assert text.count(".meas tran") == 4 * len(model_pixel.FRAMES)
+    assert "ipd PD 0 pwl(" in text
+
+
+# READOUT AND LAG PARAMETERS
+def test_readout_parameters_known_answer():
+    got = model.readout_parameters({"vout_alone_v": 0.39, "vout_prev_v": -0.4, "vout_diff_v": 0.3896})
+    assert got["readout_gain"] == pytest.approx(1.95)
+    assert got["readout_memory"] == pytest.approx(0.001)
+
+
+def test_readout_parameters_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        model.readout_parameters({"vout_alone_v": -0.39, "vout_prev_v": -0.4, "vout_diff_v": 0.39})
+    with pytest.raises(MeasureError):
+        model.readout_parameters({"vout_alone_v": 0.39, "vout_diff_v": 0.39})
+
+
+def test_lag_signs():
+    got = model.lag_parameters({"lag_fall_pct": 0.3, "lag_rise_pct": -0.2})
+    assert got == {"lag_fall": pytest.approx(0.003), "lag_rise": pytest.approx(0.002)}
+
+
+# AGREEMENT
+def test_agreement_known_answer_both_orders():
+    chain = [0.4 * schedule.ideal_output(LAP, light) for _, light in schedule.frames(LAP)]
+    model_out = list(chain)
+    model_out[2] += 0.004           # 1% of the 0.4 V full scale on uniform_0
+    model_out[5] -= 0.002
+    diff, _, _ = model.agreement(model_out, chain, LAP)
+    assert diff == pytest.approx(1.0)
+    diff, _, _ = model.agreement(chain, model_out, LAP)
+    assert diff == pytest.approx(1.0)
+
+
+def test_agreement_normalises_gain():
+    chain = [0.4 * schedule.ideal_output(LAP, light) for _, light in schedule.frames(LAP)]
+    diff, _, _ = model.agreement([2 * x for x in chain], chain, LAP)
+    assert diff == pytest.approx(0.0, abs=1e-12)
+
+
+def test_agreement_short_list_fails():
+    with pytest.raises(MeasureError):
+        model.agreement([0.4, -0.4], [0.4] * 10, LAP)
+
+
+# THE MODEL ITSELF
+def laplacian_frames():
+    return [(light, [(4, 0.0)]) for _, light in schedule.frames(LAP)]
+
+
+@needs_icarus
+def test_ideal_model_gives_the_ideal_sum(tmp_path):
+    out = model.run(IDEAL, 3, 3, schedule.slot_list(LAP), laplacian_frames(), tmp_path, 1)
+    want = [2.0 * schedule.ideal_output(LAP, light) for _, light in schedule.frames(LAP)]
+    assert out == pytest.approx(want, abs=1e-9)
+
+
+@needs_icarus
+def test_model_offset_gain_and_drift(tmp_path):
+    params = dict(IDEAL, out_offset=0.003, g1_p=0.25, g1_n=0.25, drift=0.01)
+    frames = [(schedule.frames(LAP)[0][1], [(4, 0.0), (4, 12.3e-3)])]
+    out = model.run(params, 3, 3, schedule.slot_list(LAP), frames, tmp_path, 1)
+    assert out[0] == pytest.approx(2 * 0.25 + 0.003)
+    assert out[1] == pytest.approx(2 * 0.25 * 0.99 + 0.003)
+
+
+@needs_icarus
+def test_model_entry_share(tmp_path):
+    # Uniform light, Laplacian, on a 7x7 array so that every node D that
+    # reaches the centre comes from a node with all its neighbours: P fills
+    # to 1, then the first node D to join N comes from a node at 1 while N
+    # is still at 0, and the later ones from nodes level with N.
+    params = dict(IDEAL, kappa=0.01)
+    light = np.full((7, 7), schedule.I_FULL)
+    out = model.run(params, 7, 7, schedule.slot_list(LAP), [(light, [(24, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(-2 * 0.01, rel=0.1)     # N gains, so the output goes negative
+    flipped = model.run(dict(params, kappa=-0.01), 7, 7, schedule.slot_list(LAP),
+                        [(light, [(24, 0.0)])], tmp_path, 1)
+    assert flipped[0] == pytest.approx(-out[0], rel=0.05)
+
+
+@needs_icarus
+def test_model_lag_of_a_step_to_dark(tmp_path):
+    params = dict(IDEAL, lag_fall=0.01)
+    lit = schedule.frames(LAP)[0][1]
+    frames = [(lit, []), (np.zeros((3, 3)), [(4, 0.0)])]
+    out = model.run(params, 3, 3, schedule.slot_list(LAP), frames, tmp_path, 1)
+    assert out[0] == pytest.approx(2 * 0.01)
+
+
+@needs_icarus
+def test_model_missing_parameter_fails(tmp_path):
+    params = dict(IDEAL)
+    del params["kappa"]
+    with pytest.raises(MeasureError):
+        model.run(params, 3, 3, schedule.slot_list(LAP), laplacian_frames(), tmp_path, 1)
+
+
+def test_frames_of_the_wrong_size_fail():
+    with pytest.raises(MeasureError):
+        model.frames_text(3, 3, schedule.slot_list(LAP), [(np.zeros((4, 4)), [])])
+
+
+# BLOCK DECK RUNNER
+def test_deck_without_title_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(".include x\n")
+    with pytest.raises(MeasureError):
+        blocks.deck_text(deck, "h.spice", "n.spice")
+
+
+def test_deck_with_a_foreign_variable_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* title\n.include $HOME/x.spice\n")
+    with pytest.raises(MeasureError):
+        blocks.deck_text(deck, "h.spice", "n.spice")
+
+
+def test_deck_gets_corner_and_cells(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text("* title\n.include $ROOT/spice/top.spice\n.control\nlet a = 1\necho $&a\n.endc\n")
+    text = blocks.deck_text(deck, "h.spice", "n.spice")
+    lines = text.splitlines()
+    assert lines[:3] == ["* title", ".include h.spice", ".include n.spice"]
+    assert "* from spice/top.spice" in lines
+    assert ".subckt lattice_top VDD VSS EN BIAS_OK" in lines
+    assert "$ROOT" not in text and f"{blocks.ROOT}/build/logic/trim_sar.vvp" not in text
+
+
+def test_d_cosim_image_gets_the_root(tmp_path):
+    deck = tmp_path / "cosim.sp"
+    deck.write_text("* title\n.include $ROOT/spice/trim_sar.spice\n")
+    text = blocks.deck_text(deck, "h.spice", "n.spice")
+    assert f'sim_args=["{blocks.ROOT}/build/logic/trim_sar.vvp"]' in text
+
+
+def test_deck_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* title\n.include $ROOT/spice/nothing.spice\n")
+    with pytest.raises(MeasureError):
+        blocks.deck_text(deck, "h.spice", "n.spice")
+
+
+def test_runner_outside_a_command_bench_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError):
+        blocks.simulate(model.DECKS / "pixel.sp", tmp_path)
