@@ -1,29 +1,29 @@
-// Self-checking testbench of trim_sar around an OTA and comparator model.
+// Self-checking testbench of trim_sar around the readout model in its calibration state.
 `timescale 1ns / 1ps
 
 module trim_sar_tb;
 
-    // MODEL CONSTANTS
-    localparam real PERIOD_NS        = 1000.0;
-    localparam real STEP_NS          = 10.0;
-    localparam real SLEW_V_PER_NS_MV = 0.2e-3;  // 0.2 V/us for each mV of residual
-    localparam real LEAK_TAU_NS      = 5000.0;
-    localparam real CLIP_V           = 0.8;
-    localparam real CMP_OFFSET_V     = 2.0e-3;
-    localparam real DECISION_NS      = 200.0;
-    localparam real LSB_MV           = 1.0;
+    localparam real PERIOD_NS = 1000.0;
+    localparam real LSB_MV    = 1.0;
 
     reg        clk = 1'b0;
     reg        rst_n = 1'b1;
     reg        en = 1'b0;
     reg        bias_ok = 1'b0;
-    reg        cmp = 1'b0;
+    real       offset_mv = 0.0;
+    wire       cmp;
     wire [4:0] trim;
     wire       cal, short, strobe, ready;
+    real       vout;
 
     trim_sar dut (
         .clk(clk), .rst_n(rst_n), .en(en), .bias_ok(bias_ok), .cmp(cmp),
         .trim(trim), .cal(cal), .short(short), .strobe(strobe), .ready(ready)
+    );
+
+    readout chain (
+        .cal(cal), .short(short), .strobe(strobe), .trim(trim), .offset_mv(offset_mv),
+        .cmp(cmp), .vout(vout)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -41,33 +41,16 @@ module trim_sar_tb;
         end
     endtask
 
-    // OTA AND COMPARATOR
-    // The OTA runs open loop in calibration. SHORT clears its output, and in
-    // between it integrates the residual offset with a leak and clips.
-    real offset_mv = 0.0;
-    real vout = 0.0;
-
-    function automatic real residual_mv(input [4:0] code);
-        residual_mv = offset_mv + (code - 15.5) * LSB_MV;
+    // RESIDUALS
+    // A trial sees the offset plus the DAC with the -0.5 LSB calibration shift,
+    // and the applied code sees it without the shift.
+    function automatic real trial_residual_mv(input real offset, input [4:0] code);
+        trial_residual_mv = offset + (code - 15.5) * LSB_MV;
     endfunction
 
-    always #(STEP_NS) begin
-        if (short || !cal)
-            vout = 0.0;
-        else begin
-            vout = vout + STEP_NS * (SLEW_V_PER_NS_MV * residual_mv(trim) - vout / LEAK_TAU_NS);
-            if (vout > CLIP_V)
-                vout = CLIP_V;
-            if (vout < -CLIP_V)
-                vout = -CLIP_V;
-        end
-    end
-
-    // The latch answers DECISION_NS after the strobe and holds until the next one.
-    always @(posedge strobe) begin
-        #(DECISION_NS);
-        cmp = (vout > CMP_OFFSET_V);
-    end
+    function automatic real applied_residual_mv(input real offset, input [4:0] code);
+        applied_residual_mv = offset + (code - 15.0) * LSB_MV;
+    endfunction
 
     // UNKNOWN OUTPUTS
     bit reset_seen = 1'b0;
@@ -181,12 +164,31 @@ module trim_sar_tb;
         trial_index = -1;
         strobes     = 0;
         // stale latch state, opposite to the first correct decision
-        cmp = !(residual_mv(5'b10000) > 0.0);
+        chain.power_down(!(trial_residual_mv(offset, 5'b10000) > 0.0));
     endtask
+
+    // A trial code that puts exactly zero on the comparator, so that either
+    // neighbouring final code is right. Code 0 is never tried.
+    function automatic bit is_tie(input real offset);
+        real ideal;
+        ideal = 15.5 - offset / LSB_MV;
+        is_tie = ideal >= 1.0 && ideal <= 31.0 && ideal == $floor(ideal);
+    endfunction
+
+    function automatic bit code_accepted(input real offset, input [4:0] code);
+        code_accepted = code == expected_code(offset)
+                        || (is_tie(offset) && code == expected_code(offset) - 1);
+    endfunction
+
+    function automatic bit inside_range(input real offset);
+        real ideal;
+        ideal = 15.5 - offset / LSB_MV;
+        inside_range = ideal >= 0.0 && ideal < 32.0;
+    endfunction
 
     // EN is raised, BIAS_OK follows 3 us later off the clock grid, and READY must
     // come on the 13th rising edge after BIAS_OK.
-    task automatic wake_and_check(input real offset, input string name);
+    task automatic wake(input real offset, input string name);
         integer edges;
         begin_wake(offset);
         #137 en = 1'b1;
@@ -202,11 +204,29 @@ module trim_sar_tb;
         check(edges == 13, {name, ": READY on the 13th rising edge after BIAS_OK"});
         check(strobes == 5, {name, ": five strobes"});
         check(!cal, {name, ": CAL low with READY"});
+        check(!outputs_unknown(), {name, ": outputs known with READY"});
+    endtask
+
+    task automatic wake_and_check(input real offset, input string name);
+        wake(offset, name);
         check(trim == expected_code(offset), {name, ": final code"});
         $display("case %s: code %0d, expected %0d", name, trim, expected_code(offset));
         wait_rises(4);
         check(ready && trim == expected_code(offset) && !cal && !short && !strobe,
               {name, ": code holds after READY"});
+    endtask
+
+    task automatic tie_and_check(input real offset, input string name);
+        reg [4:0] code;
+        check(is_tie(offset), {name, ": the offset gives a tie"});
+        wake(offset, name);
+        code = trim;
+        check(code_accepted(offset, code), {name, ": final code is one of the two neighbours"});
+        check($abs(applied_residual_mv(offset, code)) <= 0.5 * LSB_MV, {name, ": residual within 0.5 LSB"});
+        $display("tie %s: code %0d, either %0d or %0d", name, code,
+                 expected_code(offset) - 1, expected_code(offset));
+        wait_rises(4);
+        check(ready && trim === code && !cal && !short && !strobe, {name, ": code holds after READY"});
     endtask
 
     task automatic sleep;
@@ -240,6 +260,52 @@ module trim_sar_tb;
             wake_and_check(offsets[i], $sformatf("offset %0.2f mV", offsets[i]));
             sleep();
         end
+
+        // FINE SWEEP
+        // Steps of 0.05 LSB from 1.5 LSB beyond the low end of the trim range to
+        // 1.5 LSB beyond its high end. Each offset is a quotient of integers, so
+        // every half-integer offset, which ties at one trial, is hit exactly.
+        begin : fine_sweep
+            real    offset;
+            real    residual;
+            real    worst;
+            integer points;
+            integer ties;
+            integer wrong;
+            worst  = 0.0;
+            points = 0;
+            ties   = 0;
+            wrong  = 0;
+            for (int step = -360; step <= 340; step++) begin
+                offset = step / 20.0;
+                wake(offset, $sformatf("sweep %0.2f mV", offset));
+                residual = applied_residual_mv(offset, trim);
+                if (!code_accepted(offset, trim)) begin
+                    wrong = wrong + 1;
+                    $display("sweep %0.2f mV: code %0d, expected %0d", offset, trim, expected_code(offset));
+                end
+                check(code_accepted(offset, trim), $sformatf("sweep %0.2f mV: final code", offset));
+                if (inside_range(offset)) begin
+                    check($abs(residual) <= 0.5 * LSB_MV,
+                          $sformatf("sweep %0.2f mV: residual within 0.5 LSB", offset));
+                    if ($abs(residual) > worst)
+                        worst = $abs(residual);
+                end
+                points = points + 1;
+                ties   = ties + is_tie(offset);
+                sleep();
+            end
+            $display("sweep: %0d offsets, %0d ties, %0d wrong codes, worst residual %0.3f LSB inside the range",
+                     points, ties, wrong, worst / LSB_MV);
+        end
+
+        // TIES AT EXACTLY ZERO INPUT
+        tie_and_check(-0.5, "first trial, code 16");
+        sleep();
+        tie_and_check(0.5, "last trial, code 15");
+        sleep();
+        tie_and_check(-2.5, "fourth trial, code 18");
+        sleep();
 
         // LATE BIAS_OK
         begin_wake(-5.3);
@@ -313,7 +379,7 @@ module trim_sar_tb;
 
     // A hung sequence must not pass.
     initial begin
-        #2000000;
+        #40000000;
         $display("FAIL: time-out");
         $display("failures = %0d", failures + 1);
         $display("unknown_outputs = %0d", unknown_outputs);

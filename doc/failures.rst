@@ -762,3 +762,17 @@ nothing switches after the trim.
   step.
 - Fix: a largest step of 0.2 us, and the clock stops after the trim. The run
   takes 60 s, and the two reads agree within 0.07 mV at tt.
+
+Synchroniser inputs unconstrained after the stock flow
+------------------------------------------------------
+
+The first ``sar_flow`` run timed ``trim_sar`` with ``set_max_delay`` and
+``set_false_path -hold`` from ``rst_n``, ``en`` and ``bias_ok``, and nothing
+else on those ports. ``check_setup`` then gave three inputs without an input
+delay and two unconstrained endpoints, the D pins of ``en_sync[0]`` and
+``bias_ok_sync[0]``, while the recovery path from ``rst_n`` was timed.
+
+- Cause: OpenSTA starts no data path at an input port that has no input
+  delay, so the bound reached the reset pins but not the synchronisers.
+- Fix: a zero input delay on the three ports ahead of the bound. The flow
+  script now fails on any ``check_setup`` warning.

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,12 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_sar.sv"
 BENCH = ROOT / "benches" / "sar_tb.sv"
+MODEL = ROOT / "model" / "readout.sv"
 HARNESS = ROOT / "spice" / "trim_sar.spice"
 PLANTED = sorted((ROOT / "tests" / "cases").glob("trim_sar_*.patch"))
 
 FIGURES = ("checks", "failures", "unknown_outputs")
-LEAST_CHECKS = 1400
+LEAST_CHECKS = 40000
 CASE_LINE = re.compile(r"(?m)^case (.+): code (\d+), expected (\d+)$")
+TIE_LINE = re.compile(r"(?m)^tie (.+): code (\d+), either (\d+) or (\d+)$")
+SWEEP_LINE = re.compile(
+    r"(?m)^sweep: (\d+) offsets, (\d+) ties, (\d+) wrong codes, worst residual (\d+\.\d+) LSB inside the range$")
+SWEEP_STEPS = range(-360, 341)  # offsets of step / 20 mV
 
 
 # BENCH RUNNER
@@ -26,16 +32,21 @@ def read_figures(text):
             raise RuntimeError(f"the bench printed {name} {len(found)} times")
         figures[name] = int(found[0])
     figures["cases"] = [(name, int(code), int(expected)) for name, code, expected in CASE_LINE.findall(text)]
+    figures["ties"] = [(name, int(code), int(low), int(high)) for name, code, low, high in TIE_LINE.findall(text)]
+    sweeps = SWEEP_LINE.findall(text)
+    if len(sweeps) > 1:
+        raise RuntimeError(f"the bench printed {len(sweeps)} sweep summaries")
+    figures["sweep"] = tuple(int(value) for value in sweeps[0][:3]) + (float(sweeps[0][3]),) if sweeps else None
     return figures
 
 
 def run_bench(rtl, folder):
-    for source in (rtl, BENCH):
+    for source in (rtl, MODEL, BENCH):
         if not Path(source).is_file():
             raise FileNotFoundError(source)
     image = Path(folder) / "trim_sar_tb.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(BENCH)],
+        ["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(MODEL), str(BENCH)],
         capture_output=True, text=True)
     if compiled.returncode or not image.is_file():
         raise RuntimeError(f"iverilog failed:\n{compiled.stderr}")
@@ -47,6 +58,15 @@ def run_bench(rtl, folder):
 
 def ideal_code(offset_mv):
     return min(31, max(0, math.floor(15.5 - offset_mv)))
+
+
+def applied_residual(offset_mv, code):
+    return offset_mv + code - 15
+
+
+def is_tie(offset_mv):
+    ideal = 15.5 - offset_mv
+    return 1 <= ideal <= 31 and ideal == math.floor(ideal)
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +94,25 @@ def test_final_codes(clean):
         assert code == ideal_code(offset), offset
 
 
+def test_fine_sweep(clean):
+    assert clean["sweep"] is not None
+    points, ties, wrong, worst = clean["sweep"]
+    assert points == len(SWEEP_STEPS)
+    assert ties == sum(is_tie(step / 20) for step in SWEEP_STEPS) == 31
+    assert wrong == 0
+    assert 0.45 <= worst <= 0.5
+
+
+def test_ties(clean):
+    assert len(clean["ties"]) == 3
+    for name, code, low, high in clean["ties"]:
+        offset = 15.5 - high
+        assert is_tie(offset), name
+        assert (low, high) == (ideal_code(offset) - 1, ideal_code(offset)), name
+        assert code in (low, high), name
+        assert abs(applied_residual(offset, code)) <= 0.5, name
+
+
 def test_ideal_code_known_answers():
     assert ideal_code(3.2) == 12
     assert ideal_code(-3.3) == 18
@@ -81,6 +120,14 @@ def test_ideal_code_known_answers():
     assert ideal_code(-0.45) == 15
     assert ideal_code(20.0) == 0
     assert ideal_code(-20.0) == 31
+    assert ideal_code(15.5) == 0
+    assert ideal_code(-16.5) == 31
+    assert applied_residual(0.3, ideal_code(0.3)) == pytest.approx(0.3)
+    assert applied_residual(-0.3, ideal_code(-0.3)) == pytest.approx(-0.3)
+    assert applied_residual(0.6, ideal_code(0.6)) == pytest.approx(-0.4)
+    assert applied_residual(-0.6, ideal_code(-0.6)) == pytest.approx(0.4)
+    assert is_tie(-0.5) and is_tie(0.5) and is_tie(14.5) and is_tie(-15.5)
+    assert not is_tie(15.5) and not is_tie(-16.5) and not is_tie(0.0) and not is_tie(0.45)
 
 
 # PLANTED BUGS
@@ -106,6 +153,12 @@ def test_missing_rtl_fails(tmp_path):
         run_bench(tmp_path / "trim_sar.sv", tmp_path)
 
 
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "MODEL", tmp_path / "readout.sv")
+    with pytest.raises(FileNotFoundError):
+        run_bench(RTL, tmp_path)
+
+
 def test_garbled_rtl_fails(tmp_path):
     copy = tmp_path / "trim_sar.sv"
     text = RTL.read_text()
@@ -119,6 +172,8 @@ def test_garbled_rtl_fails(tmp_path):
     "checks = 1414\nfailures = 0\n",
     "checks = 1414\nfailures = zero\nunknown_outputs = 0\n",
     "checks = 1414\nfailures = 0\nfailures = 3\nunknown_outputs = 0\n",
+    "checks = 1414\nfailures = 0\nunknown_outputs = 0\n"
+    + "sweep: 701 offsets, 31 ties, 0 wrong codes, worst residual 0.500 LSB inside the range\n" * 2,
 ])
 def test_garbled_output_fails(text):
     with pytest.raises(RuntimeError):

@@ -219,6 +219,13 @@ testbench in Icarus):
 
     make test
 
+Take the trim controller through the stock OpenROAD flow on sky130hd, with
+its work folders under `build/flow/orfs`, and print its worst slacks over the
+slow and fast Liberty corners and its routing violations (also the `sar_flow`
+bench):
+
+    flow/sar_flow.sh
+
 Draw the pixel into `build/layout/pixel.gds`, print the wiring capacitance of
 its extraction, and redraw the committed picture:
 
@@ -246,6 +253,7 @@ pixel `SIGNOFF PASS`.
 ## Tools
 
 xschem, ngspice 45, Icarus Verilog, Magic, KLayout (with its Python module
-under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT` and `signoff` come
-with the design machine. Python 3 with numpy and pytest is
+under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD
+flow under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff` come with the
+design machine. Python 3 with numpy and pytest is
 installed by `.ci/run` from `requirements.txt`.
