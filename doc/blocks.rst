@@ -219,6 +219,44 @@ Cells
   instance and runs one transient, because the Icarus simulation runs once.
   The reset code is 16, mid scale.
 
+  ``sar_tb`` runs the controller in Icarus around ``readout`` of
+  ``model/readout.sv`` in its calibration state. A trial sees the offset plus
+  (code - 15.5) LSB, which holds the -0.5 LSB calibration shift, and the
+  applied code leaves offset + (code - 15) LSB. Besides the fixed cases, the
+  bench sweeps the offset from -18 to +17 LSB in steps of 0.05 LSB, 1.5 LSB
+  beyond each end of the trim range, and checks every final code against
+  floor(15.5 - offset) clamped to 0 .. 31, and the residual against 0.5 LSB
+  inside the range. The 31 half-integer offsets put exactly zero on the
+  comparator at one trial, where either neighbouring code is accepted. Three
+  more cases place that tie at the first, fourth and last trial. In
+  ``signoff sim signoff/lattice.toml sar_tb`` on a clean clone of commit
+  2558f03 the bench made 44320 checks with no failure and no unknown output,
+  no wrong code in the sweep and a worst residual of 0.500 LSB, in 3 s.
+
+  ``flow/sar_flow.sh`` takes ``rtl/trim_sar.sv`` through the stock OpenROAD
+  flow on sky130hd at 1 MHz (``flow/config.mk``, ``flow/trim_sar.sdc``). The
+  flow repairs the slow (``ss_n40C_1v60``) and fast (``ff_n40C_1v95``) Liberty
+  corners together with a hold margin of 0.1 ns, and repairs timing after the
+  clock tree with the SDC read again (``flow/post_cts.tcl``). The script then
+  times the routed database with its OpenRCX parasitics in one OpenSTA
+  session for each corner, with 5% early and late derates on cells and nets.
+  The same run on the same clone (``sar_flow``, stock flow layout) gave:
+
+  =====================================  ==============
+  Figure                                 Value
+  =====================================  ==============
+  Worst setup slack (slow corner)        99.19 ns
+  Worst hold slack (fast corner)         0.164 ns
+  Routing DRC and antenna violations     0
+  Cells, fill and taps aside             83
+  Run time                               126 s, one core
+  =====================================  ==============
+
+  The worst setup path is the 100 ns bound from ``rst_n`` to a reset pin. The
+  worst clocked path, from ``cmp`` at 300 ns after the falling edge, has
+  198.7 ns. The worst hold path is the shift between the two stages of the
+  ``bias_ok`` synchroniser.
+
 Top level
 ---------
 
