@@ -6,7 +6,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from lattice import pixel_pair, schedule  # noqa: E402
+from lattice import lag, pixel_pair, schedule  # noqa: E402
 
 
 def files():
@@ -14,6 +14,7 @@ def files():
     out = {HERE / f"conv_{name}.spice": schedule.stimulus(name) for name in schedule.KERNELS}
     out[HERE / "powerdown.spice"] = schedule.stimulus("lap", 0, enable=False)
     out[HERE / "pixel_pair.spice"] = pixel_pair.stimulus()
+    out[HERE / "lag.spice"] = lag.stimulus()
     return out
 
 
