@@ -762,3 +762,32 @@ nothing switches after the trim.
   step.
 - Fix: a largest step of 0.2 us, and the clock stops after the trim. The run
   takes 60 s, and the two reads agree within 0.07 mV at tt.
+
+Lag: the first figures were the solver's tolerance
+--------------------------------------------------
+
+The first run of ``benches/model/lag.sp`` read a rise lag of +0.024% at tt.
+With ``reltol=1e-5`` it read -0.013%, and with a 5 ns print step and a 20 ns
+largest step as well, -0.013% (``lattice.blocks`` on the deck, extracted
+pixel).
+
+- Cause: the lag is a difference of tens of microvolts at the followers, and
+  the default ``reltol`` of 1e-3 moves such a difference by about 0.04% of
+  full scale.
+- Fix: ``reltol=1e-5`` in the deck, which doubles its run time to about 2 s
+  of simulation. The rise lag then reads 0.000% at tt, once a dark frame
+  separates the first lit frame from the operating point.
+
+Noise: the sampling capacitors weighed through a shared VCMI
+------------------------------------------------------------
+
+The first ``benches/model/noise.sp`` weighed Cf at 835 fF against the 490 fF
+that the readout's gain of 2.00 implies (tt, schematic readout).
+
+- Cause: both top plates reach VCMI through one 1 kohm stand-in, so the
+  current that the negative side took moved the positive top plate as well.
+  With its outputs shorted in the sampling phase, the OTA also multiplies Cf
+  as seen from the top plate.
+- Fix: stiff VCMI and VCMO for the sampling network alone, and the OTA's
+  response taken out of the top plate's admittance. Cs, Cf and the rest of
+  the top plate then weigh 980, 490 and 55 fF at tt.
