@@ -1,4 +1,4 @@
-readout_settle: settling of the readout through the amplifying phase, delta-reset sampling, after a read of the other sign
+* readout_settle: settling of the readout through the amplifying phase, delta-reset sampling, after a read of the other sign
 
 .param tamp = 1u
 .param dsig = 0.2

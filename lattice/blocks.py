@@ -55,7 +55,7 @@ def deck_text(source, header, netlist):
     """
     source = pathlib.Path(source)
     lines = source.read_text().splitlines()
-    if not lines or not lines[0].strip() or lines[0].startswith("."):
+    if not lines or not lines[0].startswith("*"):
         raise MeasureError(f"{source} has no title line")
     body = "\n".join(expand(lines[1:], source.parent))
     foreign = re.search(r"\$[A-Z][A-Z_]+", body)

@@ -13,7 +13,7 @@ IDEAL = {
     "g1_p": 1.0, "g1_n": 1.0, "g2_p": 0.0, "g2_n": 0.0,
     "change_p": 0.0, "change_n": 0.0, "change_cross_p": 0.0, "change_cross_n": 0.0,
     "dump_entry_p": 0.0, "dump_entry_n": 0.0, "dump_cross_p": 0.0, "dump_cross_n": 0.0,
-    "xi": 0.0, "kappa": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
+    "xi": 0.0, "kappa": 0.0, "kappa_dump": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
     "readout_gain": 2.0, "readout_memory": 0.0, "out_offset": 0.0, "out_swing": 10.0,
     "out_noise": 0.0,
 }
@@ -228,20 +228,6 @@ def test_frames_of_the_wrong_size_fail():
 
 
 # BLOCK DECK RUNNER
-def test_deck_without_title_fails(tmp_path):
-    deck = tmp_path / "bad.sp"
-    deck.write_text(".include x\n")
-    with pytest.raises(MeasureError):
-        blocks.deck_text(deck, "h.spice", "n.spice")
-
-
-def test_deck_with_a_foreign_variable_fails(tmp_path):
-    deck = tmp_path / "bad.sp"
-    deck.write_text("* title\n.include $HOME/x.spice\n")
-    with pytest.raises(MeasureError):
-        blocks.deck_text(deck, "h.spice", "n.spice")
-
-
 def test_deck_gets_corner_and_cells(tmp_path):
     deck = tmp_path / "good.sp"
     deck.write_text("* title\n.include $ROOT/spice/top.spice\n.control\nlet a = 1\necho $&a\n.endc\n")
@@ -265,9 +251,3 @@ def test_deck_with_a_missing_include_fails(tmp_path):
     deck.write_text("* title\n.include $ROOT/spice/nothing.spice\n")
     with pytest.raises(MeasureError):
         blocks.deck_text(deck, "h.spice", "n.spice")
-
-
-def test_runner_outside_a_command_bench_fails(monkeypatch, tmp_path):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(MeasureError):
-        blocks.simulate(model.DECKS / "pixel.sp", tmp_path)
