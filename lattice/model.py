@@ -46,8 +46,14 @@ def lag_parameters(values):
             "lag_rise": -need(values, "lag_rise_pct") / 100.0}
 
 
-def parameters(folder, hold=True, lag=True):
-    """Every model parameter at this corner, from the block benches."""
+def parameters(folder, offset=None, hold=True, lag=True, noise=True):
+    """Every model parameter at this corner, from the block benches.
+
+    The offset after trim comes from the transistor wake bench unless the
+    caller has it from its own transistor run. A still scene needs no lag,
+    reads made at once need no hold drift, and a comparison with noiseless
+    transients needs no noise: each of these is then zero.
+    """
     folder = pathlib.Path(folder)
     values, _ = blocks.simulate(DECKS / "pixel.sp", folder)
     params = model_pixel.parameters(values)
@@ -55,25 +61,24 @@ def parameters(folder, hold=True, lag=True):
     values, _ = blocks.simulate(ROOT / "benches" / "readout_settle.sp", folder)
     params.update(readout_parameters(values))
 
-    # offset after trim from the transistor wake at this corner and seed
-    values, work = blocks.simulate(ROOT / "benches" / "wake.sp", folder)
-    woken = wake.measure(values, wake.read_waves(work / "wake.dat"))
-    params["out_offset"] = woken["offset_signed_mv"] * wake.READOUT_GAIN / 1e3
-    params["trim_code"] = woken["trim_code"]
+    if offset is None:
+        values, work = blocks.simulate(ROOT / "benches" / "wake.sp", folder)
+        woken = wake.measure(values, wake.read_waves(work / "wake.dat"))
+        offset = woken["offset_signed_mv"] * wake.READOUT_GAIN / 1e3
+    params["out_offset"] = offset
 
+    params["drift"] = 0.0
     if hold:
         values, _ = blocks.simulate(ROOT / "benches" / "hold.sp", folder)
         params["drift"] = need(values, "drift_signed_pct") / 100.0
-    else:
-        params["drift"] = 0.0
+    params["lag_fall"] = params["lag_rise"] = 0.0
     if lag:
         values, _ = blocks.simulate(DECKS / "lag.sp", folder)
         params.update(lag_parameters(values))
-    else:
-        params["lag_fall"] = params["lag_rise"] = 0.0
-
-    values, _ = blocks.simulate(DECKS / "noise.sp", folder)
-    params["out_noise"] = need(values, "noise_out_mv") / 1e3
+    params["out_noise"] = 0.0
+    if noise:
+        values, _ = blocks.simulate(DECKS / "noise.sp", folder)
+        params["out_noise"] = need(values, "noise_out_mv") / 1e3
     params["out_swing"] = OUT_SWING
     return params
 
@@ -148,14 +153,15 @@ def image_errors(kernel, params, picture, folder, seed):
 
 
 def measure_image(folder):
-    params = parameters(folder, hold=True, lag=False)
+    # a still scene: no lag
+    params = parameters(folder, lag=False)
     picture = image.generate()
     figures = {}
-    for name, short in (("lap", "lap"), ("vedge", "vedge"), ("corner", "corner")):
-        errors, gain = image_errors(schedule.KERNELS[name], params, picture, folder, model_seed())
+    for name in ("lap", "vedge", "corner"):
+        errors, _ = image_errors(schedule.KERNELS[name], params, picture, folder, model_seed())
         np.save(pathlib.Path(folder) / f"errors_{name}.npy", errors)
-        figures[f"rms_{short}_pct"] = float(np.sqrt(np.mean(errors ** 2)))
-        figures[f"max_{short}_pct"] = float(np.abs(errors).max())
+        figures[f"rms_{name}_pct"] = float(np.sqrt(np.mean(errors ** 2)))
+        figures[f"max_{name}_pct"] = float(np.abs(errors).max())
     figures.update(printed(params))
     return figures
 
@@ -169,10 +175,17 @@ def agreement(model_outputs, chain_outputs, kernel):
 
 
 def measure_agree(folder):
+    """The ten Laplacian frames through the transistor chain and through the model.
+
+    The chain's run ends with a dark read with node D on the dump, which is
+    the offset after its own trim: the model takes that offset, because the
+    wake bench's search can end a code away from the chain's. The transients
+    are silent, so the model's noise is left out here.
+    """
     kernel = schedule.KERNELS["lap"]
-    values, _ = blocks.simulate(ROOT / "benches" / "conv_lap.sp", folder, "chain")
+    values, _ = blocks.simulate(DECKS / "chain.sp", folder)
     chain = [need(values, f"vout_f{i + 1}") for i in range(len(schedule.frames(kernel)))]
-    params = parameters(folder, hold=False, lag=True)
+    params = parameters(folder, offset=need(values, "vout_dark"), hold=False, noise=False)
     frames = [(light, [(4, CHAIN_HOLD)]) for _, light in schedule.frames(kernel)]
     outputs = run(params, 3, 3, schedule.slot_list(kernel), frames, folder, model_seed())
     diff, model_errors, chain_errors = agreement(outputs, chain, kernel)
@@ -188,9 +201,8 @@ def measure_agree(folder):
 
 def printed(params):
     """The parameters as figures, for the datasheet."""
-    names = {"kappa": 1, "xi": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
-             "out_noise": 1e3, "out_offset": 1e3, "readout_gain": 1, "readout_memory": 1,
-             "trim_code": 1}
+    names = {"leak": 1, "slope": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
+             "out_noise": 1e3, "out_offset": 1e3, "readout_gain": 1, "readout_memory": 1}
     units = {"lag_fall": "lag_fall_pct", "lag_rise": "lag_rise_pct", "drift": "drift_pct",
              "out_noise": "noise_out_mv", "out_offset": "offset_out_mv"}
     return {f"param_{units.get(name, name)}": params[name] * scale for name, scale in names.items()}

@@ -16,6 +16,8 @@ FRAMES = [
     ("base", 0.0, []),
     ("dark_p", 0.0, [OWN["P"]] * 8),
     ("dark_n", 0.0, [OWN["N"]] * 8),
+    ("dark_p_short", 0.0, [OWN["P"]] * 4),
+    ("dark_n_short", 0.0, [OWN["N"]] * 4),
     ("dark_p_lines", 0.0, LINES["P"]),
     ("dark_n_lines", 0.0, LINES["N"]),
     ("settle_half", 5e-9, []),
@@ -24,11 +26,9 @@ FRAMES = [
     ("settle_full", 10e-9, []),
     ("full_p", 10e-9, [OWN["P"]] * 8),
     ("full_n", 10e-9, [OWN["N"]] * 8),
-    ("full_pn", 10e-9, [OWN["P"]] * 8 + [OWN["N"]] * 8),
-    ("full_np", 10e-9, [OWN["N"]] * 8 + [OWN["P"]] * 8),
-    ("split_p", 10e-9, [OWN["P"]] * 4 + ["SDUMP"] + [OWN["P"]] * 4),
-    ("split_n", 10e-9, [OWN["N"]] * 4 + ["SDUMP"] + [OWN["N"]] * 4),
 ]
+SWITCHES = 9                # off switches from one node D onto the other node
+LEAK_SLOTS = sum(s / 8 for s in range(8))   # the lit node's charge at the start of each slot
 
 
 def frame_length(slots):
@@ -123,67 +123,40 @@ def swings(values):
 def parameters(values):
     """Pixel parameters of the model, from the frames of the pixel bench.
 
-    Charges u are in units of the full-scale charge, eight slots of 10 nA.
-    A node's read at its follower is r = g1 v + g2 v^2, where v = u + xi u'
-    adds a share xi of the pair's other node u' by their coupling. Each
-    arrival of node D on a node brings a line pair's charge (change, with
-    change_cross on the pixel's other node) and a share kappa of the swing
-    difference of the node that D left and the one that it joins. An
-    arrival from the dump brings dump_entry at zero swing instead, with
-    dump_cross on the other node.
+    Charges are in units of the full-scale charge, eight slots of 10 nA. A
+    node's read at its follower is r = g1 u + g2 u^2. While a node D sits on
+    a node, that node gains own_rate in every slot (the dark current of the
+    injection device), and every node that node D reaches through an off
+    switch gains leak + slope (u_D - u) (the switch's leakage, which grows as
+    node D falls below it). The first arrival of node D in a frame, from the
+    dump, brings visit; a later change of line brings change.
     """
     s = swings(values)
     out = {}
     for i, side in enumerate("pn"):
-        visit = s[f"dark_{side}"][i]
-        full = s[f"full_{side}"][i] - visit
-        half = s[f"half_{side}"][i] - visit
+        dark = s[f"dark_{side}"][i]
+        full = s[f"full_{side}"][i] - dark
+        half = s[f"half_{side}"][i] - dark
         if full <= 0 or half <= 0:
             raise MeasureError(f"the lit {side.upper()} frames did not discharge the node")
         if not 0.3 < half / full < 0.7:
             raise MeasureError(f"half light gave {half / full:.3f} of full light on {side.upper()}")
         # r(1) = full and r(1/2) = half
-        out[f"g2_{side}"] = 2 * full - 4 * half
-        out[f"g1_{side}"] = full - out[f"g2_{side}"]
+        g2 = out[f"g2_{side}"] = 2 * full - 4 * half
+        g1 = out[f"g1_{side}"] = full - g2
+        rate = (s[f"dark_{side}"][i] - s[f"dark_{side}_short"][i]) / 4 / g1
+        out[f"own_rate_{side}"] = rate
+        out[f"visit_{side}"] = dark / g1 - 8 * rate
+        out[f"change_{side}"] = (s[f"dark_{side}_lines"][i] - dark) / 7 / g1
 
-    # a lit node pulls its pair partner by their coupling
-    xis = []
+    # the other node, through its off switches from node D
+    leaks, slopes = [], []
     for i, side in enumerate("pn"):
-        own, other = out[f"g1_{side}"], out[f"g1_{'np'[i]}"]
-        lit = (s[f"full_{side}"][i] - s[f"dark_{side}"][i]) / own
-        moved = (s[f"full_{side}"][1 - i] - s[f"dark_{side}"][1 - i]) / other
-        xis.append(moved / lit)
-    xi = out["xi"] = sum(xis) / 2
-
-    # line pairs and the dump entry, each on its own node and, less the
-    # coupling that the read adds back, on the pixel's other node
-    for i, side in enumerate("pn"):
-        own, other = out[f"g1_{side}"], out[f"g1_{'np'[i]}"]
-        visit = s[f"dark_{side}"][i] / own
-        lines = s[f"dark_{side}_lines"][i] / own
-        visit_cross = s[f"dark_{side}"][1 - i] / other - xi * visit
-        lines_cross = s[f"dark_{side}_lines"][1 - i] / other - xi * lines
-        out[f"change_{side}"] = (lines - visit) / 7
-        out[f"change_cross_{side}"] = (lines_cross - visit_cross) / 7
-        out[f"dump_entry_{side}"] = visit - out[f"change_{side}"]
-        out[f"dump_cross_{side}"] = visit_cross - out[f"change_cross_{side}"]
-
-    # P then N: N is joined from a node at full swing, and the same the other way
-    kappas = []
-    for first, second, i in (("p", "n", 1), ("n", "p", 0)):
-        swung = s[f"full_{first}"][1 - i] / out[f"g1_{first}"]
-        entered = s[f"full_{first}{second}"][i] / out[f"g1_{second}"]
-        # the same frame joined from the dump: its dump entry in place of kappa's
-        alone = s[f"full_{second}"][i] / out[f"g1_{second}"] - out[f"dump_entry_{second}"]
-        kappas.append((entered - alone - out["xi"] * swung) / swung)
-    out["kappa"] = sum(kappas) / 2
-    out["kappa_spread"] = abs(kappas[0] - kappas[1])
-
-    # a second arrival from the dump, halfway through the slots
-    shares = []
-    for i, side in enumerate("pn"):
-        full = s[f"full_{side}"][i] / out[f"g1_{side}"]
-        extra = s[f"split_{side}"][i] / out[f"g1_{side}"] - full
-        shares.append((out[f"dump_entry_{side}"] + out[f"change_{side}"] - extra) / (full / 2))
-    out["kappa_dump"] = sum(shares) / 2
+        other = out[f"g1_{'np'[i]}"]
+        dark = s[f"dark_{side}"][1 - i] / other
+        lit = s[f"full_{side}"][1 - i] / other - dark
+        leaks.append(dark / (SWITCHES * 8))
+        slopes.append(lit / (SWITCHES * LEAK_SLOTS))
+    out["leak"] = sum(leaks) / 2
+    out["slope"] = sum(slopes) / 2
     return out

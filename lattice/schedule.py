@@ -155,8 +155,11 @@ def steer(waves, start, names, dump):
         previous = name
 
 
-def control_waves(kernel, frame_count, enable=True):
-    """Logic level of every bench-driven control input over a whole run."""
+def control_waves(kernel, frame_count, enable=True, steered=None):
+    """Logic level of every bench-driven control input over a whole run.
+
+    A frame that is not steered leaves node D on the dump through its slots.
+    """
     slots = slot_list(kernel)
     waves = {f"STEER_P{k}": Wave(0) for k in range(9)}
     waves.update({f"STEER_N{k}": Wave(0) for k in range(9)})
@@ -194,9 +197,10 @@ def control_waves(kernel, frame_count, enable=True):
             waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, 1)
 
         # integrate
-        start = t0 + RESET_SLOTS * SLOT
-        names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
-        steer(waves, start, names, "STEER_DUMP")
+        if steered is None or steered[index]:
+            start = t0 + RESET_SLOTS * SLOT
+            names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
+            steer(waves, start, names, "STEER_DUMP")
 
         # read the centre pixel
         read = start + len(slots) * SLOT
@@ -257,14 +261,22 @@ def _current_pwl(kernel, images, pixel):
     return "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
 
 
-def stimulus(name, frame_count=None, enable=True):
-    """SPICE text driving a convolution bench of the named kernel."""
+def stimulus(name, frame_count=None, enable=True, dark_read=False):
+    """SPICE text driving a convolution bench of the named kernel.
+
+    A dark read adds a last frame, dark and not steered, whose output is the
+    offset of the chain after its own trim (vout_dark).
+    """
     kernel = KERNELS[name]
     images = frames(kernel)
     if frame_count is not None:
         images = images[:frame_count]
+    steered = [True] * len(images)
+    if dark_read:
+        images = images + [("dark_read", np.zeros((3, 3)))]
+        steered.append(False)
     count = len(images)
-    waves = control_waves(kernel, count, enable)
+    waves = control_waves(kernel, count, enable, steered)
     slots = slot_list(kernel)
     stop = frame_start(kernel, count - 1) + frame_length(kernel) if count else WAKE
 
@@ -297,7 +309,8 @@ def stimulus(name, frame_count=None, enable=True):
 
     out += ["", "* SAMPLES"]
     for index, (frame, _) in enumerate(images):
-        out.append(f".meas tran vout_f{index + 1} find par('v(VOUTP)-v(VOUTN)') at={sample_time(kernel, index) * 1e6:.4f}u")
+        label = "vout_dark" if frame == "dark_read" else f"vout_f{index + 1}"
+        out.append(f".meas tran {label} find par('v(VOUTP)-v(VOUTN)') at={sample_time(kernel, index) * 1e6:.4f}u")
     uniform = [i for i, (frame, _) in enumerate(images) if frame == "uniform_10"]
     if uniform:
         t0 = frame_start(kernel, uniform[0]) + RESET_SLOTS * SLOT

@@ -16,13 +16,11 @@ module pixel_array #(
     // index 0 is the positive node, 1 the negative one
     real g1 [0:1];              // follower read per full-scale charge, V
     real g2 [0:1];              // its curvature, V
-    real change [0:1];          // a line pair's charge at a change of line
-    real change_cross [0:1];    // the same on the pixel's other node
-    real dump_entry [0:1];      // node D's charge from the dump level at zero swing
-    real dump_cross [0:1];
-    real xi;                    // coupling share between the nodes of a pair
-    real kappa;                 // share of a swing difference that node D carries
-    real kappa_dump;            // the same from the dump line
+    real own_rate [0:1];        // dark charge a slot into the node that node D sits on
+    real visit [0:1];           // first arrival of node D in a frame, from the dump
+    real change [0:1];          // a later change of line onto the node
+    real leak;                  // through an off steering switch a slot, node D level with the node
+    real slope;                 // and its growth as node D falls below the node
     real lag_fall, lag_rise;    // share of the last frame's light step left in a frame
     real drift;                 // loss of the held differential over HOLD_FULL
 
@@ -34,16 +32,13 @@ module pixel_array #(
     endfunction
 
     initial begin
-        g1[0] = need("g1_p");                  g1[1] = need("g1_n");
-        g2[0] = need("g2_p");                  g2[1] = need("g2_n");
-        change[0] = need("change_p");          change[1] = need("change_n");
-        change_cross[0] = need("change_cross_p");
-        change_cross[1] = need("change_cross_n");
-        dump_entry[0] = need("dump_entry_p");  dump_entry[1] = need("dump_entry_n");
-        dump_cross[0] = need("dump_cross_p");  dump_cross[1] = need("dump_cross_n");
-        xi       = need("xi");
-        kappa    = need("kappa");
-        kappa_dump = need("kappa_dump");
+        g1[0] = need("g1_p");                g1[1] = need("g1_n");
+        g2[0] = need("g2_p");                g2[1] = need("g2_n");
+        own_rate[0] = need("own_rate_p");    own_rate[1] = need("own_rate_n");
+        visit[0] = need("visit_p");          visit[1] = need("visit_n");
+        change[0] = need("change_p");        change[1] = need("change_n");
+        leak     = need("leak");
+        slope    = need("slope");
         lag_fall = need("lag_fall");
         lag_rise = need("lag_rise");
         drift    = need("drift");
@@ -53,7 +48,9 @@ module pixel_array #(
     real    light [0:PIXELS-1];             // photocurrent of this frame, A
     real    light_before [0:PIXELS-1];      // and of the last one
     real    charge [0:2*PIXELS-1];          // on node 2p (CP) and 2p+1 (CN), in full-scale units
+    real    held [0:2*PIXELS-1];            // the same at the start of a slot
     integer at [0:PIXELS-1];                // where each pixel's node D is steered
+    bit     fresh [0:PIXELS-1];             // node D has not left the dump in this frame
 
     // line k steers towards the neighbour at offset (k / 3 - 1, k % 3 - 1)
     function automatic integer destination(input integer pixel, input integer line, input integer sign);
@@ -81,38 +78,38 @@ module pixel_array #(
     task automatic reset_pairs;
         for (int n = 0; n < 2 * PIXELS; n++)
             charge[n] = 0.0;
-        for (int p = 0; p < PIXELS; p++)
-            at[p] = DUMP;
+        for (int p = 0; p < PIXELS; p++) begin
+            at[p]    = DUMP;
+            fresh[p] = 1'b1;
+        end
     endtask
 
     // One slot: every node D moves to the line's destination together, then
-    // integrates its light there. Arrivals see the charges held before the move.
-    real held [0:2*PIXELS-1];
-
+    // its node gains the dark charge and the light, and every node that it
+    // reaches through an off switch gains that switch's leakage.
     task automatic slot(input integer line, input integer sign);
-        integer node, side, partner;
-        for (int n = 0; n < 2 * PIXELS; n++)
-            held[n] = charge[n];
-
+        integer node;
         for (int p = 0; p < PIXELS; p++) begin
             node = destination(p, line, sign);
             if (node != DUMP && node != at[p]) begin
-                side    = node % 2;
-                partner = node ^ 1;
-                if (at[p] == DUMP) begin
-                    charge[node]    += dump_entry[side] - kappa_dump * held[node];
-                    charge[partner] += dump_cross[side];
-                end else begin
-                    charge[node]    += change[side] + kappa * (held[at[p]] - held[node]);
-                    charge[partner] += change_cross[side];
-                end
+                charge[node] += fresh[p] ? visit[node % 2] : change[node % 2];
+                fresh[p] = 1'b0;
             end
             at[p] = node;
         end
 
+        for (int n = 0; n < 2 * PIXELS; n++)
+            held[n] = charge[n];
         for (int p = 0; p < PIXELS; p++)
-            if (at[p] != DUMP)
-                charge[at[p]] += effective_light(p) / I_FULL / FULL_SLOTS;
+            if (at[p] != DUMP) begin
+                charge[at[p]] += own_rate[at[p] % 2] + effective_light(p) / I_FULL / FULL_SLOTS;
+                for (int k = 0; k < 9; k++)
+                    for (int s = -1; s <= 1; s += 2) begin
+                        node = destination(p, k, s);
+                        if (node != DUMP && node != at[p])
+                            charge[node] += leak + slope * (held[at[p]] - held[node]);
+                    end
+            end
     endtask
 
     task automatic to_dump;
@@ -123,11 +120,10 @@ module pixel_array #(
     // READ
     // delta-reset read of one pixel at its followers, after a hold in seconds
     function automatic real read(input integer pixel, input real hold);
-        real v [0:1];
-        real swing [0:1];
+        real u, swing [0:1];
         for (int side = 0; side < 2; side++) begin
-            v[side]     = charge[2 * pixel + side] + xi * charge[2 * pixel + 1 - side];
-            swing[side] = g1[side] * v[side] + g2[side] * v[side] * v[side];
+            u           = charge[2 * pixel + side];
+            swing[side] = g1[side] * u + g2[side] * u * u;
         end
         return (swing[0] - swing[1]) * (1.0 - drift * hold / HOLD_FULL);
     endfunction

@@ -11,9 +11,8 @@ VEDGE = schedule.KERNELS["vedge"]
 
 IDEAL = {
     "g1_p": 1.0, "g1_n": 1.0, "g2_p": 0.0, "g2_n": 0.0,
-    "change_p": 0.0, "change_n": 0.0, "change_cross_p": 0.0, "change_cross_n": 0.0,
-    "dump_entry_p": 0.0, "dump_entry_n": 0.0, "dump_cross_p": 0.0, "dump_cross_n": 0.0,
-    "xi": 0.0, "kappa": 0.0, "kappa_dump": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
+    "own_rate_p": 0.0, "own_rate_n": 0.0, "visit_p": 0.0, "visit_n": 0.0,
+    "change_p": 0.0, "change_n": 0.0, "leak": 0.0, "slope": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
     "readout_gain": 2.0, "readout_memory": 0.0, "out_offset": 0.0, "out_swing": 10.0,
     "out_noise": 0.0,
 }
@@ -61,21 +60,19 @@ def test_bad_kernel_fails():
 
 
 # PIXEL BENCH PARAMETERS
-def pixel_values(g1=0.2, g2=-0.002, visit=(1.0e-3, 0.4e-3), change=(-2e-5, 3e-6), xi=0.007, kappa=0.01):
+def pixel_values(g1=0.2, g2=-0.002, rate=6e-4, visit=1e-4, change=-1e-5, leak=3e-5, slope=2e-4):
     """Follower levels of the pixel bench for known parameters, the same on both sides."""
     reads = {}
     for name, light, slots in model_pixel.FRAMES:
         swing = [0.0, 0.0]
-        u = light / schedule.I_FULL
         if slots:
-            first = 0 if slots[0][1] == "P" else 1
+            own = 0 if slots[0][1] == "P" else 1
+            count = len(slots)
             lines = len(set(slots))
-            own = g1 * u + g2 * u * u + visit[0] + (lines - 1) * change[0] * g1
-            swing[first] = own
-            swing[1 - first] = visit[1] + (lines - 1) * change[1] * g1 + xi * own
-            if len({line[1] for line in slots}) == 2:
-                swung = own / g1
-                swing[1 - first] = g1 * (u + change[0] + (xi + kappa) * swung) + g2 * u * u
+            dark = visit + count * rate + (lines - 1) * change
+            u = light / schedule.I_FULL
+            swing[own] = g1 * dark + g1 * u + g2 * u * u
+            swing[1 - own] = g1 * (9 * count * leak + 9 * slope * model_pixel.LEAK_SLOTS * u)
         reads[name] = swing
     values = {}
     for index, (name, _, _) in enumerate(model_pixel.FRAMES):
@@ -90,18 +87,19 @@ def pixel_values(g1=0.2, g2=-0.002, visit=(1.0e-3, 0.4e-3), change=(-2e-5, 3e-6)
 def test_pixel_parameters_known_answer():
     got = model_pixel.parameters(pixel_values())
     assert got["g1_p"] == pytest.approx(0.2, rel=1e-9)
-    assert got["g2_p"] == pytest.approx(-0.002, rel=1e-6)
-    assert got["change_p"] == pytest.approx(-2e-5, rel=1e-6)
-    assert got["dump_entry_p"] == pytest.approx(1e-3 / 0.2 + 2e-5, rel=1e-6)
-    assert got["dump_cross_p"] == pytest.approx(0.4e-3 / 0.2 - 3e-6, rel=1e-6)
-    assert got["change_cross_n"] == pytest.approx(3e-6, rel=1e-6)
-    assert got["xi"] == pytest.approx(0.007, rel=1e-6)
-    assert got["kappa"] == pytest.approx(0.01, abs=1e-6)
+    assert got["g2_n"] == pytest.approx(-0.002, rel=1e-6)
+    assert got["own_rate_p"] == pytest.approx(6e-4, rel=1e-6)
+    assert got["visit_n"] == pytest.approx(1e-4, rel=1e-6)
+    assert got["change_p"] == pytest.approx(-1e-5, rel=1e-6)
+    assert got["leak"] == pytest.approx(3e-5, rel=1e-6)
+    assert got["slope"] == pytest.approx(2e-4, rel=1e-6)
 
 
-def test_pixel_parameters_sign_of_coupling():
-    assert model_pixel.parameters(pixel_values(xi=-0.007))["xi"] == pytest.approx(-0.007, rel=1e-6)
-    assert model_pixel.parameters(pixel_values(kappa=-0.01))["kappa"] == pytest.approx(-0.01, abs=1e-6)
+def test_pixel_parameters_signs():
+    got = model_pixel.parameters(pixel_values(visit=-1e-4, slope=-2e-4, leak=-3e-5))
+    assert got["visit_p"] == pytest.approx(-1e-4, rel=1e-6)
+    assert got["slope"] == pytest.approx(-2e-4, rel=1e-6)
+    assert got["leak"] == pytest.approx(-3e-5, rel=1e-6)
 
 
 def test_pixel_parameters_dark_bench_fails():
@@ -191,18 +189,25 @@ def test_model_offset_gain_and_drift(tmp_path):
 
 
 @needs_icarus
-def test_model_entry_share(tmp_path):
-    # Uniform light, Laplacian, on a 7x7 array so that every node D that
-    # reaches the centre comes from a node with all its neighbours: P fills
-    # to 1, then the first node D to join N comes from a node at 1 while N
-    # is still at 0, and the later ones from nodes level with N.
-    params = dict(IDEAL, kappa=0.01)
-    light = np.full((7, 7), schedule.I_FULL)
-    out = model.run(params, 7, 7, schedule.slot_list(LAP), [(light, [(24, 0.0)])], tmp_path, 1)
-    assert out[0] == pytest.approx(-2 * 0.01, rel=0.1)     # N gains, so the output goes negative
-    flipped = model.run(dict(params, kappa=-0.01), 7, 7, schedule.slot_list(LAP),
-                        [(light, [(24, 0.0)])], tmp_path, 1)
-    assert flipped[0] == pytest.approx(-out[0], rel=0.05)
+def test_model_leak_through_the_off_switch(tmp_path):
+    # One pixel, eight slots of full light onto its own CP: its node D falls
+    # with CP, and the off switch onto CN leaks slope (u_D - u_N) a slot.
+    slots = [(4, 1)] * 8
+    light = np.full((1, 1), schedule.I_FULL)
+    out = model.run(dict(IDEAL, slope=0.01), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(2 * (1 - 0.01 * 3.5), rel=1e-3)
+    out = model.run(dict(IDEAL, slope=-0.01), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(2 * (1 + 0.01 * 3.5), rel=1e-3)
+    out = model.run(dict(IDEAL, leak=0.001), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(2 * (1 - 0.008))
+
+
+@needs_icarus
+def test_model_first_arrival_and_dark_charge(tmp_path):
+    # P's own node D arrives once from the dump and sits eight slots
+    params = dict(IDEAL, visit_p=0.01, own_rate_p=0.001)
+    out = model.run(params, 1, 1, [(4, 1)] * 8, [(np.zeros((1, 1)), [(0, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(2 * (0.01 + 0.008))
 
 
 @needs_icarus
@@ -217,7 +222,7 @@ def test_model_lag_of_a_step_to_dark(tmp_path):
 @needs_icarus
 def test_model_missing_parameter_fails(tmp_path):
     params = dict(IDEAL)
-    del params["kappa"]
+    del params["slope"]
     with pytest.raises(MeasureError):
         model.run(params, 3, 3, schedule.slot_list(LAP), laplacian_frames(), tmp_path, 1)
 
