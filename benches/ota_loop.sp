@@ -103,6 +103,9 @@ let t = (tv * ti - 1) / (tv + ti + 2)
 let t_db = db(t)
 let t_ph = 180 / pi * cph(t)
 let a_db = db(aol)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.dat t_db t_ph
 meas ac ugf_dm when t_db=0 fall=1
 meas ac ph_dm find t_ph at=ugf_dm
 meas ac f_gbw when a_db=0 fall=1
@@ -131,6 +134,7 @@ let tv = {$cm_plot}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
 let t_db = db(t)
 let t_ph = 180 / pi * cph(t)
+wrdata loop_cm.dat t_db t_ph
 meas ac ugf_cm when t_db=0 fall=1
 meas ac ph_cm find t_ph at=ugf_cm
 let pmc = 180 + ph_cm
