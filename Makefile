@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture parasitics stim test lap signoff clean
+.PHONY: all netlists logic layout picture parasitics stim test lap signoff datasheet clean
 
 all: netlists logic layout
 
@@ -54,6 +54,13 @@ lap: all
 
 signoff: all
 	signoff run signoff/lattice.toml
+
+# the datasheet's plots, from the folder that a whole signoff run of the chain left
+RUN_LABEL ?= signoff run of commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	python3 doc/plots.py --run build/signoff/lattice --out doc --label "$(RUN_LABEL)"
+	@test -s doc/pixel_layout.png || { echo "doc/pixel_layout.png is missing: make picture" >&2; exit 1; }
 
 clean:
 	rm -rf build
