@@ -1,0 +1,662 @@
+Lattice datasheet
+=================
+
+Lattice is an in-pixel analog 3x3 convolution front end on SKY130, built from
+1.8 V devices only. Every pixel computes a signed 3x3 kernel of its own and
+its eight neighbours' photocurrents, so the accelerator behind it reads edge
+and corner maps in place of raw frames.
+
+Each pixel holds its photodiode node fixed with a direct-injection (DI)
+common-gate NMOS. The DI drain is steered, one 1 us slot at a time, onto the
+positive or negative 320 fF capacitor of the pixel itself or of one of its
+neighbours, or onto the dump line. A weight is a count of slots, from -8 to 8,
+and all pixels follow the same slot list, so each capacitor pair collects the
+weighted sum of its neighbourhood. The steering devices are NMOS with their
+gates at VDD when on, so the conducting one is a saturated cascode and node D
+does not move with the destination.
+
+One shared readout reads the difference of each pair by delta-reset sampling
+through the pixel's own source followers, with a gain-2 switched-capacitor
+difference amplifier on a fully differential folded-cascode OTA. At each wake
+a SAR controller trims the OTA offset with a 5-bit current DAC, reading its
+sign on a StrongARM comparator. A beta-multiplier bias feeds every static
+current, and between frames the whole front end is powered down.
+
+The tested range is a 3x3 tile. Only its centre pixel has all eight
+neighbours, so the convolution figures are read there. Every net that the
+array shares carries the load of a 64x64 array in the benches.
+
+Block diagram
+-------------
+
+::
+
+              STEER_P/N[8:0], STEER_DUMP          RSTR/RSTC, SEL          COLSEL
+                         |                             |                    |
+    PD0..PD8 --> +----------------------+  COLP/N  +----------+  BUSP/N  +-------+
+                 | 3x3 pixel tile       |--------->| colsrc   |--------->| scamp |--> VOUTP
+                 | DI, 19 steering NMOS |          | 2 x 2 uA |          |  +    |--> VOUTN
+                 | 2 x 320 fF, followers|          +----------+          |  ota  |
+                 +----------------------+                                +-------+
+                    ^ VDI      ^ VDUMP                                TRIM | ^  |
+                    |          |                                           |  |  v
+                 +--------------+    IB    +------+   BIAS_OK   +----------+ +-----------+
+            EN ->| levels       |<---------| bias |------------>| trim_sar |<| strongarm |
+                 | VDI VCMI VCMO|          | beta |             | (RTL)    | +-----------+
+                 | VDUMP        |          | mult.|             +----------+   trimdac
+                 +--------------+          +------+
+
+The cells, their ports and the steering index table are in the block notes
+(``doc/blocks.rst``).
+
+Signal scale
+------------
+
+=================================  ==============================================
+Quantity                           Value
+=================================  ==============================================
+Photocurrent                       0 to 10 nA a pixel
+Photodiode (bench model)           kit junction diode of 5 fF, PWL current source
+Integration capacitors             two of 320 fF a pixel (CP, CN), at tt
+Slot                               1 us, one period of the 1 MHz clock
+Weights                            integers from -8 to 8; the positive weights
+                                   sum to at most 8, and so do the negative
+Full-scale charge                  80 fC (8 slots at 10 nA)
+Full scale at the pixel            0.25 V differential
+Full scale at the output           0.5 V differential
+Output common mode                 0.9 V
+Output load                        1 pF on each of VOUTP and VOUTN
+=================================  ==============================================
+
+The output is the correlation of the neighbourhood with the printed kernel,
+rows from north to south. A positive result gives ``VOUTP > VOUTN``.
+
+Ports
+-----
+
+Ports of the tested range, ``lattice_top`` in ``spice/top.spice``. The 3x3
+tile has three of each row and column line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 58
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - EN
+     - in
+     - Wake, active high. Low powers everything down.
+   * - BIAS_OK
+     - out
+     - Reference current within 10% of its final value and VDD above the
+       supply detector's trip point, to ``trim_sar``
+   * - STEER_P[8:0], STEER_N[8:0], STEER_DUMP
+     - in
+     - Steering lines, active high (on at VDD), shared by all pixels. Line k
+       names the destination by its offset from the source pixel: NW 0, N 1,
+       NE 2, W 3, centre 4, E 5, SW 6, S 7, SE 8.
+   * - RSTR[2:0], RSTC[2:0]
+     - in
+     - Row and column reset, active low. A pixel resets while both are low.
+   * - SEL[2:0], COLSEL[2:0]
+     - in
+     - Row select and column select, active high
+   * - PH_SAMPLE, PH_AMP
+     - in
+     - Readout phases, active high
+   * - CAL, SHORT, TRIM[4:0], STROBE
+     - in
+     - Calibration controls, from ``trim_sar``
+   * - CMP
+     - out
+     - Comparator decision, high when ``VOUTP > VOUTN`` at the strobe, to
+       ``trim_sar``
+   * - VOUTP, VOUTN
+     - out
+     - Differential output, 1 pF load each
+   * - PD[8:0]
+     - analog
+     - Photodiode nodes, for the bench models
+
+``trim_sar`` has inputs ``clk``, ``rst_n``, ``en``, ``bias_ok`` and ``cmp``,
+and outputs ``trim[4:0]``, ``cal``, ``short``, ``strobe`` and ``ready``. In
+the benches its outputs reach the analog blocks through
+``sky130_fd_sc_hd__inv_1`` cells, and the row and column lines are driven by
+``sky130_fd_sc_hd__inv_2``, the row driver, at the near end of a 64-pixel
+line.
+
+Frame sequence
+--------------
+
+After the wake, each frame is a reset, up to 16 integration slots and the
+read. The three kernels of the benches each take 16 slots, so a frame lasts
+21 us. Between frames the front end can be powered down with EN low, and the
+next frame then starts with a wake. The benches keep EN high through their
+ten frames.
+
+=============  =================  ===============================================
+Phase          Length at 1 MHz    What happens
+=============  =================  ===============================================
+Wake           20 us at most      Bias start-up until BIAS_OK, SAR trim,
+                                  settling of every level (below)
+Reset          2 us               Every pixel in reset (RSTR and RSTC low), node
+                                  D on the dump. The reset lines rise 1.5 us in.
+Integrate      1 us a slot        Steering lines follow the slot list, positive
+                                  slots first. Every list starts and ends on the
+                                  dump.
+Read           3 us a pixel       Delta-reset sampling, below
+Power-down     until the next     EN low
+               frame
+=============  =================  ===============================================
+
+The benches leave a 20 us gap before each frame, with node D on the dump and
+every pixel in reset, in which the light changes. It stands for the read of
+the rest of the array. A 64x64 array reads in 12.3 ms, so a capacitor pair
+must hold for that long.
+
+A change of destination breaks before it makes at the row drivers: the old
+line falls 2 ns before the new one rises, so that a rising line never couples
+onto a neighbour that still conducts. At the tile the new line rises in 12 to
+20 ns (10 to 90%) and the old one falls in 5 to 6 ns, and node D dips by 83
+to 96 mV at every change, alike at both ends of each slot (conv benches over
+the corners, the ``.ci/run`` of commit 4ae209c, extracted pixel).
+
+Read cycles, from the start of the read:
+
+=========  ==================  =================================================
+Cycle      Time (us)           Action
+=========  ==================  =================================================
+1          0 to 1              SEL and COLSEL high. PH_SAMPLE from 0.02 to
+                               0.98: Cf is precharged to VCMO - VCMI, and Cs
+                               samples both buses with its top plates at VCMI.
+2          1 to 2              PH_AMP from 1.0 to 1.98. The selected pixel
+                               alone is reset (RSTR and RSTC low from 1.1 to
+                               1.5), so Cs follows the buses to the reset
+                               levels of the same followers.
+3          2 to 3              SEL and COLSEL low. The output holds, and the
+                               benches sample it at 2.9.
+=========  ==================  =================================================
+
+The output is Cs/Cf times the follower gain times the difference of the two
+discharges. After READY the readout idles in its sampling state between
+reads, with its outputs at VCMO (``PH_SAMPLE = (READY and IDLE) or SAMPLE``,
+one ``sky130_fd_sc_hd__a21o_1`` in the benches).
+
+Wake
+----
+
+Wake time runs from EN to the latest of READY and the settling of every level
+that a read depends on: VCMI, VCMO, VDI, VDUMP, VBNCOL and the OTA's CMFB
+node, each within 0.5 mV (0.1% of full scale) of its final value, and the
+three bias currents, each within 0.1%.
+
+=============================  ==================  ===============================
+Step                           Length at 1 MHz     Note
+=============================  ==================  ===============================
+Bias start-up to BIAS_OK       3 us target         reference within 10% and VDD
+                                                   above the trip point, held for
+                                                   one timer period
+Synchroniser                   2 us                two stages on ``bias_ok``
+SAR trim                       10 us               5 bits, 2 cycles each
+Final code                     1 us                CAL low, READY high
+Closed-loop settling           2 us at most
+=============================  ==================  ===============================
+
+Calibration runs with CAL high. The OTA inputs are shorted to VCMI and Cf is
+disconnected, so the OTA is open loop and integrates its residual offset onto
+the comparator inputs.
+
+===================  ===========================================================
+Edge                 Action
+===================  ===========================================================
+rising, cycle 1      register the previous decision, apply the next trial code,
+                     SHORT high (VOUTP shorted to VOUTN)
+falling, cycle 1     SHORT low; the OTA integrates the residual for 1 us
+falling, cycle 2     strobe the comparator
+rising, next bit     register the decision
+===================  ===========================================================
+
+While CAL is high a sink of one bit-0 unit shifts every trial by -0.5 LSB,
+and the final code is applied without it, so the residual is within half an
+LSB. The trim spans about +/-16 mV at the OTA input in steps of about 1 mV.
+
+Over the corners the wake takes 14.4 to 15.5 us, the longest at ss_cold
+(``wake_time``, the ``.ci/run`` of commit 4ae209c, extracted pixel). At tt,
+READY rises 14.0 us after EN and the last level settles 14.5 us after EN
+(``signoff sim signoff/lattice.toml wake --corner tt --samples 0`` at commit
+b6d1e6a, extracted pixel):
+
+=========  ====================
+Level      Settled after EN (us)
+=========  ====================
+VBNCOL     1.8
+VDI        3.6
+VDUMP      4.4
+IB_LEV     5.1
+IB_DAC     12.5
+CMFB node  14.0
+READY      14.0
+VCMI       14.3
+VCMO       14.3
+IB_OTA     14.5
+=========  ====================
+
+.. figure:: wake.png
+
+   The wake at tt: the levels, and each level's distance from its final
+   value in units of its tolerance. The kick at 21 us is the first read.
+
+The supply detector in ``bias`` trips between 1.35 and 1.55 V at every
+corner, with about 50 mV of hysteresis, so it always trips at the lowest
+supply and a small dip does not restart the trim. With EN held high through a
+slow supply ramp, the trim code ends within one code of that of a wake at the
+final supply.
+
+Operating conditions
+--------------------
+
+=================  ===========================================================
+Condition          Range
+=================  ===========================================================
+Supply             1.62 to 1.98 V
+Temperature        0 to 70 C
+Devices            1.8 V only
+Clock              1 MHz
+=================  ===========================================================
+
+Rows are simulated at the four corners below, except where the table of
+results names fewer. Fixed-seed mismatch runs are added where matching
+matters, each row with its own seeds and corners as that table gives them.
+
+=========  =======  ======  ===========  ====================
+Corner     Process  VDD     Temperature  Resistors, capacitors
+=========  =======  ======  ===========  ====================
+tt         tt       1.8 V   27 C         typical
+ss_cold    ss       1.62 V  0 C          high
+ss_hot     ss       1.62 V  70 C         high
+ff_hot     ff       1.98 V  70 C         low
+=========  =======  ======  ===========  ====================
+
+Results
+-------
+
+Errors are taken against the ideal charge sum after a one-point gain
+normalisation on the positive full-scale frame of the same run, in percent of
+full scale at the output. The gain is set there, so a fixed offset reads twice
+on the negative full-scale frame. Each convolution bench wakes the chain and
+runs ten frames: the positive and negative full-scale patterns, uniform 0, 5
+and 10 nA, a diagonal line, a half-plane edge and three seeded random images.
+The kernels are the Laplacian [[-1,-1,-1],[-1,8,-1],[-1,-1,-1]], the vertical
+edge [[-2,0,2],[-4,0,4],[-2,0,2]] and the lower-left corner
+[[-1,2,2],[-2,2,2],[-2,-2,-1]].
+
+The table holds every row of the sign-off with its limit, its worst value
+(or the range over the samples, for rows with two bounds or none), where that
+was found, and the netlist it comes from:
+
+- *extracted pixel* is the whole chain or a part of it with the pixel's
+  extracted netlist (Magic, capacitance only, with coupling) and every other
+  block as a schematic with the kit's junction areas;
+- *extracted layout* is the drawn pixel alone;
+- *schematic* is blocks without a pixel, from their xschem schematics;
+- *model* is the SystemVerilog real-number model, with its parameters from
+  block simulations at the same corner.
+
+Every figure comes from the ``.ci/run`` of commit 4ae209c
+(``signoff run signoff/lattice.toml`` and ``signoff run signoff/pixel.toml``),
+unless it reads *pending*. A pending figure is one that run did not make, and
+it is filled from the next whole run. Stretch rows are printed and gate
+nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 11 14 19
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst or range
+     - Where, source
+   * - ``conv_laplacian_typ``
+     - Laplacian, maximum error at typical
+     - <= 1.5 %FS
+     - 0.562 %FS
+     - tt, extracted pixel
+   * - ``conv_vedge_typ``
+     - Vertical edge, maximum error at typical
+     - <= 1.5 %FS
+     - 0.847 %FS
+     - tt, extracted pixel
+   * - ``conv_corner_typ``
+     - Lower-left corner, maximum error at typical
+     - <= 1.5 %FS
+     - 0.554 %FS
+     - tt, extracted pixel
+   * - ``conv_laplacian``
+     - Laplacian, maximum error at every corner
+     - <= 3 %FS
+     - 1.18 %FS
+     - ss_hot, extracted pixel
+   * - ``conv_vedge``
+     - Vertical edge, maximum error at every corner
+     - <= 3 %FS
+     - 0.996 %FS
+     - ss_hot, extracted pixel
+   * - ``conv_corner``
+     - Lower-left corner, maximum error at every corner
+     - <= 3 %FS
+     - 1.20 %FS
+     - ss_hot, extracted pixel
+   * - ``conv_laplacian_mismatch``
+     - Laplacian, maximum error on three fixed mismatch seeds at typical
+     - <= 1.5 %FS
+     - 0.424 %FS
+     - tt sample 1, extracted pixel
+   * - ``conv_laplacian_mismatch_hot``
+     - Laplacian, maximum error on three fixed mismatch seeds at ss_hot
+     - <= 3 %FS
+     - 0.712 %FS
+     - ss_hot sample 3, extracted pixel
+   * - ``offset_trimmed``
+     - Input-referred readout offset after trim, ten seeds at every corner
+     - <= 1.5 mV
+     - 0.911 mV
+     - ff_hot sample 9, extracted pixel
+   * - ``offset_untrimmed``
+     - Input-referred readout offset before trim, at the mid-scale code, ten
+       seeds at every corner (stretch, printed)
+     - none
+     - 0.41 to 12.9 mV
+     - every corner, extracted pixel
+   * - ``wake_time``
+     - Enable to calibrated and settled, bias start-up included
+     - <= 20 us
+     - 15.5 us
+     - ss_cold, extracted pixel
+   * - ``wake_read_agreement``
+     - Dark read at the wake limit against one 50 us later
+     - <= 0.5 mV
+     - 0.063 mV
+     - tt, extracted pixel
+   * - ``ota_phase_margin``
+     - Loaded OTA, differential loop in the amplifying phase
+     - >= 55 deg
+     - 95.9 deg
+     - ff_hot, schematic
+   * - ``cmfb_phase_margin``
+     - Loaded OTA, common-mode feedback loop
+     - >= 55 deg
+     - 74.8 deg
+     - ff_hot, schematic
+   * - ``bias_startup_enable``
+     - Beta multiplier, EN to reference current within 2%
+     - <= 5 us
+     - 1.80 us
+     - ss_cold, schematic
+   * - ``bias_startup_ramp``
+     - Beta multiplier with EN held high, end of a slow supply ramp to
+       reference current within 2%
+     - <= 5 us
+     - 0 us
+     - every corner, schematic
+   * - ``bias_ok_level``
+     - Reference current when BIAS_OK rises, share of its final value
+     - >= 90 %
+     - 100.9 %
+     - ss_cold, schematic
+   * - ``supply_trip_rise``
+     - Supply detector, VDD at the rise of BIAS_OK, ten seeds at every corner
+     - 1.35 to 1.55 V
+     - 1.438 to 1.504 V
+     - every corner, schematic
+   * - ``supply_trip_fall``
+     - Supply detector, VDD at the fall of BIAS_OK, ten seeds at every corner
+     - 1.35 to 1.55 V
+     - 1.387 to 1.445 V
+     - every corner, schematic
+   * - ``supply_hysteresis``
+     - Supply detector hysteresis, ten seeds at every corner
+     - 20 to 100 mV
+     - 50.5 to 59.2 mV
+     - every corner, schematic
+   * - ``ramp_trim_code``
+     - Trim code after a slow supply ramp with EN high, against a wake at the
+       final supply, three seeds at ss_cold and ss_hot
+     - <= 1 LSB
+     - 0 LSB
+     - ss_cold and ss_hot, schematic
+   * - ``active_current``
+     - Active supply current, integration and readout
+     - <= 150 uA
+     - 52.3 uA
+     - tt, extracted pixel
+   * - ``hold_drift``
+     - One pixel at full differential, drift over the 12.3 ms read of a 64x64
+       array
+     - <= 1.5 %FS
+     - 1.28 %FS
+     - ff_hot, extracted pixel
+   * - ``readout_settling``
+     - Readout output, error left at the end of the amplifying phase
+     - <= 0.5 mV
+     - 0.082 mV
+     - ss_hot, schematic
+   * - ``readout_memory``
+     - Readout output, change left by a previous full-scale read of the other
+       sign
+     - <= 0.5 mV
+     - 0.001 mV
+     - ff_hot, schematic
+   * - ``trim_residual``
+     - Trim residual after the calibration search, over a fine sweep of
+       offsets
+     - <= 0.5 LSB
+     - 0.498 LSB
+     - tt, schematic
+   * - ``comparator_delay``
+     - StrongARM decision for 1 mV of input
+     - <= 100 ns
+     - 1.33 ns
+     - ss_cold, schematic
+   * - ``vcmi_recovery``
+     - VCMI back within 1 mV after the readout's kick
+     - <= 100 ns
+     - 65.3 ns
+     - ss_cold, schematic
+   * - ``dump_headroom``
+     - Dump line over node D through the array's 0 to 41 uA step
+     - >= 150 mV
+     - 287 mV
+     - ff_hot, schematic
+   * - ``pixel_pair``
+     - Lit pixel, equal charge on CP and CN in blocks and alternating,
+       differential after delta-reset sampling
+     - <= 0.1 %FS
+     - 0.067 %FS
+     - ff_hot, extracted layout
+   * - ``powerdown_current``
+     - Power-down supply current at 70 C on the fast corner (stretch)
+     - <= 50 nA
+     - 4.18 nA
+     - ff_hot, extracted pixel
+   * - ``cap_pair_mismatch``
+     - Pixel capacitor pair, sigma of the relative difference over 30 seeds
+       (stretch)
+     - <= 0.2 %
+     - 0.049 %
+     - tt, extracted pixel
+   * - ``model_laplacian_rms``
+     - Model, Laplacian on a 64x64 generated image, RMS error against a
+       16-bit reference
+     - <= 3 %FS
+     - pending
+     - pending, model
+   * - ``model_vedge_rms``
+     - Model, vertical edge on the 64x64 image, RMS error
+     - <= 3 %FS
+     - pending
+     - pending, model
+   * - ``model_corner_rms``
+     - Model, lower-left corner on the 64x64 image, RMS error
+     - <= 3 %FS
+     - pending
+     - pending, model
+   * - ``model_agreement``
+     - Model against transistors, Laplacian output, largest difference over
+       the ten frames
+     - <= 1 %FS
+     - pending
+     - pending, model against extracted pixel
+   * - ``sar_bench``
+     - Self-checking bench of the trim controller around the model, failed
+       checks
+     - 0
+     - 0
+     - logic, Icarus
+   * - ``sar_reset``
+     - Icarus reset test, outputs unknown after reset
+     - 0
+     - 0
+     - logic, Icarus
+   * - ``sar_setup_slack``
+     - Trim controller after the stock flow, worst setup slack at the slow
+       and fast Liberty corners with a 5% derate
+     - >= 0 ns
+     - pending
+     - pending, stock flow layout
+   * - ``sar_hold_slack``
+     - Trim controller after the stock flow, worst hold slack, same corners
+     - >= 0 ns
+     - pending
+     - pending, stock flow layout
+   * - ``sar_route_violations``
+     - Trim controller after the stock flow, routing and antenna violations
+     - 0
+     - pending
+     - pending, stock flow layout
+
+The drawn pixel also passes DRC (the kit's KLayout deck and Magic) and LVS in
+the same run. Its planted fault, a CN drop drawn on down through the
+steering channel so that CN carries more wire than CP, moves ``pixel_pair`` to 0.17 to 0.41% of full scale and is caught at
+every corner.
+
+Characteristics by corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gain is the absolute gain of the chain, output over the ideal 0.5 V at full
+scale. The errors are the worst frame of each kernel. Conv benches of the
+``.ci/run`` of commit 4ae209c, extracted pixel.
+
+=========  =====  =========  ============  =============  ==============
+Corner     Gain   Laplacian  Vertical      Lower-left     Active current
+                  (%FS)      edge (%FS)    corner (%FS)   (uA)
+=========  =====  =========  ============  =============  ==============
+tt         0.834  0.56       0.85          0.55           52.3
+ss_cold    0.754  1.01       0.83          1.02           42.7
+ss_hot     0.752  1.18       1.00          1.20           49.9
+ff_hot     0.935  1.05       0.82          1.05           67.4
+=========  =====  =========  ============  =============  ==============
+
+``pixel_pair`` by corner, extracted layout: 0.052 (tt), 0.055 (ss_cold),
+0.050 (ss_hot) and 0.067% of full scale (ff_hot).
+
+.. figure:: conv_frames.png
+
+   Centre output of the ten frames against the ideal, after the gain
+   normalisation, and the error of each frame. The dotted lines are the
+   typical limit, the dashed ones the limit at every corner.
+
+.. figure:: ota_loop.png
+
+   Loop gain of the OTA in its amplifying-phase network at the highest input
+   common mode, 0.55 V, with 1 pF loads: the differential loop and the
+   common-mode feedback loop.
+
+Model
+~~~~~
+
+The real-number model (``model/pixel_array.sv``, ``model/readout.sv``) runs
+a 64x64 generated image through the three kernels against a 16-bit
+reference, at each corner, with the parameters that its block benches measure
+at that corner. Its figures are pending:
+
+==========================================  =========
+Parameter or figure                         Value
+==========================================  =========
+Laplacian RMS error on the image, worst     pending
+Vertical edge RMS error, worst              pending
+Lower-left corner RMS error, worst          pending
+Model against transistors, Laplacian        pending
+Pixel per-change charge (kappa, xi)         pending
+Readout gain and memory                     pending
+Output offset after trim, trim code         pending
+Hold drift applied by read position         pending
+==========================================  =========
+
+``make datasheet`` draws the model's error map of the Laplacian and its
+histogram at the worst corner of ``model_laplacian_rms`` into
+``doc/model_errors_lap.png``. It is pending with the model figures.
+
+Image lag and noise
+-------------------
+
+A pixel whose light steps between frames leaves part of the step in the next
+frame, through the photodiode's settling tail. The 20 us gap before each
+frame keeps most of it out of the slots.
+
+=====================================================  =========
+Figure                                                 Value
+=====================================================  =========
+Image lag, light falling from full scale to dark       pending
+Image lag, light rising from dark to full scale        pending
+Output noise, rms, estimate from ``.noise``            pending
+=====================================================  =========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the output noise is an estimate from a ``.noise`` analysis. The
+model adds it to every read as a seeded Gaussian (``model/readout.sv``). For
+scale, kT/C of the 320 fF pair is 0.16 mV rms differential at the pixel at
+27 C. Photon shot noise is not included.
+
+Capacitor matching
+------------------
+
+With the kit's sign-off models the MIM mismatch gives a sigma of 0.049% for
+CP against CN (``cap_pair_mismatch``, 30 seeds). The kit's other ngspice
+model set gives 0.32% for the same pair (the design review, item E4). The
+error budget carries the larger figure, and closes at every corner with the
+trimmed offset at its expected 0.75 mV rather than its 1.5 mV limit.
+
+Not simulated
+-------------
+
+- Junction-leakage mismatch. The kit models none, so the differential part
+  of the steering drains' leakage during the hold is not simulated. The
+  common part is in ``hold_drift``.
+- Coupling across pixel boundaries. The pixel is extracted alone, so coupling
+  between the capacitor nodes of neighbouring pixels is not in any run. The
+  largest coupling between two different capacitor nodes within one pixel is
+  0.29 fF.
+- Transient noise. Every transient is noiseless, and the noise figure above
+  is an estimate from ``.noise``.
+- The photodiode is a bench model, a kit junction diode with a PWL current
+  source, not a drawn device.
+- The other pixels of the array are loads only: gates, junctions and wire on
+  the shared lines. Only the 3x3 tile is simulated as pixels.
+
+Plots
+-----
+
+``make datasheet`` redraws ``conv_frames.png``, ``wake.png``, ``ota_loop.png``
+and ``model_errors_lap.png`` from the output of a whole ``signoff run
+signoff/lattice.toml`` in ``build/signoff/lattice``, and fails if any figure
+or file that a plot needs is missing. Each plot names its run in its title.
+The pixel's layout picture is ``pixel_layout.png`` (``make picture``).
+
+.. figure:: pixel_layout.png
+
+   The pixel on its 40 um pitch.

@@ -31,7 +31,7 @@ down.
 The blocks, their ports and the steering index table are in
 `doc/blocks.rst`. The design review and its coverage are in
 `doc/design_review.rst`, and every design failure met so far is in
-`doc/failures.rst`.
+`doc/failures.rst`. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -226,6 +226,12 @@ bench):
 
     flow/sar_flow.sh
 
+Redraw the datasheet's plots (`doc/datasheet.rst`) from the folder that a
+whole `signoff run signoff/lattice.toml` left in `build/signoff/lattice`,
+naming the run in each title:
+
+    make datasheet RUN_LABEL="the .ci/run of commit ..."
+
 Draw the pixel into `build/layout/pixel.gds`, print the wiring capacitance of
 its extraction, and redraw the committed picture:
 
@@ -255,5 +261,5 @@ pixel `SIGNOFF PASS`.
 xschem, ngspice 45, Icarus Verilog, Magic, KLayout (with its Python module
 under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD
 flow under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff` come with the
-design machine. Python 3 with numpy and pytest is
+design machine. Python 3 with numpy, pytest, matplotlib and Pillow is
 installed by `.ci/run` from `requirements.txt`.
