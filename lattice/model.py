@@ -201,7 +201,7 @@ def measure_agree(folder):
 
 def printed(params):
     """The parameters as figures, for the datasheet."""
-    names = {"leak": 1, "slope": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
+    names = {"leak": 1, "cross_lit": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
              "out_noise": 1e3, "out_offset": 1e3, "readout_gain": 1, "readout_memory": 1}
     units = {"lag_fall": "lag_fall_pct", "lag_rise": "lag_rise_pct", "drift": "drift_pct",
              "out_noise": "noise_out_mv", "out_offset": "offset_out_mv"}

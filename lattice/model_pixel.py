@@ -27,8 +27,8 @@ FRAMES = [
     ("full_p", 10e-9, [OWN["P"]] * 8),
     ("full_n", 10e-9, [OWN["N"]] * 8),
 ]
+
 SWITCHES = 9                # off switches from one node D onto the other node
-LEAK_SLOTS = sum(s / 8 for s in range(8))   # the lit node's charge at the start of each slot
 
 
 def frame_length(slots):
@@ -83,10 +83,12 @@ def stimulus():
            f".csparam t_stop={stop * 1e6:.4f}u",
            "",
            "* CONTROL INPUTS"]
+    # the chain's drivers: the row driver on lines that run across the array
     for name, wave in control_waves().items():
+        cell = schedule.ROW_DRIVER if name.startswith(("S", "R")) else schedule.LOCAL_DRIVER
         out.append(f"v{name.lower()} {name}_b 0 pwl(")
         out.append(schedule.pwl_text(wave.pwl(), invert=True) + ")")
-        out.append(f"x{name.lower()} {name}_b 0 0 VDRV VDRV {name} sky130_fd_sc_hd__inv_1")
+        out.append(f"x{name.lower()} {name}_b 0 0 VDRV VDRV {name} {cell}")
 
     # the light changes at the start of each frame's gap
     points = [(0.0, 0.0)]
@@ -127,9 +129,12 @@ def parameters(values):
     node's read at its follower is r = g1 u + g2 u^2. While a node D sits on
     a node, that node gains own_rate in every slot (the dark current of the
     injection device), and every node that node D reaches through an off
-    switch gains leak + slope (u_D - u) (the switch's leakage, which grows as
-    node D falls below it). The first arrival of node D in a frame, from the
-    dump, brings visit; a later change of line brings change.
+    switch gains leak. The first arrival of node D in a frame, from the dump,
+    brings visit; a later change of line brings change.
+
+    A lit node also moves the other node of its pair (cross_lit), through
+    the nine off switches that tie it to node D in this bench. It is printed
+    but not applied: in the tile both nodes of a pixel receive it alike.
     """
     s = swings(values)
     out = {}
@@ -150,13 +155,12 @@ def parameters(values):
         out[f"change_{side}"] = (s[f"dark_{side}_lines"][i] - dark) / 7 / g1
 
     # the other node, through its off switches from node D
-    leaks, slopes = [], []
+    leaks, lits = [], []
     for i, side in enumerate("pn"):
         other = out[f"g1_{'np'[i]}"]
         dark = s[f"dark_{side}"][1 - i] / other
-        lit = s[f"full_{side}"][1 - i] / other - dark
         leaks.append(dark / (SWITCHES * 8))
-        slopes.append(lit / (SWITCHES * LEAK_SLOTS))
+        lits.append(s[f"full_{side}"][1 - i] / other - dark)
     out["leak"] = sum(leaks) / 2
-    out["slope"] = sum(slopes) / 2
+    out["cross_lit"] = sum(lits) / 2
     return out

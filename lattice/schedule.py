@@ -264,8 +264,9 @@ def _current_pwl(kernel, images, pixel):
 def stimulus(name, frame_count=None, enable=True, dark_read=False):
     """SPICE text driving a convolution bench of the named kernel.
 
-    A dark read adds a last frame, dark and not steered, whose output is the
-    offset of the chain after its own trim (vout_dark).
+    A dark read adds a last frame, dark and steered as the others, whose
+    output is the offset of a read of the chain after its own trim
+    (vout_dark).
     """
     kernel = KERNELS[name]
     images = frames(kernel)
@@ -274,7 +275,7 @@ def stimulus(name, frame_count=None, enable=True, dark_read=False):
     steered = [True] * len(images)
     if dark_read:
         images = images + [("dark_read", np.zeros((3, 3)))]
-        steered.append(False)
+        steered.append(True)
     count = len(images)
     waves = control_waves(kernel, count, enable, steered)
     slots = slot_list(kernel)

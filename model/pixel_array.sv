@@ -19,8 +19,7 @@ module pixel_array #(
     real own_rate [0:1];        // dark charge a slot into the node that node D sits on
     real visit [0:1];           // first arrival of node D in a frame, from the dump
     real change [0:1];          // a later change of line onto the node
-    real leak;                  // through an off steering switch a slot, node D level with the node
-    real slope;                 // and its growth as node D falls below the node
+    real leak;                  // through an off steering switch a slot
     real lag_fall, lag_rise;    // share of the last frame's light step left in a frame
     real drift;                 // loss of the held differential over HOLD_FULL
 
@@ -38,7 +37,6 @@ module pixel_array #(
         visit[0] = need("visit_p");          visit[1] = need("visit_n");
         change[0] = need("change_p");        change[1] = need("change_n");
         leak     = need("leak");
-        slope    = need("slope");
         lag_fall = need("lag_fall");
         lag_rise = need("lag_rise");
         drift    = need("drift");
@@ -48,7 +46,6 @@ module pixel_array #(
     real    light [0:PIXELS-1];             // photocurrent of this frame, A
     real    light_before [0:PIXELS-1];      // and of the last one
     real    charge [0:2*PIXELS-1];          // on node 2p (CP) and 2p+1 (CN), in full-scale units
-    real    held [0:2*PIXELS-1];            // the same at the start of a slot
     integer at [0:PIXELS-1];                // where each pixel's node D is steered
     bit     fresh [0:PIXELS-1];             // node D has not left the dump in this frame
 
@@ -98,8 +95,6 @@ module pixel_array #(
             at[p] = node;
         end
 
-        for (int n = 0; n < 2 * PIXELS; n++)
-            held[n] = charge[n];
         for (int p = 0; p < PIXELS; p++)
             if (at[p] != DUMP) begin
                 charge[at[p]] += own_rate[at[p] % 2] + effective_light(p) / I_FULL / FULL_SLOTS;
@@ -107,7 +102,7 @@ module pixel_array #(
                     for (int s = -1; s <= 1; s += 2) begin
                         node = destination(p, k, s);
                         if (node != DUMP && node != at[p])
-                            charge[node] += leak + slope * (held[at[p]] - held[node]);
+                            charge[node] += leak;
                     end
             end
     endtask

@@ -12,7 +12,7 @@ VEDGE = schedule.KERNELS["vedge"]
 IDEAL = {
     "g1_p": 1.0, "g1_n": 1.0, "g2_p": 0.0, "g2_n": 0.0,
     "own_rate_p": 0.0, "own_rate_n": 0.0, "visit_p": 0.0, "visit_n": 0.0,
-    "change_p": 0.0, "change_n": 0.0, "leak": 0.0, "slope": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
+    "change_p": 0.0, "change_n": 0.0, "leak": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
     "readout_gain": 2.0, "readout_memory": 0.0, "out_offset": 0.0, "out_swing": 10.0,
     "out_noise": 0.0,
 }
@@ -60,7 +60,7 @@ def test_bad_kernel_fails():
 
 
 # PIXEL BENCH PARAMETERS
-def pixel_values(g1=0.2, g2=-0.002, rate=6e-4, visit=1e-4, change=-1e-5, leak=3e-5, slope=2e-4):
+def pixel_values(g1=0.2, g2=-0.002, rate=6e-4, visit=1e-4, change=-1e-5, leak=3e-5, cross=7e-3):
     """Follower levels of the pixel bench for known parameters, the same on both sides."""
     reads = {}
     for name, light, slots in model_pixel.FRAMES:
@@ -72,7 +72,7 @@ def pixel_values(g1=0.2, g2=-0.002, rate=6e-4, visit=1e-4, change=-1e-5, leak=3e
             dark = visit + count * rate + (lines - 1) * change
             u = light / schedule.I_FULL
             swing[own] = g1 * dark + g1 * u + g2 * u * u
-            swing[1 - own] = g1 * (9 * count * leak + 9 * slope * model_pixel.LEAK_SLOTS * u)
+            swing[1 - own] = g1 * (9 * count * leak + cross * u)
         reads[name] = swing
     values = {}
     for index, (name, _, _) in enumerate(model_pixel.FRAMES):
@@ -92,13 +92,13 @@ def test_pixel_parameters_known_answer():
     assert got["visit_n"] == pytest.approx(1e-4, rel=1e-6)
     assert got["change_p"] == pytest.approx(-1e-5, rel=1e-6)
     assert got["leak"] == pytest.approx(3e-5, rel=1e-6)
-    assert got["slope"] == pytest.approx(2e-4, rel=1e-6)
+    assert got["cross_lit"] == pytest.approx(7e-3, rel=1e-6)
 
 
 def test_pixel_parameters_signs():
-    got = model_pixel.parameters(pixel_values(visit=-1e-4, slope=-2e-4, leak=-3e-5))
+    got = model_pixel.parameters(pixel_values(visit=-1e-4, cross=-7e-3, leak=-3e-5))
     assert got["visit_p"] == pytest.approx(-1e-4, rel=1e-6)
-    assert got["slope"] == pytest.approx(-2e-4, rel=1e-6)
+    assert got["cross_lit"] == pytest.approx(-7e-3, rel=1e-6)
     assert got["leak"] == pytest.approx(-3e-5, rel=1e-6)
 
 
@@ -190,16 +190,14 @@ def test_model_offset_gain_and_drift(tmp_path):
 
 @needs_icarus
 def test_model_leak_through_the_off_switch(tmp_path):
-    # One pixel, eight slots of full light onto its own CP: its node D falls
-    # with CP, and the off switch onto CN leaks slope (u_D - u_N) a slot.
+    # One pixel, eight slots onto its own CP: the off switch onto CN leaks
+    # every slot, so CN gains eight leaks and the output falls by twice that.
     slots = [(4, 1)] * 8
     light = np.full((1, 1), schedule.I_FULL)
-    out = model.run(dict(IDEAL, slope=0.01), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
-    assert out[0] == pytest.approx(2 * (1 - 0.01 * 3.5), rel=1e-3)
-    out = model.run(dict(IDEAL, slope=-0.01), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
-    assert out[0] == pytest.approx(2 * (1 + 0.01 * 3.5), rel=1e-3)
     out = model.run(dict(IDEAL, leak=0.001), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
     assert out[0] == pytest.approx(2 * (1 - 0.008))
+    out = model.run(dict(IDEAL, leak=-0.001), 1, 1, slots, [(light, [(0, 0.0)])], tmp_path, 1)
+    assert out[0] == pytest.approx(2 * (1 + 0.008))
 
 
 @needs_icarus
@@ -222,7 +220,7 @@ def test_model_lag_of_a_step_to_dark(tmp_path):
 @needs_icarus
 def test_model_missing_parameter_fails(tmp_path):
     params = dict(IDEAL)
-    del params["slope"]
+    del params["leak"]
     with pytest.raises(MeasureError):
         model.run(params, 3, 3, schedule.slot_list(LAP), laplacian_frames(), tmp_path, 1)
 

@@ -1,16 +1,29 @@
 * model pixel: one pixel with its column, lit at 0, 5 and 10 nA, steered as the kernels steer, read at its followers
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/rows.spice
+.include $ROOT/spice/channel.spice
 .include $ROOT/benches/stim/model_pixel.spice
 
 * Every destination line is tied to its own polarity, so that by translation
 * the pixel carries the wiring and the nine steering drains of one whole
 * array node on each side.
-xpix VDD 0 PD VDI DUMP SDUMP
-+ SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8
+xpix VDD 0 PD VDI DUMP SDUMP_T
++ SP0_T SP1_T SP2_T SP3_T SP4_T SP5_T SP6_T SP7_T SP8_T SN0_T SN1_T SN2_T SN3_T SN4_T SN5_T SN6_T SN7_T SN8_T
 + CP CP CP CP CP CP CP CP
 + CN CN CN CN CN CN CN CN
-+ CP CN RSTR RSTC SEL COLP COLN pixel
++ CP CN RSTR_T RSTC_T SEL_T COLP COLN pixel
 xcol VDD 0 COLP COLN COLSEL VBNCOL BUSP BUSN column
+
+* LINES ACROSS THE ARRAY
+* Steering, reset and select lines reach the pixel through the array's wire
+* and the other pixels' gates, as in the chain, so their edges are the chain's.
+xchannel SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SN0
++ SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SDUMP SP0_T
++ SP1_T SP2_T SP3_T SP4_T SP5_T SP6_T SP7_T SP8_T SN0_T SN1_T
++ SN2_T SN3_T SN4_T SN5_T SN6_T SN7_T SN8_T SDUMP_T 0 steer_channel
+xlrr RSTR RSTR_T VDD 0 row_reset
+xlrc RSTC RSTC_T VDD 0 row_reset
+xlsel SEL SEL_T 0 row_select
 
 * BIAS AND LEVELS
 xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
