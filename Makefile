@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pixel colsrc scamp ota trimdac strongarm bias levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout picture parasitics stim test lap signoff clean
+.PHONY: all netlists logic layout picture parasitics stim test lap signoff crossed clean
 
 all: netlists logic layout
 
@@ -54,6 +54,32 @@ lap: all
 
 signoff: all
 	signoff run signoff/lattice.toml
+
+# each block's shortest bench at the corners that the locked ones leave out, outside CI
+comma := ,
+empty :=
+space := $(empty) $(empty)
+list = $(subst $(space),$(comma),$(strip $(1)))
+CROSSED_SUPPLY := ss_0c_1v98 ss_70c_1v98 ff_70c_1v62 ff_0c_1v62 ff_0c_1v98
+CROSSED_PASSIVES := ss_0c_1v62_rclow ss_70c_1v62_rclow ff_0c_1v98_rchigh ff_70c_1v98_rchigh
+CROSSED_SKEWED := sf_70c_1v62 fs_70c_1v62 sf_0c_1v62 fs_0c_1v62
+CROSSED_CORNERS := $(call list,$(CROSSED_SUPPLY) $(CROSSED_PASSIVES) $(CROSSED_SKEWED))
+CROSSED_PIXEL := pixel_pair
+CROSSED_BENCHES := hold readout_settle ota_loop readout_trim readout_cmp bias_start bias_supply \
+  levels_dc levels_vcmi levels_vdi levels_dump wake bias_ramp
+
+# A failed sim does not stop the target. Its figures then read as missing, and the table fails.
+crossed: all
+	@mkdir -p build/crossed
+	signoff sim corners/crossed_pixel.toml $(CROSSED_PIXEL) --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 2 --out build/crossed/pixel || echo "signoff sim exited with $$?"
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 2 --out build/crossed/chain || echo "signoff sim exited with $$?"
+	python3 -m lattice.crossed --rst build/crossed/table.rst \
+	  --corners $(call list,$(CROSSED_SUPPLY)) --corners $(call list,$(CROSSED_PASSIVES)) \
+	  --corners $(call list,$(CROSSED_SKEWED)) \
+	  --runs corners/crossed_pixel.toml build/crossed/pixel $(CROSSED_PIXEL) \
+	  --runs corners/crossed.toml build/crossed/chain $(CROSSED_BENCHES)
 
 clean:
 	rm -rf build
