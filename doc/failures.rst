@@ -762,3 +762,48 @@ nothing switches after the trim.
   step.
 - Fix: a largest step of 0.2 us, and the clock stops after the trim. The run
   takes 60 s, and the two reads agree within 0.07 mV at tt.
+
+Supply detector falls below 1.35 V at sf and 0 C
+------------------------------------------------
+
+At the crossed corner ``sf_0c_1v62`` (``make crossed``, nominal, schematic)
+``BIAS_OK`` fell at 1.336 V on the slow supply ramp of ``bias_supply``,
+below the 1.35 V of ``supply_trip_fall``. It rose at 1.413 V, so the
+hysteresis was 76 mV against 53 mV at ``sf_70c_1v62``. On the row's ten
+mismatch seeds (``signoff sim corners/crossed.toml bias_supply --corner
+CORNER --samples 10``) the falling trip point left the window on 8 seeds at
+``sf_0c_1v62``, 5 at ``sf_70c_1v62``, 3 at ``ff_70c_1v98_rchigh`` and 1 at
+``ff_0c_1v98_rchigh``, down to 1.279 V. On two seeds at ``sf_0c_1v62``
+``BIAS_OK`` rose at 1.289 V and 1.303 V.
+
+- Cause: the detector trips where ``k VDD - I (R3 || R4) = VN``, so its trip
+  point moves by about 1/k, twice the NMOS threshold shift, and falls with
+  ``I R``, which high passives lower. In this kit the skewed corners move the
+  NMOS threshold by 27 mV against 15 mV at ``ss`` and ``ff``, which puts the
+  rising trip point at 1.407 to 1.413 V at ``sf`` and 1.522 to 1.530 V at
+  ``fs``. At 0 C the slow PMOS of ``sf`` also run the core out of headroom
+  near the trip. A copy of the bench with the core nodes saved (not kept)
+  showed VP at 86 mV and the reference current at 85% of its value at 1.8 V
+  when ``BIAS_OK`` fell, against 154 mV and 97% at 70 C. The lower current
+  lowers ``I (R3 || R4)`` and VN, so the tap stays above VN down to a lower
+  supply and the fall comes about 17 mV later. Below about 1.27 V the core
+  is starved at ``sf`` and 0 C (1.2 V: VP at 33 mV, a third of the final
+  current), and the tap then stands above VN (543 against 525 mV), so the
+  detector reads the supply as good. At the nine other corners tried
+  (nominal) it reads low there. On the two seeds that rose at 1.29 V this false reading ran on
+  into the true trip point, so the detector output never fell and only the
+  current sense held ``BIAS_OK`` low.
+- No fix here. Over the locked and crossed corners the nominal trip points
+  span 1.336 V (falling, ``sf_0c_1v62``) to 1.531 V (rising,
+  ``ss_0c_1v62_rclow``), 195 mV of the 200 mV window, before the 12 mV or so
+  that mismatch adds at each end, so recentring the divider alone cannot
+  hold both ends. A copy of ``bias`` with R5 at L = 35 um in place of 70 um
+  (not kept) halved the hysteresis and held every trip point within the rows
+  on ten seeds at tt, the three locked corners, ``sf_0c_1v62``,
+  ``sf_70c_1v62``, ``ff_70c_1v98_rchigh``, ``ss_0c_1v62_rclow`` and
+  ``fs_0c_1v62`` (rising 1.393 to 1.541 V, falling 1.362 to 1.509 V,
+  hysteresis 28 to 36 mV). The copy's devices take other mismatch draws, so
+  it does not show that the false rise at 1.29 V is gone, and it gives up
+  the plan's 50 mV of hysteresis, which is an architecture change. A
+  lasting fix needs a trip point that does not follow the NMOS threshold and
+  a core that keeps its current down to about 1.3 V with slow PMOS at 0 C.

@@ -226,6 +226,14 @@ its extraction, and redraw the committed picture:
     make parasitics
     make picture
 
+Run each block's shortest bench at the thirteen crossed corners of
+`corners/crossed.toml` and `corners/crossed_pixel.toml`, which CI does not
+run, and write their table to `build/crossed/table.rst` (about 25 minutes on
+two cores). The results and what was left out are in
+`doc/crossed_corners.rst`:
+
+    make crossed
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
