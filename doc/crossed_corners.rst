@@ -101,8 +101,8 @@ close to their rows:
 Because the supply detector rows are held on ten mismatch seeds in CI, we
 also ran ``bias_supply`` on those seeds at six crossings, outside
 ``make crossed`` (``signoff sim corners/crossed.toml bias_supply --corner
-CORNERS --samples 10``, schematic). The figures outside their rows, of ten
-seeds each:
+CORNERS --samples 10``, schematic). The trip points and hysteresis over the
+ten seeds, with the number of seeds outside each row:
 
 ======================  ===============  ===============  ================
 Corner                  Rising (V)       Falling (V)      Hysteresis (mV)
@@ -124,8 +124,8 @@ ramp, so ``BIAS_OK`` rises at 1.29 and 1.30 V, as soon as the reference
 current passes its sense level.
 
 The tables below were written by ``python3 -m lattice.crossed`` from the runs
-of one ``make crossed`` on the design of commit 063df97, whose cells, benches
-and SPICE this change leaves as they were. A bold value misses its row. The
+of one ``make crossed``. The cells, benches and SPICE simulated are those of
+commit 063df97. A bold value misses its row. The
 ``Netlist`` column says whether the pixel in the bench is the extracted
 layout. Every other block is always its schematic.
 
