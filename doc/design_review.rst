@@ -242,8 +242,17 @@ from the reviewer.
    * - W4
      - Image lag is measured nowhere.
      - medium
-     - A light-step bench for the model's lag parameter.
-     - Not built yet: it comes with the model (``signoff/pending``).
+     - A light-step bench for the model's lag parameter
+       (``benches/model/lag.sp``): one extracted pixel through a lit frame,
+       a second lit frame and two dark ones at the chain's timing. The model
+       carries the share of the step left in the next frame into every slot
+       of the source pixel. The tail falls slowly, so the second dark frame
+       still holds about 0.1% of full scale, which the model does not carry.
+     - ``model_agree``, which runs the block bench at every corner and prints
+       ``param_lag_fall_pct``; the Laplacian frames follow each other with
+       the light changing, and without the lag the model moved up to 0.36% of
+       full scale further from the chain (development runs of the four
+       corners).
    * - V1
      - The CPU budget was never multiplied out.
      - high
@@ -269,9 +278,17 @@ from the reviewer.
        fault ``pixel_cn_drop_through_channel``, which it catches.
    * - V4
      - The model's ideal trim search can end one code from the chain's.
+       Seen at tt: the wake bench trims to code 16 and the chain to 15.
      - high
-     - The model takes its offset from the transistor wake bench.
-     - Not built yet: it comes with the model (``signoff/pending``).
+     - The model takes its offset after trim from transistors at the same
+       corner and seed, never from a search of its own. ``model_image`` takes
+       the wake bench's dark read. ``model_agree`` takes a dark read that the
+       chain makes after its ten frames, steered as they are, because that
+       read also carries what the steering leaves in the readout (1.3 to
+       1.8 mV at the output, not held by the pixel's followers). The ideal
+       search stays in ``sar_tb``.
+     - ``model_agree`` (row ``model_agreement`` at every corner), which
+       prints the offset it used as ``param_offset_out_mv``.
    * - V5
      - Node D entries under mismatch were budgeted once.
      - medium

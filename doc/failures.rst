@@ -850,3 +850,60 @@ CORNER --samples 10``) the falling trip point left the window on 8 seeds at
   the plan's 50 mV of hysteresis, which is an architecture change. A
   lasting fix needs a trip point that does not follow the NMOS threshold and
   a core that keeps its current down to about 1.3 V with slow PMOS at 0 C.
+
+Model: charge sharing at every arrival of node D
+-------------------------------------------------
+
+The first pixel model moved a share of the swing difference between the node
+that node D left and the one that it joined, and a dump entry at every
+arrival from the dump, both taken from the one-pixel bench (a frame on CP
+then CN, and one with a visit to the dump half way). Against the chain's ten
+Laplacian frames it stood 0.67 to 1.9% of full scale away at tt and ss_hot
+(``lattice.model`` on the block benches and on the conv_lap runs at those
+corners, development runs, not kept).
+
+- Cause: the tile does not share charge that way. A run of the chain with the
+  centre pixel's CP and CN measured at every slot (development run at tt and
+  ss_hot, not kept) showed the same step at the first arrival on CN from a
+  lit CP as at the first arrival on CP from the dump, and the dark bench's
+  "visit" charge was the injection device's dark current in the slots, not a
+  charge at the arrival.
+- Fix: the model's node gains a dark charge in every slot in which a node D
+  sits on it, and a charge at the first arrival of node D in a frame; a
+  later change of line brings the bench's small ``change``.
+
+Model: leakage through the off switches that grows with the swing
+-----------------------------------------------------------------
+
+In the one-pixel bench a lit CP moved CN by 0.7% of full scale through the
+nine off switches that tie CN to node D. Applied in the array as a leak into
+every node that a node D reaches through an off switch, growing with the
+difference of their swings, the model stood 1.1 to 1.4% away from the chain
+at all four corners. Applied one way only it stood 0.65 to 0.85% away; with
+the charge given back by node D's own node, 2.0 to 2.6%; with the size of the
+difference in either direction, 1.25 to 1.5% (development runs at tt,
+ss_cold, ss_hot and ff_hot against the chain with a dark read, not kept).
+
+- Cause: in the tile, with every pixel lit, the centre's CN gained about
+  0.15 mV a slot while the nodes D sat on the CP nodes, and its CP gained
+  about the same while they sat on the CN nodes, so the pair sees it alike.
+  A single pixel cannot show this, because its own node D is the only one.
+- Fix: the bench's figure is printed (``param_cross_lit``) and not applied.
+  The model then stands 0.13 to 0.19% from the chain (same runs).
+
+Model: the wake bench's offset in the agreement
+-----------------------------------------------
+
+With the offset after trim from the wake bench, the model stood up to 0.98%
+of full scale from the chain at tt and 1.4% once the pixel terms were in.
+
+- Cause: the wake bench trims to code 16 at tt and the chain to code 15 (the
+  trim code read from a chain run), which is the case of finding V4. A dark
+  read after the chain's frames gave -0.02 to 0.06 mV, but a dark frame
+  steered as the kernel steers reads 1.3 to 1.8 mV further away, and the
+  centre pixel's followers show no differential there: the steering leaves
+  it in the readout, not in the pixel.
+- Fix: ``model_agree`` ends the chain's run with a dark frame steered as the
+  others and takes the model's offset from its read. ``model_image`` keeps
+  the wake bench's dark read, since its reads lie up to 12.3 ms after the
+  steering.

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from lattice import blocks, conv, image, model_pixel, schedule, wake
+from lattice import blocks, conv, image, model_pixel, schedule
 from lattice.conv import MeasureError, need
 
 ROOT = blocks.ROOT
@@ -62,9 +62,8 @@ def parameters(folder, offset=None, hold=True, lag=True, noise=True):
     params.update(readout_parameters(values))
 
     if offset is None:
-        values, work = blocks.simulate(ROOT / "benches" / "wake.sp", folder)
-        woken = wake.measure(values, wake.read_waves(work / "wake.dat"))
-        offset = woken["offset_signed_mv"] * wake.READOUT_GAIN / 1e3
+        values, _ = blocks.simulate(ROOT / "benches" / "wake.sp", folder)
+        offset = need(values, "vout_first")
     params["out_offset"] = offset
 
     params["drift"] = 0.0
