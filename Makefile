@@ -60,7 +60,9 @@ RUN_LABEL ?= signoff run of commit $(shell git rev-parse --short HEAD)
 
 datasheet:
 	python3 doc/plots.py --run build/signoff/lattice --out doc --label "$(RUN_LABEL)"
+	python3 doc/figures.py --lattice build/signoff/lattice --pixel build/signoff/pixel --label "$(RUN_LABEL)"
 	@test -s doc/pixel_layout.png || { echo "doc/pixel_layout.png is missing: make picture" >&2; exit 1; }
+
 # each block's shortest bench at the corners that the locked ones leave out, outside CI
 comma := ,
 empty :=

@@ -306,238 +306,13 @@ was found, and the netlist it comes from:
 - *model* is the SystemVerilog real-number model, with its parameters from
   block simulations at the same corner.
 
-Every figure comes from the ``.ci/run`` of commit 4ae209c
-(``signoff run signoff/lattice.toml`` and ``signoff run signoff/pixel.toml``),
-unless it reads *pending*. A pending figure is one that run did not make, and
-it is filled from the next whole run. Stretch rows are printed and gate
+``doc/figures.py`` writes the table from the output of a whole run of
+``signoff run signoff/lattice.toml`` and ``signoff run signoff/pixel.toml``,
+and its title names that run. Where a row has two bounds or none, the
+table gives the range over every run of it. Stretch rows are printed and gate
 nothing.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 34 11 14 19
-
-   * - Row
-     - Figure
-     - Limit
-     - Worst or range
-     - Where, source
-   * - ``conv_laplacian_typ``
-     - Laplacian, maximum error at typical
-     - <= 1.5 %FS
-     - 0.562 %FS
-     - tt, extracted pixel
-   * - ``conv_vedge_typ``
-     - Vertical edge, maximum error at typical
-     - <= 1.5 %FS
-     - 0.847 %FS
-     - tt, extracted pixel
-   * - ``conv_corner_typ``
-     - Lower-left corner, maximum error at typical
-     - <= 1.5 %FS
-     - 0.554 %FS
-     - tt, extracted pixel
-   * - ``conv_laplacian``
-     - Laplacian, maximum error at every corner
-     - <= 3 %FS
-     - 1.18 %FS
-     - ss_hot, extracted pixel
-   * - ``conv_vedge``
-     - Vertical edge, maximum error at every corner
-     - <= 3 %FS
-     - 0.996 %FS
-     - ss_hot, extracted pixel
-   * - ``conv_corner``
-     - Lower-left corner, maximum error at every corner
-     - <= 3 %FS
-     - 1.20 %FS
-     - ss_hot, extracted pixel
-   * - ``conv_laplacian_mismatch``
-     - Laplacian, maximum error on three fixed mismatch seeds at typical
-     - <= 1.5 %FS
-     - 0.424 %FS
-     - tt sample 1, extracted pixel
-   * - ``conv_laplacian_mismatch_hot``
-     - Laplacian, maximum error on three fixed mismatch seeds at ss_hot
-     - <= 3 %FS
-     - 0.712 %FS
-     - ss_hot sample 3, extracted pixel
-   * - ``offset_trimmed``
-     - Input-referred readout offset after trim, ten seeds at every corner
-     - <= 1.5 mV
-     - 0.911 mV
-     - ff_hot sample 9, extracted pixel
-   * - ``offset_untrimmed``
-     - Input-referred readout offset before trim, at the mid-scale code, ten
-       seeds at every corner (stretch, printed)
-     - none
-     - 0.41 to 12.9 mV
-     - every corner, extracted pixel
-   * - ``wake_time``
-     - Enable to calibrated and settled, bias start-up included
-     - <= 20 us
-     - 15.5 us
-     - ss_cold, extracted pixel
-   * - ``wake_read_agreement``
-     - Dark read at the wake limit against one 50 us later
-     - <= 0.5 mV
-     - 0.063 mV
-     - tt, extracted pixel
-   * - ``ota_phase_margin``
-     - Loaded OTA, differential loop in the amplifying phase
-     - >= 55 deg
-     - 95.9 deg
-     - ff_hot, schematic
-   * - ``cmfb_phase_margin``
-     - Loaded OTA, common-mode feedback loop
-     - >= 55 deg
-     - 74.8 deg
-     - ff_hot, schematic
-   * - ``bias_startup_enable``
-     - Beta multiplier, EN to reference current within 2%
-     - <= 5 us
-     - 1.80 us
-     - ss_cold, schematic
-   * - ``bias_startup_ramp``
-     - Beta multiplier with EN held high, end of a slow supply ramp to
-       reference current within 2%
-     - <= 5 us
-     - 0 us
-     - every corner, schematic
-   * - ``bias_ok_level``
-     - Reference current when BIAS_OK rises, share of its final value
-     - >= 90 %
-     - 100.9 %
-     - ss_cold, schematic
-   * - ``supply_trip_rise``
-     - Supply detector, VDD at the rise of BIAS_OK, ten seeds at every corner
-     - 1.35 to 1.55 V
-     - 1.438 to 1.504 V
-     - every corner, schematic
-   * - ``supply_trip_fall``
-     - Supply detector, VDD at the fall of BIAS_OK, ten seeds at every corner
-     - 1.35 to 1.55 V
-     - 1.387 to 1.445 V
-     - every corner, schematic
-   * - ``supply_hysteresis``
-     - Supply detector hysteresis, ten seeds at every corner
-     - 20 to 100 mV
-     - 50.5 to 59.2 mV
-     - every corner, schematic
-   * - ``ramp_trim_code``
-     - Trim code after a slow supply ramp with EN high, against a wake at the
-       final supply, three seeds at ss_cold and ss_hot
-     - <= 1 LSB
-     - 0 LSB
-     - ss_cold and ss_hot, schematic
-   * - ``active_current``
-     - Active supply current, integration and readout
-     - <= 150 uA
-     - 52.3 uA
-     - tt, extracted pixel
-   * - ``hold_drift``
-     - One pixel at full differential, drift over the 12.3 ms read of a 64x64
-       array
-     - <= 1.5 %FS
-     - 1.28 %FS
-     - ff_hot, extracted pixel
-   * - ``readout_settling``
-     - Readout output, error left at the end of the amplifying phase
-     - <= 0.5 mV
-     - 0.082 mV
-     - ss_hot, schematic
-   * - ``readout_memory``
-     - Readout output, change left by a previous full-scale read of the other
-       sign
-     - <= 0.5 mV
-     - 0.001 mV
-     - ff_hot, schematic
-   * - ``trim_residual``
-     - Trim residual after the calibration search, over a fine sweep of
-       offsets
-     - <= 0.5 LSB
-     - 0.498 LSB
-     - tt, schematic
-   * - ``comparator_delay``
-     - StrongARM decision for 1 mV of input
-     - <= 100 ns
-     - 1.33 ns
-     - ss_cold, schematic
-   * - ``vcmi_recovery``
-     - VCMI back within 1 mV after the readout's kick
-     - <= 100 ns
-     - 65.3 ns
-     - ss_cold, schematic
-   * - ``dump_headroom``
-     - Dump line over node D through the array's 0 to 41 uA step
-     - >= 150 mV
-     - 287 mV
-     - ff_hot, schematic
-   * - ``pixel_pair``
-     - Lit pixel, equal charge on CP and CN in blocks and alternating,
-       differential after delta-reset sampling
-     - <= 0.1 %FS
-     - 0.067 %FS
-     - ff_hot, extracted layout
-   * - ``powerdown_current``
-     - Power-down supply current at 70 C on the fast corner (stretch)
-     - <= 50 nA
-     - 4.18 nA
-     - ff_hot, extracted pixel
-   * - ``cap_pair_mismatch``
-     - Pixel capacitor pair, sigma of the relative difference over 30 seeds
-       (stretch)
-     - <= 0.2 %
-     - 0.049 %
-     - tt, extracted pixel
-   * - ``model_laplacian_rms``
-     - Model, Laplacian on a 64x64 generated image, RMS error against a
-       16-bit reference
-     - <= 3 %FS
-     - pending
-     - pending, model
-   * - ``model_vedge_rms``
-     - Model, vertical edge on the 64x64 image, RMS error
-     - <= 3 %FS
-     - pending
-     - pending, model
-   * - ``model_corner_rms``
-     - Model, lower-left corner on the 64x64 image, RMS error
-     - <= 3 %FS
-     - pending
-     - pending, model
-   * - ``model_agreement``
-     - Model against transistors, Laplacian output, largest difference over
-       the ten frames
-     - <= 1 %FS
-     - pending
-     - pending, model against extracted pixel
-   * - ``sar_bench``
-     - Self-checking bench of the trim controller around the model, failed
-       checks
-     - 0
-     - 0
-     - logic, Icarus
-   * - ``sar_reset``
-     - Icarus reset test, outputs unknown after reset
-     - 0
-     - 0
-     - logic, Icarus
-   * - ``sar_setup_slack``
-     - Trim controller after the stock flow, worst setup slack at the slow
-       and fast Liberty corners with a 5% derate
-     - >= 0 ns
-     - pending
-     - pending, stock flow layout
-   * - ``sar_hold_slack``
-     - Trim controller after the stock flow, worst hold slack, same corners
-     - >= 0 ns
-     - pending
-     - pending, stock flow layout
-   * - ``sar_route_violations``
-     - Trim controller after the stock flow, routing and antenna violations
-     - 0
-     - pending
-     - pending, stock flow layout
+.. include:: figures.rst
 
 The drawn pixel also passes DRC (the kit's KLayout deck and Magic) and LVS in
 the same run. Its planted fault, a CN drop drawn on down through the

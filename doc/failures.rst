@@ -907,3 +907,22 @@ of full scale from the chain at tt and 1.4% once the pixel terms were in.
   others and takes the model's offset from its read. ``model_image`` keeps
   the wake bench's dark read, since its reads lie up to 12.3 ms after the
   steering.
+
+Conv runs over the plan's 6 CPU minutes with the extracted pixel
+-----------------------------------------------------------------
+
+With the drawn pixel extracted and the array's lines in place, a conv run
+takes 330 to 440 CPU seconds against the plan's 6 minutes (360 s).
+
+- Cause: the extraction adds about 830 capacitors to each of the nine
+  pixels, and the row lines carry their gates and wire (each about 1.5 times
+  the run time, development runs of the first 120 us of ``conv_lap``).
+- Attempts, each kept where it helped: one driver cell for each line and the
+  KLU solver (about a tenth faster); the clock stopped after the wake (the
+  gaps fell from about 50 to two steps a microsecond); a print step of 50 ns
+  with a largest step of 0.5 us. A fourth, saving only the vectors that the
+  measures read, gave 328 s against 345 s for the same deck at tt run beside
+  it (development run, not kept), because the measures of the output
+  difference still need their own vectors.
+- The figure stays open in ``signoff/pending``, with the whole CI time that
+  the README records.

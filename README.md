@@ -207,6 +207,43 @@ The benches `levels_dc`, `levels_vdi` and `readout_cal` are design benches
 with no row. `.ci/run` does not run them; they run with
 `signoff sim signoff/lattice.toml BENCH --corner CORNER`.
 
+### Model
+
+The real-number model is SystemVerilog (`model/pixel_array.sv`,
+`model/readout.sv`, run in Icarus by `benches/model_frames.sv`). The pixel
+array keeps the charge of every capacitor node. In each slot every node D
+moves to its line's destination and its node gains the slot's light, with
+the share of last frame's step of light that the lag bench measures, and a
+dark charge. Every node that a node D reaches through an off switch gains a
+small leakage. The first arrival of a node D in a frame, from the dump,
+brings a charge of its own, and a later change of line a smaller one. A read
+is the follower's curve of each node, less the hold drift by read position.
+The readout multiplies by its gain, adds the offset after trim and the share
+of the last read that it keeps, adds the noise estimate as a seeded Gaussian
+and clips.
+
+Each model bench is a `signoff` command bench (`lattice/model.py`) that runs
+its block benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the same
+corner, with the extracted pixel, and takes every parameter from them:
+
+| Parameter | Block bench |
+|---|---|
+| follower curve, dark charge, first arrival, change of line, leakage | `benches/model/pixel.sp`: one pixel whose lines reach it through the array's wire and the chain's drivers, 13 frames at 0, 5 and 10 nA |
+| lag of a step of light (W4) | `benches/model/lag.sp` |
+| noise of the pair, followers, Cs and OTA | `benches/model/noise.sp` (`.noise`, an estimate) |
+| readout gain and memory | `benches/readout_settle.sp` |
+| offset after trim (V4) | `benches/wake.sp` for `model_image`; for `model_agree`, a dark frame steered as the others at the end of the chain's own run (`benches/model/chain.sp`) |
+| hold drift by read position | `benches/hold.sp` |
+
+`model_image` runs a 64x64 generated image (`lattice/image.py`, seed 7:
+a ramp, a dark band, a bright square with corners and a notch, vertical and
+diagonal edges, texture) through the three kernels against its ideal
+correlation rounded to 16 bits, a still scene read in raster order over
+12.3 ms. `model_agree` runs the ten Laplacian frames through the chain and
+through the model at the same corner, each normalised on its own positive
+full-scale frame, and prints the largest difference. The transients are
+silent, so the model's noise is left out of `model_agree`.
+
 ## Commands
 
 Run the Laplacian chain at typical and print the centre pixel's output of each
