@@ -63,15 +63,7 @@ def control_waves():
             waves[name].set(t0 + 1.5 * schedule.SLOT, 1)
         schedule.steer(waves, t0 + schedule.RESET_SLOTS * schedule.SLOT, list(slots), "SDUMP")
 
-        # delta-reset read: signal level, pixel reset, reset level
-        read = read_start(index)
-        for name in ("SEL", "COLSEL"):
-            waves[name].set(read, 1)
-            waves[name].set(read + 2 * schedule.SLOT, 0)
-        for name in ("RSTR", "RSTC"):
-            waves[name].set(read + 1.1 * schedule.SLOT, 0)
-            waves[name].set(read + 1.5 * schedule.SLOT, 1)
-            waves[name].set(read + schedule.READ_SLOTS * schedule.SLOT, 0)
+        schedule.read_pixel(waves, read_start(index))
     return waves
 
 

@@ -155,6 +155,20 @@ def steer(waves, start, names, dump):
         previous = name
 
 
+def read_pixel(waves, read):
+    """Delta-reset read of a lone pixel: signal level, pixel reset, reset level.
+
+    The pixel stays in reset after its read, through the next gap.
+    """
+    for name in ("SEL", "COLSEL"):
+        waves[name].set(read, 1)
+        waves[name].set(read + 2 * SLOT, 0)
+    for name in ("RSTR", "RSTC"):
+        waves[name].set(read + 1.1 * SLOT, 0)
+        waves[name].set(read + 1.5 * SLOT, 1)
+        waves[name].set(read + READ_SLOTS * SLOT, 0)
+
+
 def control_waves(kernel, frame_count, enable=True, steered=None):
     """Logic level of every bench-driven control input over a whole run.
 
