@@ -257,21 +257,21 @@ C {lab_pin.sym} 2080 1450 0 0 {name=l179 lab=VN}
 C {lab_pin.sym} 2120 1450 0 1 {name=l180 lab=VSS}
 T {SUPPLY DETECTOR} 0 2200 0 0 0.3 0.3 {}
 T {DET falls once k VDD - I (R3 || R4) exceeds VN. VN falls with temperature and I R rises, and the sizes balance the two} 0 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 2300 0 0 {name=R3 W=0.35 L=690 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 2300 0 0 {name=R3 W=0.35 L=693 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2270 0 1 {name=l181 lab=VDD}
 C {lab_pin.sym} 20 2330 0 1 {name=l182 lab=TAP}
 C {lab_pin.sym} 0 2300 0 0 {name=l183 lab=VSS}
-T {divider top} 80 2290 0 0 0.15 0.15 {}
+T {divider top, centres the highest rising and lowest falling trips over the corners in 1.35 to 1.55 V} 80 2290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 20 2450 0 0 {name=R4 W=0.35 L=718 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2420 0 1 {name=l184 lab=TAP}
 C {lab_pin.sym} 20 2480 0 1 {name=l185 lab=HYS}
 C {lab_pin.sym} 0 2450 0 0 {name=l186 lab=VSS}
 T {divider bottom, sets the rising trip} 80 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 20 2600 0 0 {name=R5 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 2600 0 0 {name=R5 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2570 0 1 {name=l187 lab=HYS}
 C {lab_pin.sym} 20 2630 0 1 {name=l188 lab=FOOT}
 C {lab_pin.sym} 0 2600 0 0 {name=l189 lab=VSS}
-T {shorted while the supply is low, about 50 mV of hysteresis} 80 2590 0 0 0.15 0.15 {}
+T {shorted while the supply is low, 34 to 46 mV of hysteresis. Short, because the trip spread over the corners leaves only about 50 mV of the window for hysteresis and margins} 80 2590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=M38 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 1 {name=l190 lab=HYS}
 C {lab_pin.sym} 320 2630 0 1 {name=l191 lab=FOOT}

@@ -108,33 +108,42 @@ Cells
 
   VN falls with temperature while I R rises, and the divider is sized so that
   the two cancel. Below the trip point M38 shorts R5, which lowers k and gives
-  about 50 mV of hysteresis. M39 opens the divider while EN is low, so the
+  34 to 46 mV of hysteresis. M39 opens the divider while EN is low, so the
   detector then draws no current. At tt the detector takes about 1.9 uA and
   the block 8.9 uA (``bias_start``, schematic).
+
+  R3 is 693 um long, R4 718 um and R5 45 um. The trip point moves by about
+  twice the NMOS threshold, so over the locked and crossed corners and the
+  ten seeds the rising trip alone spans 1.397 to 1.545 V. R3 places that span
+  so that the highest rising trip and the lowest falling trip (1.357 V, at sf
+  and 0 C) lie 5 and 7 mV inside the window. R5 sets the hysteresis, at about
+  0.7 mV a micrometre, and leaves the rising trip where it is (see
+  ``Crossed corners``).
 
   Trip points on the schematic, from ``signoff sim signoff/lattice.toml
   bias_supply --corner CORNER`` (nominal) and the same with ``--samples 10``
   (ten fixed mismatch seeds). VDD ramps at 2 mV/us and ``BIAS_OK`` follows
   the trip by one timer period, so the rising figure reads about 3 mV above
-  the static trip point. Over the seeds the hysteresis stays between 50 and
-  59 mV.
+  the static trip point. Over the seeds the hysteresis stays between 34 and
+  41 mV.
 
   =======  ==========  ===========  ===============  =================  ==================
   Corner   Rising (V)  Falling (V)  Hysteresis (mV)  Rising, seeds (V)  Falling, seeds (V)
   =======  ==========  ===========  ===============  =================  ==================
-  tt       1.468       1.413        55               1.455 to 1.478     1.399 to 1.423
-  ss_cold  1.493       1.435        58               1.480 to 1.504     1.421 to 1.445
-  ss_hot   1.484       1.430        54               1.470 to 1.494     1.416 to 1.440
-  ff_hot   1.452       1.401        51               1.438 to 1.462     1.387 to 1.411
+  tt       1.472       1.434        38               1.459 to 1.482     1.420 to 1.445
+  ss_cold  1.497       1.457        41               1.484 to 1.508     1.443 to 1.467
+  ss_hot   1.488       1.450        38               1.474 to 1.498     1.436 to 1.461
+  ff_hot   1.456       1.421        35               1.442 to 1.466     1.407 to 1.431
   =======  ==========  ===========  ===============  =================  ==================
 
   With EN held high through the 100 us supply ramp of ``bias_ramp``,
-  ``BIAS_OK`` rises at VDD of 1.47 to 1.53 V with 96 to 99% of the final
+  ``BIAS_OK`` rises at VDD of 1.48 to 1.54 V with 96 to 99% of the final
   current. The trim that follows ends within one code of the trim of a wake at
   the final supply. Over three mismatch seeds at every corner the two codes
-  were equal on ten seeds and one code apart on two seeds at ff_hot, where
-  the trim after the ramp ends at 1.72 V (``signoff sim signoff/lattice.toml
-  bias_ramp --corner CORNER --samples 3``, schematic).
+  were equal on all twelve seeds, and on the nominal runs they were one code
+  apart at tt and ff_hot, where the trim after the ramp ends at 1.72 to
+  1.73 V (``signoff sim signoff/lattice.toml bias_ramp --corner CORNER
+  --samples 3``, schematic).
 
 ``levels``
   ``VDD VSS EN IB VDI VCMI VCMO VDUMP``

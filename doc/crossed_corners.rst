@@ -80,48 +80,21 @@ Results
 -------
 
 Every bench ran at every crossing, and every figure but one met its row. The
-supply detector's falling trip point at ``sf_0c_1v62`` is 1.336 V, below the
-1.35 V of ``supply_trip_fall`` (see the failure notes). These figures come
-close to their rows:
+supply detector's falling trip point at ``sf_0c_1v62`` was 1.336 V, below the
+1.35 V of ``supply_trip_fall`` (see the failure notes). The detector has
+since been resized (R3 at 693 um, R5 at 45 um), and its figures for the
+resized cell are under ``Supply detector`` below. These figures come close to
+their rows:
 
-- ``supply_trip_fall`` is 1.353 V at ``sf_70c_1v62``, 1.357 V at
-  ``ff_70c_1v98_rchigh`` and 1.364 V at ``ff_0c_1v98_rchigh``.
-- ``supply_trip_rise`` is 1.531 V at ``ss_0c_1v62_rclow``, 19 mV under its
-  1.55 V.
 - ``pixel_pair`` is 0.089% of full scale at ``ff_0c_1v98`` (limit 0.1%),
   against 0.067% at the worst locked corner.
 - ``vcmi_recovery`` is 88 ns at ``ff_70c_1v98_rchigh`` and 82 ns at
   ``sf_70c_1v62`` (limit 100 ns), against 65 ns at the worst locked corner.
-- ``ramp_trim_code`` is 1 LSB, its limit, at ``ff_0c_1v98`` and
-  ``ff_70c_1v98_rchigh``, as it is at tt on the nominal run.
+- ``ramp_trim_code`` is 1 LSB, its limit, at ``ff_0c_1v98`` with the resized
+  detector, as it is at tt on the nominal run.
 - ``trim_residual`` is 0.496 to 0.498 LSB at every crossing, as at the locked
   corners, because the search with its -0.5 LSB shift leaves half a step by
   design.
-
-Because the supply detector rows are held on ten mismatch seeds in CI, we
-also ran ``bias_supply`` on those seeds at six crossings, outside
-``make crossed`` (``signoff sim corners/crossed.toml bias_supply --corner
-CORNERS --samples 10``, schematic). The trip points and hysteresis over the
-ten seeds, with the number of seeds outside each row:
-
-======================  ===============  ===============  ================
-Corner                  Rising (V)       Falling (V)      Hysteresis (mV)
-======================  ===============  ===============  ================
-sf_0c_1v62              1.289 to 1.423   1.279 to 1.355   8 to 119
-                        (2 outside)      (8 outside)      (3 outside)
-sf_70c_1v62             1.393 to 1.417   1.338 to 1.365   52 to 54
-                                         (5 outside)
-ff_70c_1v98_rchigh      1.393 to 1.419   1.341 to 1.367   51 to 52
-                                         (3 outside)
-ff_0c_1v98_rchigh       1.405 to 1.430   1.348 to 1.375   56 to 57
-                                         (1 outside)
-ss_0c_1v62_rclow        1.519 to 1.541   1.461 to 1.483   57 to 58
-fs_0c_1v62              1.517 to 1.540   1.457 to 1.481   58 to 60
-======================  ===============  ===============  ================
-
-On two seeds at ``sf_0c_1v62`` the detector's output never falls during the
-ramp, so ``BIAS_OK`` rises at 1.29 and 1.30 V, as soon as the reference
-current passes its sense level.
 
 The tables below were written by ``python3 -m lattice.crossed`` from the runs
 of one ``make crossed``. The cells, benches and SPICE simulated are those of
@@ -273,6 +246,48 @@ layout. Every other block is always its schematic.
    ``bias_ramp.ramp_code``,16,15,16,16
    ``bias_ramp.wake_code``,16,15,16,16
 
+
+Supply detector
+---------------
+
+Because the supply detector rows are held on ten mismatch seeds in CI, we
+ran ``bias_supply`` on those seeds at every crossing, outside ``make
+crossed`` (``signoff sim corners/crossed.toml bias_supply --corner CORNERS
+--samples 10 -j 2``, schematic, resized detector). Every seed met all three
+rows. The nominal run (``--samples 0``) and the range over the ten seeds:
+
+==================  ======================  ======================  ===================
+Corner              Rising (V)              Falling (V)             Hysteresis (mV)
+==================  ======================  ======================  ===================
+ss_0c_1v98          1.498 (1.484 to 1.508)  1.457 (1.443 to 1.467)  40.8 (40.5 to 41.3)
+ss_70c_1v98         1.488 (1.474 to 1.498)  1.450 (1.437 to 1.461)  37.7 (36.9 to 38.1)
+ff_70c_1v62         1.456 (1.442 to 1.466)  1.421 (1.407 to 1.431)  34.9 (34.1 to 34.9)
+ff_0c_1v62          1.460 (1.446 to 1.469)  1.422 (1.408 to 1.432)  37.6 (37.3 to 38.2)
+ff_0c_1v98          1.460 (1.446 to 1.470)  1.422 (1.409 to 1.433)  37.6 (37.2 to 38.1)
+ss_0c_1v62_rclow    1.535 (1.523 to 1.545)  1.496 (1.483 to 1.506)  39.6 (39.0 to 40.3)
+ss_70c_1v62_rclow   1.534 (1.521 to 1.543)  1.497 (1.484 to 1.507)  36.4 (35.8 to 36.9)
+ff_0c_1v98_rchigh   1.423 (1.409 to 1.434)  1.385 (1.370 to 1.395)  38.9 (38.5 to 39.5)
+ff_70c_1v98_rchigh  1.412 (1.397 to 1.423)  1.376 (1.361 to 1.387)  35.7 (34.9 to 36.2)
+sf_70c_1v62         1.411 (1.397 to 1.421)  1.375 (1.361 to 1.386)  36.0 (35.2 to 36.1)
+fs_70c_1v62         1.527 (1.513 to 1.537)  1.488 (1.475 to 1.499)  38.0 (37.3 to 38.1)
+sf_0c_1v62          1.417 (1.402 to 1.427)  1.373 (1.357 to 1.386)  43.2 (41.3 to 45.7)
+fs_0c_1v62          1.534 (1.520 to 1.544)  1.493 (1.479 to 1.503)  40.8 (40.5 to 41.1)
+==================  ======================  ======================  ===================
+
+The highest rising trip point is 1.545 V, at ``ss_0c_1v62_rclow``, and the
+lowest falling trip point 1.357 V, at ``sf_0c_1v62``. Before the resize the
+same runs put the falling trip point below 1.35 V on 17 of the 130 seeds,
+down to 1.279 V, and on two seeds at ``sf_0c_1v62`` ``BIAS_OK`` rose at 1.29
+and 1.30 V. We also ran ``bias_start`` and ``bias_ramp`` on the resized
+detector at every crossing (``signoff sim corners/crossed.toml bias_start
+bias_ramp --corner CORNERS --samples 0 -j 2``, schematic). Every figure met
+its row: ``bias_start`` settled in 1.29 to 1.65 us with 100.1 to 105.8% of
+the final current at ``BIAS_OK``, and ``ramp_trim_code`` was 0 LSB at every
+crossing but ``ff_0c_1v98``, where it was 1 LSB. In the tables of ``make
+crossed`` above, the rows of ``bias_supply``, ``bias_start`` and
+``bias_ramp`` are those of the detector before the resize. The seeded runs
+took 398 s of CPU, the nominal ``bias_supply`` runs (with the locked
+corners) 52 s, and ``bias_start`` with ``bias_ramp`` 405 s, on two cores.
 
 Run time
 --------

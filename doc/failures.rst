@@ -836,17 +836,28 @@ CORNER --samples 10``) the falling trip point left the window on 8 seeds at
   (nominal) it reads low there. On the two seeds that rose at 1.29 V this false reading ran on
   into the true trip point, so the detector output never fell and only the
   current sense held ``BIAS_OK`` low.
-- No fix here. Over the locked and crossed corners the nominal trip points
-  span 1.336 V (falling, ``sf_0c_1v62``) to 1.531 V (rising,
-  ``ss_0c_1v62_rclow``), 195 mV of the 200 mV window, before the 12 mV or so
-  that mismatch adds at each end, so recentring the divider alone cannot
-  hold both ends. A copy of ``bias`` with R5 at L = 35 um in place of 70 um
-  (not kept) halved the hysteresis and held every trip point within the rows
-  on ten seeds at tt, the three locked corners, ``sf_0c_1v62``,
-  ``sf_70c_1v62``, ``ff_70c_1v98_rchigh``, ``ss_0c_1v62_rclow`` and
-  ``fs_0c_1v62`` (rising 1.393 to 1.541 V, falling 1.362 to 1.509 V,
-  hysteresis 28 to 36 mV). The copy's devices take other mismatch draws, so
-  it does not show that the false rise at 1.29 V is gone, and it gives up
-  the plan's 50 mV of hysteresis, which is an architecture change. A
-  lasting fix needs a trip point that does not follow the NMOS threshold and
-  a core that keeps its current down to about 1.3 V with slow PMOS at 0 C.
+- Fix: R5 from L = 70 um to 45 um, and R3 from 690 um to 693 um. Over the
+  locked and crossed corners and the ten seeds the rising trip point spans
+  1.392 to 1.541 V, which leaves about 50 mV of the 200 mV window for the
+  hysteresis and both margins, so recentring the divider alone could not
+  hold both ends. The rising trip point does not depend on R5, so the shorter
+  R5 raises the falling trip point alone and cuts the hysteresis to 34 to
+  46 mV. It also moves the falling trip point up, away from the supply at
+  which the core starves, so the nominal hysteresis at ``sf_0c_1v62`` now
+  exceeds that at ``sf_70c_1v62`` by 7 mV instead of 23 mV. The longer R3
+  then raises both trip points by about 4 mV. On the rows' ten seeds every trip point and hysteresis now meets its
+  row at the four locked corners and the thirteen crossings: rising 1.397 to
+  1.545 V, falling 1.357 to 1.507 V, and the lowest falling trip point is at
+  ``sf_0c_1v62`` (runs listed in ``Crossed corners``).
+- Not fixed: the specification asks for about 50 mV of hysteresis, and the
+  row allows 20 to 100 mV. Keeping 50 mV needs a trip point that does not
+  follow the NMOS threshold, or a core that keeps its current down to about
+  1.3 V with slow PMOS at 0 C, which are changes to the architecture.
+- Not fixed: at ``sf_0c_1v62`` the starved core still makes the detector read
+  the supply as good at 1.2 V, on seven of the ten seeds. On the rising ramp
+  it now reads low from 1.216 to 1.236 V on, at least 53 mV before the
+  current sense passes its level at 1.285 to 1.306 V, so ``BIAS_OK`` rose at
+  the true trip point on every seed. Before the change it read low from 1.255
+  to 1.273 V on, or never. These figures come from a copy of the bench that
+  also saved the detector output and the current sense (not kept), on the
+  row's ten seeds, schematic.
