@@ -251,7 +251,7 @@ IB_OTA     14.5
    value in units of its tolerance. The kick at 21 us is the first read.
 
 The supply detector in ``bias`` trips between 1.35 and 1.55 V at every
-corner, with about 50 mV of hysteresis, so it always trips at the lowest
+corner and at the crossed corners, with 34 to 46 mV of hysteresis, so it always trips at the lowest
 supply and a small dip does not restart the trim. With EN held high through a
 slow supply ramp, the trim code ends within one code of that of a wake at the
 final supply.
@@ -357,19 +357,19 @@ Model
 The real-number model (``model/pixel_array.sv``, ``model/readout.sv``) runs
 a 64x64 generated image through the three kernels against a 16-bit
 reference, at each corner, with the parameters that its block benches measure
-at that corner. Its figures are pending:
+at that corner with the extracted pixel (``lattice/model.py``). The README's
+Model section lists each parameter and its bench. The figures below are the
+worst over the four corners of the run named in the table above.
 
 ==========================================  =========
-Parameter or figure                         Value
+Figure                                      Value
 ==========================================  =========
-Laplacian RMS error on the image, worst     pending
-Vertical edge RMS error, worst              pending
-Lower-left corner RMS error, worst          pending
+Laplacian RMS error on the image            pending
+Vertical edge RMS error on the image        pending
+Lower-left corner RMS error on the image    pending
 Model against transistors, Laplacian        pending
-Pixel per-change charge (kappa, xi)         pending
-Readout gain and memory                     pending
-Output offset after trim, trim code         pending
-Hold drift applied by read position         pending
+Readout gain, tt                            pending
+Hold drift over 12.3 ms, worst              pending
 ==========================================  =========
 
 ``make datasheet`` draws the model's error map of the Laplacian and its

@@ -265,10 +265,15 @@ from the reviewer.
      - high
      - A detector in ``bias`` that compares a resistor divider of VDD with
        the beta multiplier's own NMOS gate and current, with about 50 mV of
-       hysteresis.
+       hysteresis. The crossed corners (sf at 0 C) then put the falling trip
+       point at 1.336 V, so R5 was shortened and the hysteresis is now 34 to
+       46 mV, within the row's 20 to 100 mV (failure note "Supply detector
+       falls below 1.35 V at sf and 0 C").
      - ``bias_supply`` (rows ``supply_trip_rise``, ``supply_trip_fall``,
        ``supply_hysteresis`` on ten seeds at every corner) and ``bias_ramp``
-       (row ``ramp_trim_code`` on three seeds at every corner).
+       (row ``ramp_trim_code`` on three seeds at every corner); outside CI,
+       ``bias_supply`` on ten seeds at the thirteen crossed corners
+       (``doc/crossed_corners.rst``).
    * - V3
      - A dark-frame pixel row cannot see an unbalanced pair.
      - high
