@@ -163,7 +163,7 @@ line falls 2 ns before the new one rises, so that a rising line never couples
 onto a neighbour that still conducts. At the tile the new line rises in 12 to
 20 ns (10 to 90%) and the old one falls in 5 to 6 ns, and node D dips by 83
 to 96 mV at every change, alike at both ends of each slot (conv benches over
-the corners, the ``.ci/run`` of commit 4ae209c, extracted pixel).
+the corners, the ``.ci/run`` of commit e0e5c21, extracted pixel).
 
 Read cycles, from the start of the read:
 
@@ -225,10 +225,9 @@ and the final code is applied without it, so the residual is within half an
 LSB. The trim spans about +/-16 mV at the OTA input in steps of about 1 mV.
 
 Over the corners the wake takes 14.4 to 15.5 us, the longest at ss_cold
-(``wake_time``, the ``.ci/run`` of commit 4ae209c, extracted pixel). At tt,
+(``wake_time``, the ``.ci/run`` of commit e0e5c21, extracted pixel). At tt,
 READY rises 14.0 us after EN and the last level settles 14.5 us after EN
-(``signoff sim signoff/lattice.toml wake --corner tt --samples 0`` at commit
-b6d1e6a, extracted pixel):
+(``wake`` at tt in the same run):
 
 =========  ====================
 Level      Settled after EN (us)
@@ -251,8 +250,8 @@ IB_OTA     14.5
    value in units of its tolerance. The kick at 21 us is the first read.
 
 The supply detector in ``bias`` trips between 1.35 and 1.55 V at every
-corner and at the crossed corners, with 34 to 46 mV of hysteresis, so it always trips at the lowest
-supply and a small dip does not restart the trim. With EN held high through a
+corner and at the crossed corners, with 34 to 46 mV of hysteresis, so it
+always trips at the lowest supply and a small dip does not restart the trim. With EN held high through a
 slow supply ramp, the trim code ends within one code of that of a wake at the
 final supply.
 
@@ -324,7 +323,7 @@ Characteristics by corner
 
 Gain is the absolute gain of the chain, output over the ideal 0.5 V at full
 scale. The errors are the worst frame of each kernel. Conv benches of the
-``.ci/run`` of commit 4ae209c, extracted pixel.
+``.ci/run`` of commit e0e5c21, extracted pixel.
 
 =========  =====  =========  ============  =============  ==============
 Corner     Gain   Laplacian  Vertical      Lower-left     Active current
@@ -361,20 +360,27 @@ at that corner with the extracted pixel (``lattice/model.py``). The README's
 Model section lists each parameter and its bench. The figures below are the
 worst over the four corners of the run named in the table above.
 
-==========================================  =========
+==========================================  ==================
 Figure                                      Value
-==========================================  =========
-Laplacian RMS error on the image            pending
-Vertical edge RMS error on the image        pending
-Lower-left corner RMS error on the image    pending
-Model against transistors, Laplacian        pending
-Readout gain, tt                            pending
-Hold drift over 12.3 ms, worst              pending
-==========================================  =========
+==========================================  ==================
+Laplacian RMS error on the image            0.60 %FS (ss_hot)
+Vertical edge RMS error on the image        0.61 %FS (ss_hot)
+Lower-left corner RMS error on the image    0.58 %FS (ss_hot)
+Model against transistors, Laplacian        0.26 %FS (ss_hot)
+Readout gain, tt                            2.005
+Hold drift over 12.3 ms, worst              1.28 % (ff_hot)
+==========================================  ==================
 
-``make datasheet`` draws the model's error map of the Laplacian and its
-histogram at the worst corner of ``model_laplacian_rms`` into
-``doc/model_errors_lap.png``. It is pending with the model figures.
+The image is a still scene, so the lag does not enter it, and its reads run
+in raster order over 12.3 ms, so the last ones carry the whole hold drift.
+The model adds its noise estimate to every read. Against the chain the model
+runs the ten Laplacian frames in their order, with the lag and without the
+noise, since the transients are silent.
+
+.. figure:: model_errors_lap.png
+
+   The model's error on the 64x64 image with the Laplacian at its worst
+   corner, and the histogram of the errors.
 
 Image lag and noise
 -------------------
@@ -383,19 +389,33 @@ A pixel whose light steps between frames leaves part of the step in the next
 frame, through the photodiode's settling tail. The 20 us gap before each
 frame keeps most of it out of the slots.
 
-=====================================================  =========
+=====================================================  ==================
 Figure                                                 Value
-=====================================================  =========
-Image lag, light falling from full scale to dark       pending
-Image lag, light rising from dark to full scale        pending
-Output noise, rms, estimate from ``.noise``            pending
-=====================================================  =========
+=====================================================  ==================
+Image lag, light falling from full scale to dark       0.12 to 0.15 %FS
+Image lag, the dark frame after that                   0.10 %FS at tt
+Image lag, light rising from dark to full scale        0.000 %FS
+Output noise, rms, estimate from ``.noise``            0.78 to 0.88 mV
+=====================================================  ==================
+
+The figures are from the ``.ci/run`` of commit e0e5c21 at the four corners:
+the lag from ``benches/model/lag.sp`` in ``model_agree``, the noise from
+``benches/model/noise.sp`` in ``model_image``, both with the extracted pixel.
+The lag is taken against a second dark frame, and its tail is slow, so that
+frame itself still holds 0.10% of full scale, which the model does not carry.
+On the chip the gap is at least the 12.3 ms read of the array, in which the
+tail has far longer to settle than in the benches' 20 us.
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the output noise is an estimate from a ``.noise`` analysis. The
-model adds it to every read as a seeded Gaussian (``model/readout.sv``). For
-scale, kT/C of the 320 fF pair is 0.16 mV rms differential at the pixel at
-27 C. Photon shot noise is not included.
+transient, so the output noise is an estimate from ``.noise`` analyses of
+each network in its phase. At tt it is made of 0.18 mV from the reset noise
+of the pair, read twice by delta-reset sampling, 0.30 mV from the followers
+and column sinks (mostly flicker noise that the two samples 1 us apart do
+not cancel), and 0.09 mV from the sampling capacitors, all at the bus and
+doubled by the readout's gain, and 0.39 mV from the OTA at the output. The
+total of 0.82 mV rms is 0.2% of the 0.42 V full scale at the output. The
+model adds it to every read as a seeded Gaussian (``model/readout.sv``).
+Photon shot noise is not included.
 
 Capacitor matching
 ------------------

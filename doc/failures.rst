@@ -923,17 +923,28 @@ Conv runs over the plan's 6 CPU minutes with the extracted pixel
 -----------------------------------------------------------------
 
 With the drawn pixel extracted and the array's lines in place, a conv run
-takes 330 to 440 CPU seconds against the plan's 6 minutes (360 s).
+took 361 to 442 CPU seconds in the ``.ci/run`` of commit 4ae209c, against the
+plan's 6 minutes (360 s), and the whole ``.ci/run`` of commit e0e5c21, with
+the model benches and the stock flow added, took 32.2 minutes against the
+specification's aim of 30.
 
 - Cause: the extraction adds about 830 capacitors to each of the nine
   pixels, and the row lines carry their gates and wire (each about 1.5 times
-  the run time, development runs of the first 120 us of ``conv_lap``).
+  the run time, development runs of the first 120 us of ``conv_lap``). The
+  model's agreement needs a whole chain run of its own at each corner, since
+  benches share no results.
 - Attempts, each kept where it helped: one driver cell for each line and the
   KLU solver (about a tenth faster); the clock stopped after the wake (the
   gaps fell from about 50 to two steps a microsecond); a print step of 50 ns
   with a largest step of 0.5 us. A fourth, saving only the vectors that the
   measures read, gave 328 s against 345 s for the same deck at tt run beside
   it (development run, not kept), because the measures of the output
-  difference still need their own vectors.
-- The figure stays open in ``signoff/pending``, with the whole CI time that
-  the README records.
+  difference still need their own vectors. A fifth, a table of every
+  steering switch's node in the model in place of a function call in each
+  slot, cut one kernel of ``model_image`` from 25 s to 8 s (idle machine),
+  about 70 s of each of its runs and of its planted fault's runs.
+- In ``signoff run signoff/lattice.toml --release`` of commit e0e5c21 (the
+  same commit, in its CI clone, 8 runs at once) the conv runs took 276 to
+  345 s, within the plan's 6 minutes, and the chain's sign-off 31.2 minutes.
+  The whole CI time stays open in ``signoff/pending`` with the figure of the
+  last ``.ci/run``.

@@ -102,12 +102,15 @@ def run(params, rows, cols, slots, frames, folder, seed):
     """Frames through the model; the output of every read, in order."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # one image of each array size for the whole run folder
     image_file = folder / f"model_{rows}x{cols}.vvp"
-    built = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", f"-Pmodel_frames.ROWS={rows}", f"-Pmodel_frames.COLS={cols}",
-         "-o", str(image_file)] + [str(s) for s in SOURCES], capture_output=True, text=True)
-    if built.returncode or built.stderr.strip():
-        raise MeasureError(f"iverilog failed:\n{built.stderr}")
+    if not image_file.is_file():
+        built = subprocess.run(
+            ["iverilog", "-g2012", "-Wall", f"-Pmodel_frames.ROWS={rows}", f"-Pmodel_frames.COLS={cols}",
+             "-o", str(image_file)] + [str(s) for s in SOURCES], capture_output=True, text=True)
+        if built.returncode or built.stderr.strip():
+            image_file.unlink(missing_ok=True)
+            raise MeasureError(f"iverilog failed:\n{built.stderr}")
     inputs = folder / f"frames_{rows}x{cols}.txt"
     outputs = folder / f"outputs_{rows}x{cols}.txt"
     inputs.write_text(frames_text(rows, cols, slots, frames))

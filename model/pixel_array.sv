@@ -59,6 +59,16 @@ module pixel_array #(
         return 2 * (row * COLS + col) + (sign < 0);
     endfunction
 
+    // the node behind every steering switch of every pixel, by 2 line + (sign < 0)
+    integer target [0:18*PIXELS-1];
+
+    initial
+        for (int p = 0; p < PIXELS; p++)
+            for (int k = 0; k < 9; k++) begin
+                target[18 * p + 2 * k]     = destination(p, k, 1);
+                target[18 * p + 2 * k + 1] = destination(p, k, -1);
+            end
+
     function automatic real effective_light(input integer pixel);
         real step, share;
         step  = light_before[pixel] - light[pixel];
@@ -85,9 +95,10 @@ module pixel_array #(
     // its node gains the dark charge and the light, and every node that it
     // reaches through an off switch gains that switch's leakage.
     task automatic slot(input integer line, input integer sign);
-        integer node;
+        integer node, switch;
+        switch = 2 * line + (sign < 0);
         for (int p = 0; p < PIXELS; p++) begin
-            node = destination(p, line, sign);
+            node = target[18 * p + switch];
             if (node != DUMP && node != at[p]) begin
                 charge[node] += fresh[p] ? visit[node % 2] : change[node % 2];
                 fresh[p] = 1'b0;
@@ -98,12 +109,11 @@ module pixel_array #(
         for (int p = 0; p < PIXELS; p++)
             if (at[p] != DUMP) begin
                 charge[at[p]] += own_rate[at[p] % 2] + effective_light(p) / I_FULL / FULL_SLOTS;
-                for (int k = 0; k < 9; k++)
-                    for (int s = -1; s <= 1; s += 2) begin
-                        node = destination(p, k, s);
-                        if (node != DUMP && node != at[p])
-                            charge[node] += leak;
-                    end
+                for (int j = 0; j < 18; j++) begin
+                    node = target[18 * p + j];
+                    if (node != DUMP && j != switch)
+                        charge[node] += leak;
+                end
             end
     endtask
 

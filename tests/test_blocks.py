@@ -79,3 +79,17 @@ def test_model_decks_are_runnable_text(name):
     for line in text.splitlines():
         if line.startswith(".include") and str(ROOT) in line:
             assert pathlib.Path(line.split()[1]).is_file(), line
+
+
+def test_d_cosim_image_gets_the_root(tmp_path):
+    deck = tmp_path / "cosim.sp"
+    deck.write_text("* title\n.include $ROOT/spice/trim_sar.spice\n")
+    text = blocks.deck_text(deck, "h.spice", "n.spice")
+    assert f'sim_args=["{ROOT}/build/logic/trim_sar.vvp"]' in text
+
+
+def test_deck_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* title\n.include $ROOT/spice/nothing.spice\n")
+    with pytest.raises(MeasureError):
+        blocks.deck_text(deck, "h.spice", "n.spice")

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from lattice import blocks, image, model, model_pixel, schedule
+from lattice import image, model, model_pixel, schedule
 from lattice.conv import MeasureError
 
 LAP = schedule.KERNELS["lap"]
@@ -228,29 +228,3 @@ def test_model_missing_parameter_fails(tmp_path):
 def test_frames_of_the_wrong_size_fail():
     with pytest.raises(MeasureError):
         model.frames_text(3, 3, schedule.slot_list(LAP), [(np.zeros((4, 4)), [])])
-
-
-# BLOCK DECK RUNNER
-def test_deck_gets_corner_and_cells(tmp_path):
-    deck = tmp_path / "good.sp"
-    deck.write_text("* title\n.include $ROOT/spice/top.spice\n.control\nlet a = 1\necho $&a\n.endc\n")
-    text = blocks.deck_text(deck, "h.spice", "n.spice")
-    lines = text.splitlines()
-    assert lines[:3] == ["* title", ".include h.spice", ".include n.spice"]
-    assert "* from spice/top.spice" in lines
-    assert ".subckt lattice_top VDD VSS EN BIAS_OK" in lines
-    assert "$ROOT" not in text and f"{blocks.ROOT}/build/logic/trim_sar.vvp" not in text
-
-
-def test_d_cosim_image_gets_the_root(tmp_path):
-    deck = tmp_path / "cosim.sp"
-    deck.write_text("* title\n.include $ROOT/spice/trim_sar.spice\n")
-    text = blocks.deck_text(deck, "h.spice", "n.spice")
-    assert f'sim_args=["{blocks.ROOT}/build/logic/trim_sar.vvp"]' in text
-
-
-def test_deck_with_a_missing_include_fails(tmp_path):
-    deck = tmp_path / "bad.sp"
-    deck.write_text("* title\n.include $ROOT/spice/nothing.spice\n")
-    with pytest.raises(MeasureError):
-        blocks.deck_text(deck, "h.spice", "n.spice")

@@ -45,12 +45,13 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit 4ae209c, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit e0e5c21, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
-schematics. Rows without a figure are parts not built yet, and every row not
-met stands in `signoff/pending`.
+schematics, and the model rows come from the model, whose block benches
+simulate the extracted pixel. Every row has its figure and every row is met;
+`doc/datasheet.rst` gives the same figures row by row with their sources.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,28 +59,28 @@ met stands in `signoff/pending`.
 | vertical-edge kernel, maximum error at typical | at most 1.5 | 0.84704 | %FS | tt | 0.84704 | 0.84704 | met on the schematic |
 | lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55414 | %FS | tt | 0.55414 | 0.55414 | met on the schematic |
 | Laplacian kernel, maximum error | at most 3 | 1.1794 | %FS | ss_hot | 0.56172 | 1.1794 | met on the schematic |
-| vertical-edge kernel, maximum error | at most 3 | 0.99558 | %FS | ss_hot | 0.8179 | 0.99558 | met on the schematic |
+| vertical-edge kernel, maximum error | at most 3 | 0.99558 | %FS | ss_hot | 0.81836 | 0.99558 | met on the schematic |
 | lower-left-corner kernel, maximum error | at most 3 | 1.1956 | %FS | ss_hot | 0.55414 | 1.1956 | met on the schematic |
 | input-referred readout offset after trim, magnitude | at most 1.5 | 0.91119 | mV | ff_hot sample 9 | 0.015856 | 0.91119 | met on the schematic |
 | input-referred readout offset before trim, magnitude (printed) | no limit | 6.7223 | mV | tt sample 1 | 0.40595 | 12.854 | measured on the schematic (stretch) |
 | enable to calibrated and settled, bias start-up included | at most 20 | 15.499 | us | ss_cold | 14.439 | 15.499 | met on the schematic |
 | loaded OTA, differential loop in the amplifying phase | at least 55 | 95.925 | deg | ff_hot | 95.925 | 99.857 | met on the schematic |
 | loaded OTA, common-mode feedback loop | at least 55 | 74.839 | deg | ff_hot | 74.839 | 78.55 | met on the schematic |
-| beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.8045 | us | ss_cold | 1.2724 | 1.8045 | met on the schematic |
+| beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.8111 | us | ss_cold | 1.2905 | 1.8111 | met on the schematic |
 | beta multiplier with enable held high, end of a slow supply ramp to reference current within 2% | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| active supply current, integration and readout | at most 150 | 52.311 | uA | tt | 52.311 | 52.311 | met on the schematic |
-| model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
-| model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
-| model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 |  | %FS |  |  |  | not measured |
-| model against transistors, Laplacian output, largest difference | at most 1 |  | %FS |  |  |  | not measured |
+| active supply current, integration and readout | at most 150 | 52.324 | uA | tt | 52.324 | 52.324 | met on the schematic |
+| model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.60251 | %FS | ss_hot | 0.40873 | 0.60251 | met on the schematic |
+| model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.61211 | %FS | ss_hot | 0.4103 | 0.61211 | met on the schematic |
+| model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.58227 | %FS | ss_hot | 0.40125 | 0.58227 | met on the schematic |
+| model against transistors, Laplacian output, largest difference | at most 1 | 0.26094 | %FS | ss_hot | 0.13414 | 0.26094 | met on the schematic |
 | self-checking bench of the trim controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| trim controller after the stock flow, worst hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| trim controller after the stock flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| power-down supply current at 70 C on the fast corner | at most 50 | 4.1829 | nA | ff_hot | 4.1829 | 4.1829 | met on the schematic (stretch) |
+| trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 99.193 | ns | tt | 99.193 | 99.193 | met |
+| trim controller after the stock flow, worst hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0.164 | ns | tt | 0.164 | 0.164 | met |
+| trim controller after the stock flow, routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| power-down supply current at 70 C on the fast corner | at most 50 | 4.1831 | nA | ff_hot | 4.1831 | 4.1831 | met on the schematic (stretch) |
 | pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.049138 | % | tt, sigma of 30 samples | 0.049138 | 0.049138 | met (stretch) |
-| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2849 | %FS | ff_hot | 0.010666 | 1.2849 | met on the schematic |
+| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2847 | %FS | ff_hot | 0.010483 | 1.2847 | met on the schematic |
 | Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 0.71237 | %FS | ss_hot sample 3 | 0.12387 | 0.71237 | met on the schematic |
 | dark read at the wake limit against one 50 us later, output difference, 0.1% of full scale | at most 0.5 | 0.06312 | mV | tt | 0.038087 | 0.06312 | met on the schematic |
 | Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.42383 | %FS | tt sample 1 | 0.24083 | 0.42383 | met on the schematic |
@@ -87,13 +88,13 @@ met stands in `signoff/pending`.
 | readout output, change left by a previous read of the other sign at full scale, 0.1% of full scale | at most 0.5 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
 | trim residual after the calibration search with its -0.5 LSB shift, over a fine sweep of offsets | at most 0.5 | 0.49768 | LSB | tt | 0.49592 | 0.49768 | met on the schematic |
 | StrongARM decision for 1 mV of input | at most 100 | 1.331 | ns | ss_cold | 0.763 | 1.331 | met on the schematic |
-| reference current when BIAS_OK rises, share of its final value | at least 90 | 100.88 | % | ss_cold | 100.88 | 104.82 | met on the schematic |
+| reference current when BIAS_OK rises, share of its final value | at least 90 | 100.87 | % | ss_cold | 100.87 | 104.83 | met on the schematic |
 | VCMI back within 1 mV after the readout's kick | at most 100 | 65.317 | ns | ss_cold | 48.629 | 65.317 | met on the schematic |
 | dump line over node D through the array's 0 to 41 uA step | at least 150 | 286.57 | mV | ff_hot | 286.57 | 332.98 | met on the schematic |
 | trim code after a slow supply ramp with EN held high, difference from the code of a wake at the final supply | at most 1 | 0 | LSB | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| supply detector, VDD at the rise of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.5037 | V | ss_cold sample 3 | 1.4378 | 1.5037 | met on the schematic |
-| supply detector, VDD at the fall of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.3869 | V | ff_hot sample 2 | 1.3869 | 1.4453 | met on the schematic |
-| supply detector hysteresis: wide enough that a small dip does not restart the trim, narrow enough that both trip points fit between 1.35 and 1.55 V | at least 20, at most 100 | 50.456 | mV | ff_hot sample 5 | 50.456 | 59.226 | met on the schematic |
+| supply detector, VDD at the rise of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.5078 | V | ss_cold sample 3 | 1.4418 | 1.5078 | met on the schematic |
+| supply detector, VDD at the fall of BIAS_OK on a slow supply ramp with EN high | at least 1.35, at most 1.55 | 1.4069 | V | ff_hot sample 2 | 1.4069 | 1.4669 | met on the schematic |
+| supply detector hysteresis: wide enough that a small dip does not restart the trim, narrow enough that both trip points fit between 1.35 and 1.55 V | at least 20, at most 100 | 34.487 | mV | ff_hot sample 1 | 34.487 | 41.275 | met on the schematic |
 
 Convolution figures are errors against the ideal charge sum after the
 one-point gain normalisation on the positive full-scale frame, in percent of
@@ -134,39 +135,50 @@ value) and the three bias currents (each within 0.1%). After READY the
 readout idles in its sampling state, and a dark read at the wake limit, 20 us
 after EN, agrees with one 50 us later (`wake_read_agreement`).
 
-CPU time of the runs of each bench in the same `.ci/run`, which ran 8 at once
-on 8 cores: the time from a run's deck to its log, which for one-threaded
-ngspice is its CPU time under that load. `signoff run signoff/lattice.toml`
-took 25.4 minutes, and the whole `.ci/run` 26.2 minutes.
+The `.ci/run` of commit e0e5c21 took 32.2 minutes in a fresh clone with an
+empty HOME: `signoff run signoff/lattice.toml` spent 25.2 minutes on the rows
+and 6.2 minutes on the planted faults, over the specification's aim of 30
+minutes, which stays open in `signoff/pending`. That run's folder was copied
+without its file times, so the CPU time of each bench's runs below comes from
+`signoff run signoff/lattice.toml --release` of the same commit, run right
+after it in the same clone, 8 runs at once on 8 cores: the time from a run's
+deck (or command) to its log, which for one-threaded ngspice is its CPU time
+under that load. That run took 31.2 minutes.
 
 | Bench | Runs | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
-| conv_lap | 10 | 406 to 440 | 4191 |
-| wake | 44 | 61 to 79 | 3085 |
-| conv_corner | 4 | 410 to 442 | 1687 |
-| conv_vedge | 4 | 361 to 394 | 1511 |
-| bias_ramp | 10 | 43 to 62 | 502 |
-| readout_cmp | 4 | 96 to 106 | 402 |
-| bias_supply | 40 | 3 to 5 | 176 |
-| levels_dump | 4 | 38 to 45 | 168 |
-| readout_settle | 4 | 25 to 28 | 107 |
-| hold | 4 | 23 to 28 | 106 |
-| readout_trim | 4 | 8 to 18 | 51 |
-| powerdown | 1 | 42 | 42 |
-| levels_vcmi | 4 | 8 to 10 | 35 |
-| bias_start | 4 | 5 | 21 |
+| conv_lap | 10 | 298 to 345 | 3168 |
+| wake | 44 | 35 to 56 | 1898 |
+| model_agree | 4 | 434 to 444 | 1755 |
+| conv_corner | 4 | 304 to 335 | 1277 |
+| conv_vedge | 4 | 276 to 295 | 1156 |
+| model_image | 4 | 275 to 293 | 1132 |
+| fault trimdac_outputs_crossed | 4 | 163 to 202 | 718 |
+| bias_ramp | 10 | 25 to 56 | 361 |
+| readout_cmp | 4 | 60 to 63 | 244 |
+| sar_flow | 1 | 150 | 150 |
+| bias_supply | 40 | 3 to 4 | 125 |
+| levels_dump | 4 | 28 to 29 | 114 |
+| readout_settle | 4 | 17 to 19 | 73 |
+| hold | 4 | 13 to 20 | 69 |
+| powerdown | 1 | 38 | 38 |
+| readout_trim | 4 | 6 to 11 | 32 |
+| fault trimdac_shift_one_step | 4 | 5 to 10 | 30 |
+| levels_vcmi | 4 | 6 | 22 |
+| bias_start | 4 | 5 | 20 |
 | cap_pair | 30 | 1 | 19 |
-| ota_loop | 4 | 3 to 5 | 14 |
-| all | 175 | | 12118 |
+| ota_loop | 4 | 2 to 3 | 9 |
+| sar_tb | 1 | 5 | 5 |
+| fault sar_inverted_decision | 1 | 2 | 2 |
+| all | 194 | | 12418 |
 
-Every one of the 18 conv runs took longer than the plan's 6 CPU minutes a
-run (361 to 442 s), which stays open in `signoff/pending`, while the whole run
-stays within its 30 minutes. The `.ci/run` of commit a5fc6ad, whose row and
-column lines carried the earlier wire estimates, took 299 to 402 s a conv
-run and 21.6 minutes for the chain. The extracted pixel makes a conv run
-about 1.5 times slower than the schematic pixel, because its wiring adds 832
-capacitors a pixel, and the row drivers and lines about 1.5 times again
-(development runs of the first 120 us of `conv_lap` at tt, not kept).
+Every conv run took less than the plan's 6 CPU minutes (276 to 345 s). The
+model benches run their block benches inside each run: `model_agree` a whole
+chain run of its own, and `model_image` the pixel, readout, wake, hold and
+noise benches and three kernels through the model. The planted fault of the
+model reruns `model_image` at every corner. Since that run the model looks up
+each steering switch's node in a table, which cuts about 70 s from each
+`model_image` run (`doc/failures.rst`).
 
 ### Pixel layout
 
@@ -228,7 +240,7 @@ corner, with the extracted pixel, and takes every parameter from them:
 
 | Parameter | Block bench |
 |---|---|
-| follower curve, dark charge, first arrival, change of line, leakage | `benches/model/pixel.sp`: one pixel whose lines reach it through the array's wire and the chain's drivers, 13 frames at 0, 5 and 10 nA |
+| follower curve, dark charge, first arrival, change of line, leakage | `benches/model/pixel.sp`: one pixel whose lines reach it through the array's wire and the chain's drivers, 14 frames at 0, 5 and 10 nA |
 | lag of a step of light (W4) | `benches/model/lag.sp` |
 | noise of the pair, followers, Cs and OTA | `benches/model/noise.sp` (`.noise`, an estimate) |
 | readout gain and memory | `benches/readout_settle.sp` |
@@ -243,6 +255,50 @@ correlation rounded to 16 bits, a still scene read in raster order over
 through the model at the same corner, each normalised on its own positive
 full-scale frame, and prints the largest difference. The transients are
 silent, so the model's noise is left out of `model_agree`.
+
+Figures of the two model benches in the same `.ci/run`, by corner (model,
+with its parameters from the block benches with the extracted pixel; the
+chain's gain from its transistor run in `model_agree`):
+
+<!-- model table -->
+| Corner | Laplacian RMS (%FS) | Vertical edge RMS (%FS) | Corner RMS (%FS) | Model against chain (%FS) | Gain, model / chain | Lag, falling (%FS) | Noise (mV rms) | Hold drift (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.41 | 0.41 | 0.40 | 0.16 | 0.845 / 0.834 | 0.12 | 0.82 | 0.02 |
+| ss_cold | 0.51 | 0.48 | 0.48 | 0.22 | 0.762 / 0.754 | 0.12 | 0.78 | -0.01 |
+| ss_hot | 0.60 | 0.61 | 0.58 | 0.26 | 0.760 / 0.752 | 0.15 | 0.84 | 1.14 |
+| ff_hot | 0.47 | 0.52 | 0.48 | 0.13 | 0.947 / 0.935 | 0.12 | 0.88 | 1.28 |
+
+
+### Trim controller
+
+`benches/sar_tb.sv` runs `trim_sar` around the model's readout in its
+calibration state (`model/readout.sv`): the OTA open loop as a leaky
+integrator that clips, the StrongARM with a decision delay and a stale state
+from before power-down. Besides the sequences of a wake, a restart and a
+reset, it sweeps the offset from -18 to +17 LSB in steps of 0.05 LSB against
+the -0.5 LSB calibration shift, and puts exactly zero residual on the
+comparator at the first, fourth and last trial. In the same `.ci/run` it made
+44320 checks with no failure and no unknown output after reset.
+
+`flow/sar_flow.sh` takes `rtl/trim_sar.sv` through the stock OpenROAD flow on
+sky130hd at 1 MHz, repairing the slow (`ss_n40C_1v60`) and fast
+(`ff_n40C_1v95`) Liberty corners with a 5% derate in the SDC, and times the
+routed design one corner at a time. In the same `.ci/run`: worst setup slack
+99.19 ns (slow corner, a 100 ns bound from `rst_n`), worst hold slack
+0.164 ns (fast corner), no routing or antenna violation.
+
+### Crossed corners
+
+Each block's shortest bench was run outside CI (`make crossed`) at thirteen
+corners that the locked ones leave out: `ss` at 1.98 V, `ff` at 1.62 V and
+cold, the passives against the transistors, and the skewed `sf` and `fs`.
+Every figure met its row except the supply detector's falling trip point,
+1.336 V at `sf`, 0 C and 1.62 V, and below 1.35 V on some of ten seeds at
+four crossings. R5 of the detector was shortened from 70 to 45 um, and on
+ten seeds every trip point now lies within 1.35 to 1.55 V at the locked and
+the crossed corners, with 34 to 46 mV of hysteresis in place of the plan's
+about 50 mV. `doc/crossed_corners.rst` has the tables, the runs and what was
+not run (the conv benches, among others).
 
 ## Commands
 
@@ -297,9 +353,17 @@ reason.
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
 edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
-`pixel_pair`). In the `.ci/run` of commit 4ae209c the chain ended `SIGNOFF
-OPEN`, with the model rows and the trim controller's flow rows open, and the
-pixel `SIGNOFF PASS`.
+`pixel_pair`). In the `.ci/run` of commit e0e5c21 both ended `SIGNOFF PASS`:
+the chain with 37 of 37 rows and 3 of 3 planted faults, the pixel with DRC,
+LVS, extraction, its 2 rows and its planted fault.
+
+The release bars, `signoff run signoff/lattice.toml --release` and
+`signoff run signoff/pixel.toml --release`, were run on the same commit in its
+CI clone right after the `.ci/run`. Both ended `SIGNOFF PASS`: the chain with
+37 of 37 rows and 3 of 3 planted faults (31.2 minutes), the pixel with
+extraction, LVS, DRC, its 2 rows and its planted fault. The tool judges its
+own checks only; the project's list `signoff/pending` still holds the whole
+CI time, over the aim of 30 minutes.
 
 ## Tools
 
