@@ -163,7 +163,7 @@ line falls 2 ns before the new one rises, so that a rising line never couples
 onto a neighbour that still conducts. At the tile the new line rises in 12 to
 20 ns (10 to 90%) and the old one falls in 5 to 6 ns, and node D dips by 83
 to 96 mV at every change, alike at both ends of each slot (conv benches over
-the corners, the ``.ci/run`` of commit e0e5c21, extracted pixel).
+the corners, the ``.ci/run`` of commit 0d76c52, extracted pixel).
 
 Read cycles, from the start of the read:
 
@@ -225,7 +225,7 @@ and the final code is applied without it, so the residual is within half an
 LSB. The trim spans about +/-16 mV at the OTA input in steps of about 1 mV.
 
 Over the corners the wake takes 14.4 to 15.5 us, the longest at ss_cold
-(``wake_time``, the ``.ci/run`` of commit e0e5c21, extracted pixel). At tt,
+(``wake_time``, the ``.ci/run`` of commit 0d76c52, extracted pixel). At tt,
 READY rises 14.0 us after EN and the last level settles 14.5 us after EN
 (``wake`` at tt in the same run):
 
@@ -323,7 +323,7 @@ Characteristics by corner
 
 Gain is the absolute gain of the chain, output over the ideal 0.5 V at full
 scale. The errors are the worst frame of each kernel. Conv benches of the
-``.ci/run`` of commit e0e5c21, extracted pixel.
+``.ci/run`` of commit 0d76c52, extracted pixel.
 
 =========  =====  =========  ============  =============  ==============
 Corner     Gain   Laplacian  Vertical      Lower-left     Active current
@@ -398,7 +398,7 @@ Image lag, light rising from dark to full scale        0.000 %FS
 Output noise, rms, estimate from ``.noise``            0.78 to 0.88 mV
 =====================================================  ==================
 
-The figures are from the ``.ci/run`` of commit e0e5c21 at the four corners:
+The figures are from the ``.ci/run`` of commit 0d76c52 at the four corners:
 the lag from ``benches/model/lag.sp`` in ``model_agree``, the noise from
 ``benches/model/noise.sp`` in ``model_image``, both with the extracted pixel.
 The lag is taken against a second dark frame, and its tail is slow, so that

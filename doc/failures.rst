@@ -946,5 +946,7 @@ specification's aim of 30.
 - In ``signoff run signoff/lattice.toml --release`` of commit e0e5c21 (the
   same commit, in its CI clone, 8 runs at once) the conv runs took 276 to
   345 s, within the plan's 6 minutes, and the chain's sign-off 31.2 minutes.
-  The whole CI time stays open in ``signoff/pending`` with the figure of the
-  last ``.ci/run``.
+  In the ``.ci/run`` of commit 0d76c52 an hour later, with the model's
+  switch table, they took 330 to 413 s and the whole run 34.9 minutes: the
+  machine's speed moves the figures by about as much as they miss by. Both
+  stay open in ``signoff/pending`` with the figures of the last runs.

@@ -45,7 +45,7 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit e0e5c21, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit 0d76c52, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
@@ -135,50 +135,50 @@ value) and the three bias currents (each within 0.1%). After READY the
 readout idles in its sampling state, and a dark read at the wake limit, 20 us
 after EN, agrees with one 50 us later (`wake_read_agreement`).
 
-The `.ci/run` of commit e0e5c21 took 32.2 minutes in a fresh clone with an
-empty HOME: `signoff run signoff/lattice.toml` spent 25.2 minutes on the rows
-and 6.2 minutes on the planted faults, over the specification's aim of 30
-minutes, which stays open in `signoff/pending`. That run's folder was copied
-without its file times, so the CPU time of each bench's runs below comes from
-`signoff run signoff/lattice.toml --release` of the same commit, run right
-after it in the same clone, 8 runs at once on 8 cores: the time from a run's
-deck (or command) to its log, which for one-threaded ngspice is its CPU time
-under that load. That run took 31.2 minutes.
+The `.ci/run` of commit 0d76c52 took 34.9 minutes in a fresh clone with an
+empty HOME: `signoff run signoff/lattice.toml` spent 29.5 minutes on the rows
+and 4.6 minutes on the planted faults. That is over the specification's aim
+of 30 minutes, which stays open in `signoff/pending`. CPU time of each bench's
+runs in that run, 8 at once on 8 cores: the time from a run's deck (or
+command) to its log, which for one-threaded ngspice is its CPU time under that
+load.
 
 | Bench | Runs | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
-| conv_lap | 10 | 298 to 345 | 3168 |
-| wake | 44 | 35 to 56 | 1898 |
-| model_agree | 4 | 434 to 444 | 1755 |
-| conv_corner | 4 | 304 to 335 | 1277 |
-| conv_vedge | 4 | 276 to 295 | 1156 |
-| model_image | 4 | 275 to 293 | 1132 |
-| fault trimdac_outputs_crossed | 4 | 163 to 202 | 718 |
-| bias_ramp | 10 | 25 to 56 | 361 |
-| readout_cmp | 4 | 60 to 63 | 244 |
-| sar_flow | 1 | 150 | 150 |
-| bias_supply | 40 | 3 to 4 | 125 |
-| levels_dump | 4 | 28 to 29 | 114 |
-| readout_settle | 4 | 17 to 19 | 73 |
-| hold | 4 | 13 to 20 | 69 |
-| powerdown | 1 | 38 | 38 |
-| readout_trim | 4 | 6 to 11 | 32 |
-| fault trimdac_shift_one_step | 4 | 5 to 10 | 30 |
-| levels_vcmi | 4 | 6 | 22 |
-| bias_start | 4 | 5 | 20 |
-| cap_pair | 30 | 1 | 19 |
-| ota_loop | 4 | 2 to 3 | 9 |
-| sar_tb | 1 | 5 | 5 |
-| fault sar_inverted_decision | 1 | 2 | 2 |
-| all | 194 | | 12418 |
+| conv_lap | 10 | 340 to 413 | 3738 |
+| wake | 44 | 43 to 95 | 2749 |
+| model_agree | 4 | 433 to 449 | 1768 |
+| conv_corner | 4 | 396 to 409 | 1614 |
+| conv_vedge | 4 | 330 to 357 | 1373 |
+| model_image | 4 | 161 to 170 | 663 |
+| fault trimdac_outputs_crossed | 4 | 114 to 153 | 525 |
+| bias_ramp | 10 | 43 to 62 | 518 |
+| readout_cmp | 4 | 69 to 79 | 302 |
+| bias_supply | 40 | 4 to 8 | 212 |
+| levels_dump | 4 | 36 to 46 | 167 |
+| sar_flow | 1 | 134 | 134 |
+| readout_settle | 4 | 19 to 21 | 80 |
+| hold | 4 | 14 to 17 | 62 |
+| readout_trim | 4 | 7 to 12 | 37 |
+| fault trimdac_shift_one_step | 4 | 5 to 11 | 31 |
+| powerdown | 1 | 30 | 30 |
+| levels_vcmi | 4 | 6 to 7 | 26 |
+| bias_start | 4 | 4 to 7 | 22 |
+| ota_loop | 4 | 3 to 4 | 14 |
+| cap_pair | 30 | 0 | 11 |
+| fault sar_inverted_decision | 1 | 3 | 3 |
+| sar_tb | 1 | 2 | 2 |
+| all | 194 | | 14080 |
 
-Every conv run took less than the plan's 6 CPU minutes (276 to 345 s). The
-model benches run their block benches inside each run: `model_agree` a whole
-chain run of its own, and `model_image` the pixel, readout, wake, hold and
-noise benches and three kernels through the model. The planted fault of the
-model reruns `model_image` at every corner. Since that run the model looks up
-each steering switch's node in a table, which cuts about 70 s from each
-`model_image` run (`doc/failures.rst`).
+The conv runs took 330 to 413 s, over the plan's 6 CPU minutes, which also
+stays open in `signoff/pending`. The same benches ran about a fifth faster in
+`signoff run signoff/lattice.toml --release` of commit e0e5c21 on the same
+machine an hour earlier (conv runs 276 to 345 s, the chain's sign-off
+31.2 minutes), so the machine's speed moves these figures by about as much
+as they miss by. The model benches run their block benches inside each run:
+`model_agree` a whole chain run of its own, and `model_image` the pixel,
+readout, wake, hold and noise benches and three kernels through the model.
+The planted fault of the model reruns `model_image` at every corner.
 
 ### Pixel layout
 
@@ -353,17 +353,21 @@ reason.
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
 edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
-`pixel_pair`). In the `.ci/run` of commit e0e5c21 both ended `SIGNOFF PASS`:
+`pixel_pair`). In the `.ci/run` of commit 0d76c52 both ended `SIGNOFF PASS`:
 the chain with 37 of 37 rows and 3 of 3 planted faults, the pixel with DRC,
 LVS, extraction, its 2 rows and its planted fault.
 
 The release bars, `signoff run signoff/lattice.toml --release` and
-`signoff run signoff/pixel.toml --release`, were run on the same commit in its
-CI clone right after the `.ci/run`. Both ended `SIGNOFF PASS`: the chain with
+`signoff run signoff/pixel.toml --release`, were run on commit e0e5c21 in its
+CI clone right after its `.ci/run`. Both ended `SIGNOFF PASS`: the chain with
 37 of 37 rows and 3 of 3 planted faults (31.2 minutes), the pixel with
-extraction, LVS, DRC, its 2 rows and its planted fault. The tool judges its
-own checks only; the project's list `signoff/pending` still holds the whole
-CI time, over the aim of 30 minutes.
+extraction, LVS, DRC, its 2 rows and its planted fault. RELEASE10
+The tool judges its own checks only. The project's list `signoff/pending`
+still holds two figures of the plan and the specification's aim that are not
+rows: the whole CI time against the aim of 30 minutes, and a conv run's CPU
+time against the plan's 6 minutes. Both are over by about as much as the
+machine's speed moves them, and `doc/failures.rst` records five attempts at
+them.
 
 ## Tools
 
