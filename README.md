@@ -358,10 +358,11 @@ the chain with 37 of 37 rows and 3 of 3 planted faults, the pixel with DRC,
 LVS, extraction, its 2 rows and its planted fault.
 
 The release bars, `signoff run signoff/lattice.toml --release` and
-`signoff run signoff/pixel.toml --release`, were run on commit e0e5c21 in its
-CI clone right after its `.ci/run`. Both ended `SIGNOFF PASS`: the chain with
-37 of 37 rows and 3 of 3 planted faults (31.2 minutes), the pixel with
-extraction, LVS, DRC, its 2 rows and its planted fault. RELEASE10
+`signoff run signoff/pixel.toml --release`, were run in the CI clone right
+after the `.ci/run`, on commit e0e5c21 and again on commit 0d76c52. Each
+time both ended `SIGNOFF PASS`: the chain with 37 of 37 rows and 3 of 3
+planted faults (31.2 and 35.1 minutes), the pixel with extraction, LVS, DRC,
+its 2 rows and its planted fault.
 The tool judges its own checks only. The project's list `signoff/pending`
 still holds two figures of the plan and the specification's aim that are not
 rows: the whole CI time against the aim of 30 minutes, and a conv run's CPU
