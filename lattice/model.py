@@ -179,10 +179,11 @@ def agreement(model_outputs, chain_outputs, kernel):
 def measure_agree(folder):
     """The ten Laplacian frames through the transistor chain and through the model.
 
-    The chain's run ends with a dark read with node D on the dump, which is
-    the offset after its own trim: the model takes that offset, because the
-    wake bench's search can end a code away from the chain's. The transients
-    are silent, so the model's noise is left out here.
+    The chain's run ends with a dark frame, steered as the others, whose read
+    is the offset after the chain's own trim with what the steering leaves in
+    the readout: the model takes that offset, because the wake bench's search
+    can end a code away from the chain's. The transients are silent, so the
+    model's noise is left out here.
     """
     kernel = schedule.KERNELS["lap"]
     values, _ = blocks.simulate(DECKS / "chain.sp", folder)

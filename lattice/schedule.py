@@ -169,11 +169,8 @@ def read_pixel(waves, read):
         waves[name].set(read + READ_SLOTS * SLOT, 0)
 
 
-def control_waves(kernel, frame_count, enable=True, steered=None):
-    """Logic level of every bench-driven control input over a whole run.
-
-    A frame that is not steered leaves node D on the dump through its slots.
-    """
+def control_waves(kernel, frame_count, enable=True):
+    """Logic level of every bench-driven control input over a whole run."""
     slots = slot_list(kernel)
     waves = {f"STEER_P{k}": Wave(0) for k in range(9)}
     waves.update({f"STEER_N{k}": Wave(0) for k in range(9)})
@@ -211,10 +208,9 @@ def control_waves(kernel, frame_count, enable=True, steered=None):
             waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, 1)
 
         # integrate
-        if steered is None or steered[index]:
-            start = t0 + RESET_SLOTS * SLOT
-            names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
-            steer(waves, start, names, "STEER_DUMP")
+        start = t0 + RESET_SLOTS * SLOT
+        names = [("STEER_P" if sign > 0 else "STEER_N") + str(line) for line, sign in slots]
+        steer(waves, start, names, "STEER_DUMP")
 
         # read the centre pixel
         read = start + len(slots) * SLOT
@@ -286,12 +282,10 @@ def stimulus(name, frame_count=None, enable=True, dark_read=False):
     images = frames(kernel)
     if frame_count is not None:
         images = images[:frame_count]
-    steered = [True] * len(images)
     if dark_read:
         images = images + [("dark_read", np.zeros((3, 3)))]
-        steered.append(True)
     count = len(images)
-    waves = control_waves(kernel, count, enable, steered)
+    waves = control_waves(kernel, count, enable)
     slots = slot_list(kernel)
     stop = frame_start(kernel, count - 1) + frame_length(kernel) if count else WAKE
 
