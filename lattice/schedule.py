@@ -23,6 +23,7 @@ EN_AT = 1e-6
 OVERLAP = -1e-9
 EDGE = 1e-9                 # input edge into the standard-cell drivers
 NONOVERLAP = 20e-9
+RESET_ASSERTED = 0          # level of a reset line that resets its pixels
 RANDOM_SEEDS = (1, 2, 3)
 
 ROW_DRIVER = "sky130_fd_sc_hd__inv_2"

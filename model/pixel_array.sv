@@ -10,7 +10,7 @@ module pixel_array #(
     localparam int DUMP   = -1;             // node D on the dump line
     localparam real I_FULL     = 10e-9;     // photocurrent of full scale
     localparam real FULL_SLOTS = 8.0;
-    localparam real HOLD_FULL  = 12.3e-3;   // hold of the last read of a 64x64 array
+    localparam real HOLD_FULL  = 12.285e-3; // hold of the last of 4096 reads, 3 us apart
 
     // PARAMETERS FROM THE BLOCK BENCHES
     // index 0 is the positive node, 1 the negative one
@@ -21,7 +21,9 @@ module pixel_array #(
     real change [0:1];          // a later change of line onto the node
     real leak;                  // through an off steering switch a slot
     real lag_fall, lag_rise;    // share of the last frame's light step left in a frame
-    real drift;                 // loss of the held differential over HOLD_FULL
+    real drift;                 // share of the held differential lost over HOLD_FULL
+    real drift_column;          // and at each read of an earlier pixel of its column
+    real drift_row;             // and of its row
 
     function automatic real need(input string name);
         real value;
@@ -40,6 +42,8 @@ module pixel_array #(
         lag_fall = need("lag_fall");
         lag_rise = need("lag_rise");
         drift    = need("drift");
+        drift_column = need("drift_column");
+        drift_row    = need("drift_row");
     end
 
     // STATE
@@ -123,14 +127,17 @@ module pixel_array #(
     endtask
 
     // READ
-    // delta-reset read of one pixel at its followers, after a hold in seconds
-    function automatic real read(input integer pixel, input real hold);
-        real u, swing [0:1];
+    // Delta-reset read of one pixel at its followers, after a hold in seconds
+    // and the reads of the pixels before it that share its column and row lines.
+    function automatic real read(input integer pixel, input real hold,
+                                 input integer column_reads, input integer row_reads);
+        real u, lost, swing [0:1];
         for (int side = 0; side < 2; side++) begin
             u           = charge[2 * pixel + side];
             swing[side] = g1[side] * u + g2[side] * u * u;
         end
-        return (swing[0] - swing[1]) * (1.0 - drift * hold / HOLD_FULL);
+        lost = drift * hold / HOLD_FULL + drift_column * column_reads + drift_row * row_reads;
+        return (swing[0] - swing[1]) * (1.0 - lost);
     endfunction
 
 endmodule

@@ -6,7 +6,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from lattice import lag, model_pixel, pixel_pair, schedule  # noqa: E402
+from lattice import hold, lag, model_pixel, pixel_pair, schedule  # noqa: E402
 
 
 def files():
@@ -17,6 +17,7 @@ def files():
     out[HERE / "model_pixel.spice"] = model_pixel.stimulus()
     out[HERE / "model_chain.spice"] = schedule.stimulus("lap", dark_read=True)
     out[HERE / "lag.spice"] = lag.stimulus()
+    out[HERE / "hold.spice"] = hold.stimulus()
     return out
 
 
