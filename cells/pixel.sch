@@ -155,28 +155,40 @@ C {lab_pin.sym} 280 660 0 0 {name=l78 lab=SDUMP}
 C {lab_pin.sym} 320 690 0 1 {name=l79 lab=D}
 C {lab_pin.sym} 320 660 0 1 {name=l80 lab=VSS}
 T {dump: same as the steering devices, so D does not move} 340 600 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 660 0 0 {name=M21 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 620 690 0 1 {name=l81 lab=RP}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 660 0 0 {name=M21 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 580 660 0 0 {name=l82 lab=RSTR}
-C {lab_pin.sym} 620 630 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 620 690 0 1 {name=l83 lab=RB}
 C {lab_pin.sym} 620 660 0 1 {name=l84 lab=VDD}
-T {row reset: high Vt and L = 1 um for low hold leakage} 640 600 0 0 0.12 0.12 {}
+T {reset decode: NAND of the active-high row and column lines, so a capacitor's reset gate moves only when its own pixel resets} 640 560 0 0 0.12 0.12 {}
+T {NAND pull-up: high Vt, leaks only while its pixel resets} 640 600 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 660 0 0 {name=M22 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 920 690 0 1 {name=l85 lab=CP}
-C {lab_pin.sym} 880 660 0 0 {name=l86 lab=RSTC}
-C {lab_pin.sym} 920 630 0 1 {name=l87 lab=RP}
+C {lab_pin.sym} 920 630 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 880 660 0 0 {name=l86 lab=RB}
+C {lab_pin.sym} 920 690 0 1 {name=l87 lab=CP}
 C {lab_pin.sym} 920 660 0 1 {name=l88 lab=VDD}
-T {column reset: minimum drain on the capacitor} 940 600 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 660 0 0 {name=M23 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 1 {name=l89 lab=RN}
-C {lab_pin.sym} 1180 660 0 0 {name=l90 lab=RSTR}
-C {lab_pin.sym} 1220 630 0 1 {name=l91 lab=VDD}
+T {reset: high Vt, L = 1 um and a minimum drain on the capacitor} 940 600 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 660 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 1180 660 0 0 {name=l90 lab=RSTC}
+C {lab_pin.sym} 1220 690 0 1 {name=l91 lab=RB}
 C {lab_pin.sym} 1220 660 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 660 0 0 {name=M24 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1520 690 0 1 {name=l93 lab=CN}
-C {lab_pin.sym} 1480 660 0 0 {name=l94 lab=RSTC}
-C {lab_pin.sym} 1520 630 0 1 {name=l95 lab=RN}
+C {lab_pin.sym} 1520 630 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1480 660 0 0 {name=l94 lab=RB}
+C {lab_pin.sym} 1520 690 0 1 {name=l95 lab=CN}
 C {lab_pin.sym} 1520 660 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=M29 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 1 {name=l125 lab=RB}
+C {lab_pin.sym} 1780 660 0 0 {name=l126 lab=RSTR}
+C {lab_pin.sym} 1820 690 0 1 {name=l127 lab=RX}
+C {lab_pin.sym} 1820 660 0 1 {name=l128 lab=VSS}
+T {NAND pull-down: a long stack, off through hold and power-down} 1840 600 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=M30 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 1 {name=l129 lab=RX}
+C {lab_pin.sym} 2080 660 0 0 {name=l130 lab=RSTC}
+C {lab_pin.sym} 2120 690 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 2120 660 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 T {115 fF units, two in parallel on each node, drawn as a common-centroid 2x2; with the node's 89 fF of extracted wiring they make 320 fF} 40 800 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 850 0 1 {name=l117 lab=CP}
