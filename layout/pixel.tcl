@@ -323,8 +323,8 @@ foreach x $col_shield {
 # ---------------------------------------------------------------- READ AND RESET
 
 # The devices on CP (follower gate, reset drain) sit by the upper west unit,
-# their images on CN by the upper east unit; so do the select switch and the
-# row reset device, lower down the corridor.
+# their images on CN by the upper east unit, and the select switches lower
+# down the corridors.
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 follower w 1 l 0.5 nf 1 m 1 guard 1
 set follower [instance list celldef follower]
@@ -337,35 +337,25 @@ set select [instance list celldef select]
 delete
 
 set follower_at {7.4 34.0}
-set column_reset_at {7.6 37.3}
+set reset_at {7.6 37.3}
 set select_at {6.6 17.7}
-set row_reset_at {7.4 4.8}
 set x_fp 6.27                  ;# follower source down to the select switch, met1
-set x_rp 6.8                   ;# row reset to column reset, met3
 
 place_pn $follower {*}$follower_at m25 m27
-place_pn $reset {*}$column_reset_at m22 m24
+place_pn $reset {*}$reset_at m22 m24
 place_pn $select {*}$select_at m26 m28
-place_pn $reset {*}$row_reset_at m21 m23
 
-# CP spine on from the upper west strap to the column reset drain
+# CP spine on from the upper west strap to the reset drain
 lassign $follower_at fx fy
-lassign $column_reset_at cx cy
+lassign $reset_at cx cy
 rect_pn metal3 [expr {$drop_tl - 0.19}] $strap_tl [expr {$drop_tl + 0.19}] [expr {$cy + 0.25}]
 # follower gate
 rect_pn metal1 [expr {$fx - 0.23}] [expr {$fy - 0.89}] [expr {$drop_tl + 0.13}] [expr {$fy - 0.66}]
 via_pn v1 $drop_tl [expr {$fy - 0.775}] 1
 via_pn v2 $drop_tl [expr {$fy - 0.775}]
-# column reset drain
+# reset drain, and its source on its own guard ring
 stack_pn [expr {$cx + 0.645}] $cy 3
-
-# RP from the column reset source down to the row reset drain
-lassign $row_reset_at rx ry
-stack_pn [expr {$cx - 0.645}] $cy 3
-rect_pn metal3 [expr {$x_rp - 0.15}] [expr {$ry - 0.2}] [expr {$x_rp + 0.15}] [expr {$cy + 0.2}]
-rect_pn metal3 [expr {$cx - 0.81}] [expr {$cy - 0.2}] [expr {$x_rp + 0.15}] [expr {$cy + 0.2}]
-stack_pn [expr {$rx + 0.645}] $ry 3
-rect_pn metal3 [expr {$x_rp - 0.15}] [expr {$ry - 0.2}] [expr {$rx + 0.81}] [expr {$ry + 0.2}]
+rect_pn li [expr {$cx - 1.2}] [expr {$cy - 0.085}] [expr {$cx - 0.56}] [expr {$cy + 0.085}]
 
 # FP from the follower source down to the select drain
 lassign $select_at sx sy
@@ -373,7 +363,7 @@ rect_pn metal1 [expr {$x_fp - 0.07}] $sy [expr {$x_fp + 0.07}] [expr {$fy + 0.2}
 rect_pn metal1 [expr {$x_fp - 0.07}] [expr {$fy - 0.07}] [expr {$fx - 0.4}] [expr {$fy + 0.2}]
 rect_pn metal1 [expr {$x_fp - 0.07}] [expr {$sy - 0.3}] [expr {$sx - 0.2}] [expr {$sy + 0.3}]
 
-# VDD to the follower drain and to the row reset source, met2 to the met4 line
+# VDD to the follower drain, met2 to the met4 line
 proc to_line {x y line} {
     rect_pn metal2 [expr {min($x, $line)}] [expr {$y - 0.13}] [expr {max($x, $line)}] [expr {$y + 0.13}]
     via_pn v2 $line $y
@@ -381,8 +371,6 @@ proc to_line {x y line} {
 }
 via_pn v1 [expr {$fx + 0.395}] [expr {$fy + 0.3}] 1
 to_line [expr {$fx + 0.395}] [expr {$fy + 0.3}] $line_vdd
-via_pn v1 [expr {$rx - 0.645}] $ry 1
-to_line [expr {$rx - 0.645}] $ry $line_vdd
 
 # select source to the column line
 via_pn v1 [expr {$sx + 0.22}] [expr {$sy + 0.8}] 1
@@ -401,29 +389,104 @@ foreach x [list $line_vdd [mx $line_vdd]] {
     via v3 $x [channel_y VDD]
 }
 
-# select gates down to SEL, row reset gates up to RSTR
+# select gates down to SEL
 foreach {x y} [list $sx $sy [mx $sx] [expr {$sy + $dy}]] {
     rect metal1 [expr {$x - 0.145}] [expr {[channel_y SEL] - 0.13}] [expr {$x + 0.145}] [expr {$y - 2.16}]
     via v1 $x [channel_y SEL]
 }
-foreach {x y} [list $rx $ry [mx $rx] [expr {$ry + $dy}]] {
-    rect metal1 [expr {$x - 0.145}] [expr {$y + 0.415}] [expr {$x + 0.145}] [expr {[channel_y RSTR] + 0.13}]
-    via v1 $x [channel_y RSTR]
+
+# ---------------------------------------------------------------- RESET DECODE
+
+# NAND of RSTR and RSTC in the south west corner, under the channel. The
+# PMOS pair shares one well over an n tap, and the NMOS stack stands above
+# it, its source at the channel's VSS line. Only RB leaves the corner.
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt nand_p w 0.42 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0
+set nand_p [instance list celldef nand_p]
+delete
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 nand_n w 0.42 l 1 nf 1 m 1 guard 0 topc 1 botc 0
+set nand_n [instance list celldef nand_n]
+delete
+
+# diffusion centres; the generator centres the cell, not the diffusion,
+# when a device has its gate contact on one side only
+set px 6.55                    ;# PMOS row: RSTC at px, RSTR 1.35 east
+set py 1.8
+set nx [expr {$px + 0.675}]    ;# NMOS stack, on the PMOS drains
+set ny_rstr 3.7
+set ny_rstc 5.55
+set x_rb 6.0                   ;# RB up the corridor, met3
+set y_branch 39.9              ;# RB along the north edge, met1
+
+place $nand_p 0 $px [expr {$py + 0.18}] m23
+place $nand_p 0 [expr {$px + 1.35}] [expr {$py + 0.18}] m21
+place $nand_n 90 [expr {$nx + 0.155}] $ny_rstr m29
+place $nand_n 270 [expr {$nx - 0.155}] $ny_rstc m30
+
+# well and n tap, tied to the met4 VDD line
+set tap_y 0.9
+rect nwell [expr {$px - 0.78}] [expr {$tap_y - 0.36}] [expr {$px + 2.13}] [expr {$py + 0.71}]
+rect nsd [expr {$px - 0.6}] [expr {$tap_y - 0.18}] [expr {$px + 1.95}] [expr {$tap_y + 0.18}]
+rect li [expr {$px - 0.56}] [expr {$tap_y - 0.085}] [expr {$px + 1.91}] [expr {$tap_y + 0.085}]
+foreach x [list [expr {$px - 0.395}] [expr {$px + 1.745}]] {
+    rect nsc [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+    rect li [expr {$x - 0.085}] $tap_y [expr {$x + 0.085}] $py
+}
+via mcon [expr {$px - 0.395}] $tap_y
+via v1 [expr {$px - 0.395}] $tap_y 1
+rect metal2 $line_vdd [expr {$tap_y - 0.13}] [expr {$px - 0.395}] [expr {$tap_y + 0.13}]
+via v2 $line_vdd $tap_y
+via v3 $line_vdd $tap_y
+
+# PMOS drains and the NMOS stack: RB, then RX, then the source at VSS
+rect li [expr {$px + 0.31}] [expr {$py - 0.23}] [expr {$px + 1.04}] [expr {$py + 0.23}]
+rect li [expr {$nx - 0.085}] $py [expr {$nx + 0.085}] [expr {$ny_rstr - 0.6}]
+rect li [expr {$nx - 0.23}] [expr {$ny_rstr + 0.6}] [expr {$nx + 0.23}] [expr {$ny_rstc - 0.6}]
+rect metal1 [expr {$nx - 0.13}] [expr {$ny_rstc + 0.53}] [expr {$nx + 0.13}] [expr {[channel_y VSS] + 0.16}]
+via v1 $nx [channel_y VSS]
+
+# p tap beside the source
+set ptap_x [expr {$nx + 0.75}]
+set ptap_y [expr {$ny_rstc + 0.645}]
+rect psd [expr {$ptap_x - 0.15}] [expr {$ptap_y - 0.45}] [expr {$ptap_x + 0.15}] [expr {$ptap_y + 0.25}]
+rect psc [expr {$ptap_x - 0.085}] [expr {$ptap_y - 0.085}] [expr {$ptap_x + 0.085}] [expr {$ptap_y + 0.085}]
+rect li $nx [expr {$ptap_y - 0.085}] [expr {$ptap_x + 0.165}] [expr {$ptap_y + 0.085}]
+
+# RSTC gates: the PMOS one up to the NMOS one, and on by met2 to the line
+rect metal1 [expr {$px - 0.115}] [expr {$py + 0.415}] [expr {$px + 0.115}] $ny_rstc
+via v1 [expr {$nx - 0.485}] $ny_rstc
+rect metal2 $line_rstc [expr {$ny_rstc - 0.13}] [expr {$nx - 0.485}] [expr {$ny_rstc + 0.13}]
+via v2 $line_rstc $ny_rstc
+via v3 $line_rstc $ny_rstc
+
+# RSTR gates, joined east of the devices and up to the channel line
+set x_rstr [expr {$px + 1.785}]
+rect metal1 [expr {$px + 1.35}] [expr {$py + 0.415}] [expr {$x_rstr + 0.115}] [expr {$py + 0.645}]
+rect metal1 [expr {$nx + 0.37}] [expr {$ny_rstr - 0.115}] [expr {$x_rstr + 0.115}] [expr {$ny_rstr + 0.115}]
+rect metal1 [expr {$x_rstr - 0.115}] [expr {$py + 0.415}] [expr {$x_rstr + 0.115}] [expr {[channel_y RSTR] + 0.16}]
+via v1 $x_rstr [channel_y RSTR]
+
+# RB up the corridor, west of the select switch and the follower, then
+# along the north edge and down to both reset gates
+set y_rb [expr {$ny_rstr - 0.7}]
+via v1 $nx $y_rb 1
+rect metal2 $x_rb [expr {$y_rb - 0.13}] $nx [expr {$y_rb + 0.13}]
+via v2 $x_rb $y_rb
+rect metal3 [expr {$x_rb - 0.15}] $y_rb [expr {$x_rb + 0.15}] [expr {$y_branch - 0.3}]
+via v2 $x_rb [expr {$y_branch - 0.3}]
+via v1 $x_rb [expr {$y_branch - 0.3}]
+rect metal1 [expr {$x_rb - 0.13}] [expr {$y_branch - 0.45}] [expr {$x_rb + 0.13}] [expr {$y_branch + 0.07}]
+rect metal1 $x_rb [expr {$y_branch - 0.07}] [expr {[mx $cx] + 0.115}] [expr {$y_branch + 0.07}]
+foreach {x y} [list $cx $cy [mx $cx] [expr {$cy + $dy}]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$y + 0.5}] [expr {$x + 0.115}] $y_branch
 }
 
-# column reset gates: the west one straight to RSTC, the east one by a met1
-# branch along the top edge of the cell, clear of the capacitors
-via v1 $cx [expr {$cy + 0.53}] 1
-rect metal2 $line_rstc [expr {$cy + 0.4}] $cx [expr {$cy + 0.66}]
-via v2 $line_rstc [expr {$cy + 0.53}]
-via v3 $line_rstc [expr {$cy + 0.53}]
-set y_branch 39.9
-rect metal1 [expr {$line_rstc - 0.07}] [expr {$y_branch - 0.07}] [expr {[mx $cx] + 0.115}] [expr {$y_branch + 0.07}]
-rect metal1 [expr {[mx $cx] - 0.115}] [expr {$cy + $dy + 0.5}] [expr {[mx $cx] + 0.115}] [expr {$y_branch + 0.07}]
-rect metal1 [expr {$line_rstc - 0.13}] 39.5 [expr {$line_rstc + 0.13}] [expr {$y_branch + 0.07}]
-via v1 $line_rstc 39.6
-via v2 $line_rstc 39.6
-via v3 $line_rstc 39.6
+# VSS met3 between RB and the CP drop and spine, and its image by CN
+set x_shield 6.65
+rect_pn metal3 [expr {$x_shield - 0.15}] 20.9 [expr {$x_shield + 0.15}] 39.0
+for {set line 0} {$line < $band_lines - 2} {incr line 2} {
+    via_pn v2 $x_shield [band_y $line]
+}
 
 # ---------------------------------------------------------------- DI, DUMP AND TIES
 
@@ -469,12 +532,10 @@ via_pn mcon [expr {$fx - 0.4}] [expr {$fy - 1.285}]
 set top_shield [band_y [expr {$band_lines - 1}]]
 rect_pn metal1 [expr {$fx - 0.53}] $top_shield [expr {$fx - 0.27}] [expr {$fy - 1.2}]
 via_pn v1 [expr {$fx - 0.4}] $top_shield
-foreach {x y} [list $cx $cy $rx $ry] {
-    set y [expr {$y - 0.55}]
-    via_pn mcon [expr {$x - 1.215}] $y
-    via_pn v1 [expr {$x - 1.215}] $y 1
-    to_line [expr {$x - 1.215}] $y $line_vdd
-}
+set y [expr {$cy - 0.55}]
+via_pn mcon [expr {$cx - 1.215}] $y
+via_pn v1 [expr {$cx - 1.215}] $y 1
+to_line [expr {$cx - 1.215}] $y $line_vdd
 
 # ---------------------------------------------------------------- PORTS
 
@@ -535,9 +596,11 @@ end_pins RSTC metal4 $line_rstc 0.2
 end_pins DUMP metal4 $line_dump 0.2
 pin PD metal3 [expr {$axis - 0.15}] $pd_y [expr {$axis + 0.32}] [expr {$pd_y + 0.3}]
 
-# node D, for probes
+# nodes D and RB, for probes
 box [um [lindex $row_x 0]] [um $d_low] [um [expr {[lindex $row_x 0] + 0.1}]] [um $d_high]
 label D c li
+box [um [expr {$nx - 0.05}]] [um [expr {$py + 0.6}]] [um [expr {$nx + 0.05}]] [um [expr {$py + 0.7}]]
+label RB c li
 
 # ---------------------------------------------------------------- OUTPUT
 
