@@ -359,8 +359,8 @@ the read and reset devices.
      - 0 to 9.6
      - 0 to 40
      - P verticals (met3) between VSS shields; COLP, VDD and RSTC on met4;
-       row reset and select switch below and above the channel, column reset
-       and follower of CP beside the upper west unit.
+       the reset NAND below the channel, the select switch above it, and the
+       reset PMOS and follower of CP beside the upper west unit.
    * - East corridor
      - 30.4 to 40
      - 0 to 40
@@ -375,8 +375,17 @@ rise, and each east top-plate strap leaves its plate 0.88 um higher than its
 west twin, which keeps every drop the image of its twin. The steering channel
 does not follow the image, since its order is fixed. A shield over the P row
 gives the P drains the neighbourhood that the band's lowest shield gives the
-N drains, and RSTC reaches the east column reset by a met1 branch along the
-north edge, clear of the capacitors.
+N drains.
+
+The reset NAND is the one part without an image. Its four devices sit in the
+south west corner under the channel, the PMOS pair in one well over an n tap
+and the NMOS stack above it, with its source on the channel's VSS line. RSTR
+and RSTC reach only these gates. The NAND's output RB runs up the west
+corridor on met3 at x = 6.0, west of the select switch and the follower, and
+along the north edge on met1 to the gates of both reset PMOS. A VSS met3 strip
+at x = 6.65 (from y = 20.9) lies between RB and the CP drop, and its image lies
+by the CN drop, so RB couples to CP and CN alike. The south east corner is
+empty.
 
 Node D is not one diffusion. The twenty sources are joined by a li strap
 along each row, because a diffusion bar of the row's length would add more
@@ -491,14 +500,15 @@ be tied.
 
 A 3x3 abutment of the cell was checked once by hand: Magic's full rules and
 the kit's KLayout deck found nothing, and in Magic's extraction every
-destination line landed on its neighbour's capacitor node. That check is not
-kept in the project.
+destination line landed on its neighbour's capacitor node. After the reset
+NAND was drawn, a 2x2 abutment was checked for DRC alone in the same two
+ways, and nothing was found. These checks are not kept in the project.
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
 Wiring capacitance per pixel from Magic's extraction (capacitance only, with
-coupling), as ``make parasitics`` printed it at commit bd2eecb. Device
+coupling), as ``make parasitics`` printed it at commit 2421030. Device
 capacitances are in the models and not included. The CP node is CP with
 DP0 .. DP8 of one pixel, which by translation is the wiring of one whole
 array node. Its plates add 229.8 fF at tt in the kit's model, and the
@@ -514,24 +524,26 @@ ss_cold and ss_hot, with the kit's low and high capacitor corners.
    * - Net
      - fF
    * - CP node, CN node (to every other net)
-     - 88.81, 88.84
+     - 88.92, 88.96
    * - CP node less CN node, to every net but each other
-     - -0.03
+     - -0.04
    * - CP net, CN net alone
-     - 28.31, 28.25
+     - 28.29, 28.23
    * - Node D (wiring; 10.3 fF in all with the devices, against 6.5 fF on the
        schematic, from an AC run by hand at 1.1 V with every device off)
-     - 3.79
+     - 3.78
    * - SP0 .. SP8, each
      - 11.0 to 11.4
    * - SN0 .. SN8, each
-     - 11.3 to 11.9
+     - 11.3 to 11.8
    * - SDUMP, SEL, RSTR
-     - 11.8, 10.0, 10.3
+     - 11.7, 10.0, 9.6
    * - RSTC
-     - 11.5
+     - 8.8
    * - Of a channel line, to VSS, VDD, VDI and DUMP
-     - 1.1 to 1.7 (SEL 5.0, RSTR 6.1)
+     - 1.1 to 1.7 (SEL 5.0, RSTR 5.3)
+   * - RB in all, RB to CP, RB to CN (read from the netlist)
+     - 12.2, 0.11, 0.11
    * - Coupling between adjacent channel lines
      - 3.9 to 4.9
    * - Largest coupling between two different capacitor nodes (limit 0.35)
