@@ -5,7 +5,7 @@ xpix VDD 0 PD VDI DUMP SDUMP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + CP CP CP CP CP CP CP CP
 + CN CN CN CN CN CN CN CN
-+ CP CN VDD VDD 0 COLP COLN pixel
++ CP CN 0 0 0 COLP COLN pixel
 
 vvdd VDD 0 {vdd}
 vdi VDI 0 0.9

@@ -20,7 +20,7 @@ module model_frames;
 
     string  frames_path, out_path;
     integer frames_file, out_file;
-    integer rows, cols, slots, frames, reads, pixel, column_reads, row_reads;
+    integer rows, cols, slots, frames, reads, pixel, row_reads;
     integer lines [0:15];
     integer signs [0:15];
     real    hold;
@@ -77,9 +77,8 @@ module model_frames;
             for (int r = 0; r < reads; r++) begin
                 pixel = next_int("pixel");
                 hold  = next_real("hold");
-                column_reads = next_int("reads before it in its column");
-                row_reads    = next_int("reads before it in its row");
-                vin   = array.read(pixel, hold, column_reads, row_reads);
+                row_reads = next_int("reads before it in its row");
+                vin   = array.read(pixel, hold, row_reads);
                 #1 ph_amp = 1'b1;
                 #1 ph_amp = 1'b0;
                 #1 $fdisplay(out_file, "%0d %0d %.9e", f, pixel, vout);

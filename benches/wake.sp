@@ -61,9 +61,9 @@ vsel SEL_in 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0
 + 71u 0 71.001u {vdd} 73u {vdd} 73.001u 0 78u 0 78.001u {vdd} 80u {vdd} 80.001u 0)
 xsel SEL_in 0 0 VDRV VDRV SEL sky130_fd_sc_hd__buf_2
 xcolsel SEL_in 0 0 VDRV VDRV COLSEL sky130_fd_sc_hd__buf_2
-vpres PRES_in 0 pwl(0 0 20u 0 20.001u {vdd} 22.1u {vdd} 22.101u 0 22.5u 0 22.501u {vdd} 24u {vdd} 24.001u 0
-+ 70u 0 70.001u {vdd} 72.1u {vdd} 72.101u 0 72.5u 0 72.501u {vdd} 74u {vdd} 74.001u 0
-+ 77u 0 77.001u {vdd} 79.1u {vdd} 79.101u 0 79.5u 0 79.501u {vdd})
+vpres PRES_in 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 22.1u 0 22.101u {vdd} 22.5u {vdd} 22.501u 0 24u 0 24.001u {vdd} 70u {vdd} 70.001u 0
++ 72.1u 0 72.101u {vdd} 72.5u {vdd} 72.501u 0 74u 0 74.001u {vdd} 77u {vdd} 77.001u 0 79.1u 0 79.101u {vdd}
++ 79.5u {vdd} 79.501u 0)
 xrstr PRES_in 0 0 VDRV VDRV RSTR sky130_fd_sc_hd__buf_2
 xrstc PRES_in 0 0 VDRV VDRV RSTC sky130_fd_sc_hd__buf_2
 

@@ -39,8 +39,11 @@ Cells
   cell. Each capacitor node is two ``cap_mim_m3_1`` units of 7.43 um square
   (114.9 fF each at tt) and the wiring of one array node, 320 fF in all at tt
   once extracted.
-  ``RSTR`` and ``RSTC`` are active low. ``COLP``/``COLN`` are the column lines
-  that the row-select switches drive. The layout is described below.
+  ``RSTR`` and ``RSTC`` are active high. A NAND of the two drives the gates
+  of both reset PMOS, so the pixel resets only while both lines are high, and
+  its capacitors see no edge from the reads of the pixels that share its
+  lines. ``COLP``/``COLN`` are the column lines that the row-select switches
+  drive. The layout is described below.
 
   Steering index k names the destination by its offset from the source
   pixel, rows from north to south:
@@ -282,9 +285,11 @@ array's load.
   pixel's extraction, below), and one steering gate for each of the 61 other
   pixels of the row, in three sections. The channel is shared by the tile's three rows, so its lines
   carry six pixels more than a row of the chip.
-- RSTR, RSTC and SEL run through ``spice/rows.spice``: 36 ohm and 10.5 fF of
-  line a pixel, as the extraction gives them, and two gates in each of the 61
-  other pixels of their row or column.
+- RSTR, RSTC and SEL run through ``spice/rows.spice``: 36 ohm a pixel, the
+  extraction's line capacitance (9.6 fF a pixel on the reset lines, 10.0 fF
+  on SEL), and in each of the 61 other pixels of their row or column the two
+  select switches' gates, or the two gates of the reset NAND that the line
+  drives.
 - VDI carries the gates of the 4087 other DI devices, whose photodiode nodes
   are one lumped dark junction, and the dump line carries those pixels' dump
   drains.
@@ -508,7 +513,7 @@ Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
 Wiring capacitance per pixel from Magic's extraction (capacitance only, with
-coupling), as ``make parasitics`` printed it at commit 2421030. Device
+coupling), as ``make parasitics`` printed it at commit de973ee. Device
 capacitances are in the models and not included. The CP node is CP with
 DP0 .. DP8 of one pixel, which by translation is the wiring of one whole
 array node. Its plates add 229.8 fF at tt in the kit's model, and the

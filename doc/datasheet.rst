@@ -101,7 +101,8 @@ tile has three of each row and column line.
        NE 2, W 3, centre 4, E 5, SW 6, S 7, SE 8.
    * - RSTR[2:0], RSTC[2:0]
      - in
-     - Row and column reset, active low. A pixel resets while both are low.
+     - Row and column reset, active high. A pixel resets while both are
+       high, through a NAND of the two in the pixel.
    * - SEL[2:0], COLSEL[2:0]
      - in
      - Row select and column select, active high
@@ -143,8 +144,9 @@ Phase          Length at 1 MHz    What happens
 =============  =================  ===============================================
 Wake           20 us at most      Bias start-up until BIAS_OK, SAR trim,
                                   settling of every level (below)
-Reset          2 us               Every pixel in reset (RSTR and RSTC low), node
-                                  D on the dump. The reset lines rise 1.5 us in.
+Reset          2 us               Every pixel in reset (RSTR and RSTC high),
+                                  node D on the dump. The reset lines fall
+                                  1.5 us in.
 Integrate      1 us a slot        Steering lines follow the slot list, positive
                                   slots first. Every list starts and ends on the
                                   dump.
@@ -174,7 +176,7 @@ Cycle      Time (us)           Action
                                0.98: Cf is precharged to VCMO - VCMI, and Cs
                                samples both buses with its top plates at VCMI.
 2          1 to 2              PH_AMP from 1.0 to 1.98. The selected pixel
-                               alone is reset (RSTR and RSTC low from 1.1 to
+                               alone is reset (RSTR and RSTC high from 1.1 to
                                1.5), so Cs follows the buses to the reset
                                levels of the same followers.
 3          2 to 3              SEL and COLSEL low. The output holds, and the

@@ -48,10 +48,10 @@ First review
      - Hold leakage that depends on the signal loses about 10% of full scale
        on the last pixel of a 64x64 read at ff_hot.
      - high
-     - NMOS steering drains, reverse biased by more than 1.3 V. Long high-Vt
-       PMOS reset pairs with a minimum drain on the capacitor.
-     - ``hold`` bench at every corner (project row ``hold_drift``). The model
-       rows that apply the drift by read position are not built yet.
+     - NMOS steering drains, reverse biased by more than 1.3 V. One high-Vt
+       reset PMOS of L = 1 um with a minimum drain on each capacitor.
+     - ``hold`` bench at every corner (project row ``hold_drift``), and the
+       model's drift by read position in ``model_image``.
    * - R5
      - In open loop the OTA integrates its residual, and each trial started
        where the last ended, so the last decisions were wrong.
@@ -431,3 +431,22 @@ Its findings are E1 to E12.
      - low
      - The top level uses 61.
      - ``spice/rows.spice``.
+
+Review of the landed chain
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The raster read's 63 pulses of a shared reset line drained held pairs
+       through the series reset pair: 1.7 to 12% of full scale.
+     - high
+     - A NAND of active-high lines drives each reset PMOS.
+     - ``hold`` at every corner, ``model_image``.

@@ -16,28 +16,24 @@ RESET_END = 6e-6
 SLOT_START = 7e-6
 FIRST_READ = SLOT_START + SLOTS * schedule.SLOT + schedule.SLOT
 
-# The held pixels: read last, read first in the last row (its row line has not
-# moved yet), and one whose lines stay still, which is the reference for what
-# the read's pulses add to the loss of the hold alone.
+# The held pixel is read last, at row 63 and column 63. At the start of the
+# last row (the read of pixel 4032) it has seen its column line pulse 63
+# times and its row line not at all; by its own read, 63 times each.
 LAST = ROWS * COLS - 1
 ROW_START = (ROWS - 1) * COLS
+ROW, COLUMN = divmod(LAST, COLS)
 
-# Each bench line, by the reads that drive it: (row, column) -> whether it
-# moves. The stand-in row lines (RSTR_X, SEL_X) belong to the pixels of rows
-# 0 to 62 in the two held columns, which drive the column lines in their reads.
-HELD_COLUMNS = (0, COLS - 1)
+# Each bench line, by the reads that drive it. SEL_X selects the pixels of
+# rows 0 to 62 in the held column, whose followers drive the column line in
+# their reads.
 LINES = {
-    "RSTR_L": ("reset", lambda r, c: r == ROWS - 1),
-    "RSTC_A": ("reset", lambda r, c: c == 0),
-    "RSTC_B": ("reset", lambda r, c: c == COLS - 1),
-    "RSTR_X": ("reset", lambda r, c: r < ROWS - 1 and c in HELD_COLUMNS),
-    "SEL_L": ("select", lambda r, c: r == ROWS - 1),
-    "SEL_X": ("select", lambda r, c: r < ROWS - 1 and c in HELD_COLUMNS),
-    "COLSEL_A": ("select", lambda r, c: c == 0),
-    "COLSEL_B": ("select", lambda r, c: c == COLS - 1),
+    "RSTR_L": ("reset", lambda r, c: r == ROW),
+    "RSTC_L": ("reset", lambda r, c: c == COLUMN),
+    "SEL_L": ("select", lambda r, c: r == ROW),
+    "SEL_X": ("select", lambda r, c: r != ROW and c == COLUMN),
+    "COLSEL_L": ("select", lambda r, c: c == COLUMN),
 }
-STILL = ("RSTR_S", "RSTC_S")
-ROW_LINES = ("RSTR_L", "RSTC_A", "RSTC_B", "RSTR_X", "RSTR_S", "RSTC_S", "SEL_L", "SEL_X", "SP4", "SDUMP")
+ROW_LINES = ("RSTR_L", "RSTC_L", "SEL_L", "SEL_X", "SP4", "SDUMP")
 
 
 def read_start(pixel):
@@ -53,14 +49,11 @@ def control_waves(reset=schedule.RESET_ASSERTED):
 
     Every line is asserted for the frame reset, the slots put the full-scale
     charge on CP, and then each read of the array drives the lines that it
-    shares with the held pixels, up to the last pixel's own read.
+    shares with the held pixel, up to its own read.
     """
     waves = {}
     for name, (kind, _) in LINES.items():
         waves[name] = schedule.Wave(reset if kind == "reset" else 0)
-    for name in STILL:
-        waves[name] = schedule.Wave(reset)
-    for name, (kind, _) in list(LINES.items()) + [(name, ("reset", None)) for name in STILL]:
         if kind == "reset":
             waves[name].set(RESET_END, 1 - reset)
     waves["SP4"] = schedule.Wave(0)
@@ -110,50 +103,38 @@ def stimulus():
         out.append(f"x{name.lower()} {name}_b 0 0 VDRV VDRV {name} {cell}")
 
     out += ["", "* SAMPLES"]
-    pairs = {"last": ("start", "last"), "row_start": ("start", "row_start"),
-             "still": ("start", "row_start", "last")}
-    nodes = {"last": "L", "row_start": "F", "still": "S"}
-    for pixel, times in pairs.items():
-        node = nodes[pixel]
-        for time in times:
-            out.append(f".meas tran {pixel}_at_{time} find par('v(CN_{node})-v(CP_{node})') "
-                       f"at={at[time] * 1e6:.4f}u")
+    for time, at_time in sample_times().items():
+        out.append(f".meas tran held_at_{time} find par('v(CN_L)-v(CP_L)') at={at_time * 1e6:.4f}u")
     return "\n".join(out) + "\n"
 
 
-def loss(values, pixel, time):
-    """Share of a pair's held differential lost by a sample time, in percent."""
-    start = need(values, f"{pixel}_at_start")
+def loss(values, time):
+    """Share of the pair's held differential lost by a sample time, in percent."""
+    start = need(values, "held_at_start")
     if not 0.5 * FULL_SCALE_PIXEL < start < 1.5 * FULL_SCALE_PIXEL:
-        raise MeasureError(f"{pixel} holds {start:g} V after the slots, not about full scale")
-    return 100.0 * (start - need(values, f"{pixel}_at_{time}")) / start
+        raise MeasureError(f"the pair holds {start:g} V after the slots, not about full scale")
+    return 100.0 * (start - need(values, f"held_at_{time}")) / start
 
 
 def measure(values):
-    """Loss of the held pixels, and the model's drift by read position.
+    """Loss of the held pair, and the model's drift by read position.
 
-    A pixel at row r and column c sees r pulses of its column's reset line and
-    c of its row's before its own read. The still pixel gives the hold alone,
-    so the pulses' share is what the two read pixels lose beyond it.
+    By the start of the last row the pair has held for 4032 reads and seen
+    63 pulses of its column line, which the model spreads over the hold in
+    proportion to its time, since a raster read moves both together. What
+    the last row's 63 reads take beyond that is the row line's share.
     """
-    last = loss(values, "last", "last")
-    row_start = loss(values, "row_start", "row_start")
-    still_last = loss(values, "still", "last")
-    still_row_start = loss(values, "still", "row_start")
-    rows, _ = position(ROW_START)
-    _, cols = position(LAST)
-    per_column_pulse = (row_start - still_row_start) / rows
-    per_row_pulse = ((last - still_last) - (row_start - still_row_start)) / cols
+    at = sample_times()
+    last = loss(values, "last")
+    row_start = loss(values, "row_start")
+    hold = row_start * (at["last"] - at["start"]) / (at["row_start"] - at["start"])
     return {
-        "signal_pct": 100.0 * need(values, "last_at_start") / FULL_SCALE_PIXEL,
+        "signal_pct": 100.0 * need(values, "held_at_start") / FULL_SCALE_PIXEL,
         "loss_last_pct": last,
         "loss_row_start_pct": row_start,
-        "loss_still_pct": still_last,
-        "disturb_pct": last - still_last,
         "drift_pct": abs(last),
-        "drift_row_start_pct": abs(row_start),
-        "drift_column_pulse_pct": per_column_pulse,
-        "drift_row_pulse_pct": per_row_pulse,
+        "drift_hold_pct": hold,
+        "drift_row_pulse_pct": (last - hold) / COLUMN,
     }
 
 

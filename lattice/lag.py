@@ -54,14 +54,14 @@ def control_waves():
     """Logic level of every driven control input over the whole run."""
     waves = {"SP4": schedule.Wave(0), "SDUMP": schedule.Wave(1)}
     for name in ("RSTR", "RSTC"):
-        waves[name] = schedule.Wave(0)          # active low: held in reset through the gap
+        waves[name] = schedule.Wave(schedule.RESET_ASSERTED)     # held in reset through the gap
     waves["SEL"] = schedule.Wave(0)
     waves["COLSEL"] = schedule.Wave(0)
 
     for index in range(len(FRAMES)):
         t0 = frame_start(index)
         for name in ("RSTR", "RSTC"):
-            waves[name].set(t0 + 1.5 * schedule.SLOT, 1)
+            waves[name].set(t0 + 1.5 * schedule.SLOT, schedule.RESET_RELEASED)
 
         # integrate, with the change-over of the kernel schedule
         schedule.steer(waves, slot_start(index), ["SP4"] * SLOTS, "SDUMP")

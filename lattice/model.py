@@ -46,11 +46,10 @@ def lag_parameters(values):
 
 
 def hold_parameters(folder):
-    """Drift by read position: the hold alone, and each earlier read on a shared line."""
+    """Drift by read position: over the hold with the column's reads, and at each read of the row."""
     values, _ = blocks.simulate(ROOT / "benches" / "hold.sp", folder)
     figures = hold_bench.measure(values)
-    return {"drift": figures["loss_still_pct"] / 100.0,
-            "drift_column": figures["drift_column_pulse_pct"] / 100.0,
+    return {"drift": figures["drift_hold_pct"] / 100.0,
             "drift_row": figures["drift_row_pulse_pct"] / 100.0}
 
 
@@ -74,7 +73,7 @@ def parameters(folder, offset=None, hold=True, lag=True, noise=True):
         offset = need(values, "vout_first")
     params["out_offset"] = offset
 
-    params["drift"] = params["drift_column"] = params["drift_row"] = 0.0
+    params["drift"] = params["drift_row"] = 0.0
     if hold:
         params.update(hold_parameters(folder))
     params["lag_fall"] = params["lag_rise"] = 0.0
@@ -101,8 +100,7 @@ def frames_text(rows, cols, slots, frames):
             raise MeasureError(f"a frame of {light.shape} for a {rows}x{cols} array")
         out += [" ".join(f"{x:.6e}" for x in row) for row in light]
         out.append(str(len(reads)))
-        out += [f"{pixel} {hold:.6e} {column_reads} {row_reads}"
-                for pixel, hold, column_reads, row_reads in reads]
+        out += [f"{pixel} {hold:.6e} {row_reads}" for pixel, hold, row_reads in reads]
     return "\n".join(out) + "\n"
 
 
@@ -142,7 +140,7 @@ def model_seed():
 
 def gain_frame(kernel):
     """Positive full scale on a 3x3 array, read at once: the one-point gain."""
-    return schedule.frames(kernel)[0][1], [(4, CHAIN_HOLD, 0, 0)]
+    return schedule.frames(kernel)[0][1], [(4, CHAIN_HOLD, 0)]
 
 
 # IMAGE
@@ -154,9 +152,9 @@ def image_errors(kernel, params, picture, folder, seed):
     if gain <= 0:
         raise MeasureError(f"model gain {gain:g} V is not positive")
     rows, cols = picture.shape
-    # raster order, 3 us a read: pixel p at row r and column c waits p reads
-    # and follows r reads in its column and c in its row
-    reads = [(p, hold_bench.READ * p, p // cols, p % cols) for p in range(rows * cols)]
+    # raster order, 3 us a read: pixel p waits p reads, of which its column's
+    # number in its own row
+    reads = [(p, hold_bench.READ * p, p % cols) for p in range(rows * cols)]
     # a still scene: the frame before is the same picture
     outputs = run(params, rows, cols, slots, [(picture, []), (picture, reads)], folder, seed)
     reference = image.reference(kernel, picture)
@@ -198,7 +196,7 @@ def measure_agree(folder):
     values, _ = blocks.simulate(DECKS / "chain.sp", folder)
     chain = [need(values, f"vout_f{i + 1}") for i in range(len(schedule.frames(kernel)))]
     params = parameters(folder, offset=need(values, "vout_dark"), hold=False, noise=False)
-    frames = [(light, [(4, CHAIN_HOLD, 0, 0)]) for _, light in schedule.frames(kernel)]
+    frames = [(light, [(4, CHAIN_HOLD, 0)]) for _, light in schedule.frames(kernel)]
     outputs = run(params, 3, 3, schedule.slot_list(kernel), frames, folder, model_seed())
     diff, model_errors, chain_errors = agreement(outputs, chain, kernel)
     figures = {"lap_diff_pct": diff,
@@ -214,10 +212,10 @@ def measure_agree(folder):
 def printed(params):
     """The parameters as figures, for the datasheet."""
     names = {"leak": 1, "cross_lit": 1, "lag_fall": 100, "lag_rise": 100, "drift": 100,
-             "drift_column": 100, "drift_row": 100,
+             "drift_row": 100,
              "out_noise": 1e3, "out_offset": 1e3, "readout_gain": 1, "readout_memory": 1}
     units = {"lag_fall": "lag_fall_pct", "lag_rise": "lag_rise_pct", "drift": "drift_pct",
-             "drift_column": "drift_column_pct", "drift_row": "drift_row_pct",
+             "drift_row": "drift_row_pct",
              "out_noise": "noise_out_mv", "out_offset": "offset_out_mv"}
     return {f"param_{units.get(name, name)}": params[name] * scale for name, scale in names.items()}
 

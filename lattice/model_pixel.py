@@ -52,7 +52,7 @@ def read_start(index):
 def control_waves():
     waves = {name: schedule.Wave(1 if name == "SDUMP" else 0) for name in STEERING}
     for name in ("RSTR", "RSTC"):
-        waves[name] = schedule.Wave(0)
+        waves[name] = schedule.Wave(schedule.RESET_ASSERTED)     # held in reset through the gap
     for name in ("SEL", "COLSEL", "EN"):
         waves[name] = schedule.Wave(0)
     waves["EN"].set(schedule.EN_AT, 1)
@@ -60,7 +60,7 @@ def control_waves():
     for index, t0 in enumerate(frame_starts()):
         slots = FRAMES[index][2]
         for name in ("RSTR", "RSTC"):
-            waves[name].set(t0 + 1.5 * schedule.SLOT, 1)
+            waves[name].set(t0 + 1.5 * schedule.SLOT, schedule.RESET_RELEASED)
         schedule.steer(waves, t0 + schedule.RESET_SLOTS * schedule.SLOT, list(slots), "SDUMP")
 
         schedule.read_pixel(waves, read_start(index))

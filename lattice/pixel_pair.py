@@ -44,14 +44,14 @@ def control_waves():
     """Logic level of every control input of the bench over the whole run."""
     waves = {name: schedule.Wave(1 if name == "SDUMP" else 0) for name in STEERING}
     for name in ("RSTR", "RSTC"):
-        waves[name] = schedule.Wave(0)          # active low: held in reset through the wake
+        waves[name] = schedule.Wave(schedule.RESET_ASSERTED)     # held in reset through the gap
     waves["SEL"] = schedule.Wave(0)
     waves["COLSEL"] = schedule.Wave(0)
 
     for index, (_, slots) in enumerate(FRAMES):
         t0 = frame_start(index)
         for name in ("RSTR", "RSTC"):
-            waves[name].set(t0 + 1.5 * schedule.SLOT, 1)
+            waves[name].set(t0 + 1.5 * schedule.SLOT, schedule.RESET_RELEASED)
 
         # integrate, with the change-over of the kernel schedule
         start = t0 + schedule.RESET_SLOTS * schedule.SLOT

@@ -23,7 +23,9 @@ EN_AT = 1e-6
 OVERLAP = -1e-9
 EDGE = 1e-9                 # input edge into the standard-cell drivers
 NONOVERLAP = 20e-9
-RESET_ASSERTED = 0          # level of a reset line that resets its pixels
+# A pixel resets while both its row and its column reset lines are high.
+RESET_ASSERTED = 1
+RESET_RELEASED = 0
 RANDOM_SEEDS = (1, 2, 3)
 
 ROW_DRIVER = "sky130_fd_sc_hd__inv_2"
@@ -165,9 +167,9 @@ def read_pixel(waves, read):
         waves[name].set(read, 1)
         waves[name].set(read + 2 * SLOT, 0)
     for name in ("RSTR", "RSTC"):
-        waves[name].set(read + 1.1 * SLOT, 0)
-        waves[name].set(read + 1.5 * SLOT, 1)
-        waves[name].set(read + READ_SLOTS * SLOT, 0)
+        waves[name].set(read + 1.1 * SLOT, RESET_ASSERTED)
+        waves[name].set(read + 1.5 * SLOT, RESET_RELEASED)
+        waves[name].set(read + READ_SLOTS * SLOT, RESET_ASSERTED)
 
 
 def control_waves(kernel, frame_count, enable=True):
@@ -176,11 +178,14 @@ def control_waves(kernel, frame_count, enable=True):
     waves = {f"STEER_P{k}": Wave(0) for k in range(9)}
     waves.update({f"STEER_N{k}": Wave(0) for k in range(9)})
     waves["STEER_DUMP"] = Wave(1)
+    # held in reset through the wake; released in power-down, where the
+    # pixel's reset decode then leaks least
+    idle = RESET_ASSERTED if enable else RESET_RELEASED
     for r in range(ROWS):
-        waves[f"RSTR{r}"] = Wave(0)     # active low: held in reset through the wake
+        waves[f"RSTR{r}"] = Wave(idle)
         waves[f"SEL{r}"] = Wave(0)
     for c in range(COLS):
-        waves[f"RSTC{c}"] = Wave(0)
+        waves[f"RSTC{c}"] = Wave(idle)
         waves[f"COLSEL{c}"] = Wave(0)
     # PH_SAMPLE = (READY and IDLE) or SAMPLE, one gate in the bench: after
     # READY the readout idles in its sampling state between reads
@@ -204,9 +209,9 @@ def control_waves(kernel, frame_count, enable=True):
 
         # reset, held from the gap
         for r in range(ROWS):
-            waves[f"RSTR{r}"].set(t0 + 1.5 * SLOT, 1)
+            waves[f"RSTR{r}"].set(t0 + 1.5 * SLOT, RESET_RELEASED)
         for c in range(COLS):
-            waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, 1)
+            waves[f"RSTC{c}"].set(t0 + 1.5 * SLOT, RESET_RELEASED)
 
         # integrate
         start = t0 + RESET_SLOTS * SLOT
@@ -221,10 +226,10 @@ def control_waves(kernel, frame_count, enable=True):
         waves["SAMPLE"].set(read + SLOT - NONOVERLAP, 0)
         waves["IDLE"].set(read + SLOT - NONOVERLAP, 0)
         waves["PH_AMP"].set(read + SLOT, 1)
-        waves[f"RSTR{row}"].set(read + SLOT + 0.1 * SLOT, 0)
-        waves[f"RSTC{col}"].set(read + SLOT + 0.1 * SLOT, 0)
-        waves[f"RSTR{row}"].set(read + SLOT + 0.5 * SLOT, 1)
-        waves[f"RSTC{col}"].set(read + SLOT + 0.5 * SLOT, 1)
+        waves[f"RSTR{row}"].set(read + SLOT + 0.1 * SLOT, RESET_ASSERTED)
+        waves[f"RSTC{col}"].set(read + SLOT + 0.1 * SLOT, RESET_ASSERTED)
+        waves[f"RSTR{row}"].set(read + SLOT + 0.5 * SLOT, RESET_RELEASED)
+        waves[f"RSTC{col}"].set(read + SLOT + 0.5 * SLOT, RESET_RELEASED)
         waves["PH_AMP"].set(read + 2 * SLOT - NONOVERLAP, 0)
         waves[f"SEL{row}"].set(read + 2 * SLOT, 0)
         waves[f"COLSEL{col}"].set(read + 2 * SLOT, 0)
@@ -233,9 +238,9 @@ def control_waves(kernel, frame_count, enable=True):
 
         # hold the array in reset through the next gap
         for r in range(ROWS):
-            waves[f"RSTR{r}"].set(read + READ_SLOTS * SLOT, 0)
+            waves[f"RSTR{r}"].set(read + READ_SLOTS * SLOT, RESET_ASSERTED)
         for c in range(COLS):
-            waves[f"RSTC{c}"].set(read + READ_SLOTS * SLOT, 0)
+            waves[f"RSTC{c}"].set(read + READ_SLOTS * SLOT, RESET_ASSERTED)
     return waves
 
 

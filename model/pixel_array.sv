@@ -22,8 +22,7 @@ module pixel_array #(
     real leak;                  // through an off steering switch a slot
     real lag_fall, lag_rise;    // share of the last frame's light step left in a frame
     real drift;                 // share of the held differential lost over HOLD_FULL
-    real drift_column;          // and at each read of an earlier pixel of its column
-    real drift_row;             // and of its row
+    real drift_row;             // and at each read of an earlier pixel of its row
 
     function automatic real need(input string name);
         real value;
@@ -42,8 +41,7 @@ module pixel_array #(
         lag_fall = need("lag_fall");
         lag_rise = need("lag_rise");
         drift    = need("drift");
-        drift_column = need("drift_column");
-        drift_row    = need("drift_row");
+        drift_row = need("drift_row");
     end
 
     // STATE
@@ -128,15 +126,15 @@ module pixel_array #(
 
     // READ
     // Delta-reset read of one pixel at its followers, after a hold in seconds
-    // and the reads of the pixels before it that share its column and row lines.
-    function automatic real read(input integer pixel, input real hold,
-                                 input integer column_reads, input integer row_reads);
+    // and the reads of the pixels before it in its row. The reads before it in
+    // its column come with the hold and are part of its drift.
+    function automatic real read(input integer pixel, input real hold, input integer row_reads);
         real u, lost, swing [0:1];
         for (int side = 0; side < 2; side++) begin
             u           = charge[2 * pixel + side];
             swing[side] = g1[side] * u + g2[side] * u * u;
         end
-        lost = drift * hold / HOLD_FULL + drift_column * column_reads + drift_row * row_reads;
+        lost = drift * hold / HOLD_FULL + drift_row * row_reads;
         return (swing[0] - swing[1]) * (1.0 - lost);
     endfunction
 

@@ -53,11 +53,12 @@ def test_samples_in_order_and_in_their_windows():
         at = lag.times(index)
         start, read = lag.slot_start(index), lag.read_start(index)
         assert at["cp0"] < start < at["cp4"] < read < at["cp8"] < at["sig"] < at["rst"]
-        assert level_at(waves["RSTR"], at["cp0"]) == 1       # released before the slots
-        assert level_at(waves["RSTR"], at["cp8"]) == 1       # and not yet reset for the read
-        assert level_at(waves["RSTR"], at["sig"]) == 1
-        assert level_at(waves["RSTR"], (at["sig"] + at["rst"]) / 2) == 0    # the read's own reset
-        assert level_at(waves["RSTR"], at["rst"]) == 1
+        released, asserted = schedule.RESET_RELEASED, schedule.RESET_ASSERTED
+        assert level_at(waves["RSTR"], at["cp0"]) == released    # released before the slots
+        assert level_at(waves["RSTR"], at["cp8"]) == released    # and not yet reset for the read
+        assert level_at(waves["RSTR"], at["sig"]) == released
+        assert level_at(waves["RSTR"], (at["sig"] + at["rst"]) / 2) == asserted    # the read's own reset
+        assert level_at(waves["RSTR"], at["rst"]) == released
         for time in (at["sig"], at["rst"]):
             assert level_at(waves["SEL"], time) == 1
             assert level_at(waves["COLSEL"], time) == 1

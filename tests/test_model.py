@@ -13,7 +13,7 @@ IDEAL = {
     "g1_p": 1.0, "g1_n": 1.0, "g2_p": 0.0, "g2_n": 0.0,
     "own_rate_p": 0.0, "own_rate_n": 0.0, "visit_p": 0.0, "visit_n": 0.0,
     "change_p": 0.0, "change_n": 0.0, "leak": 0.0, "lag_fall": 0.0, "lag_rise": 0.0, "drift": 0.0,
-    "drift_column": 0.0, "drift_row": 0.0,
+    "drift_row": 0.0,
     "readout_gain": 2.0, "readout_memory": 0.0, "out_offset": 0.0, "out_swing": 10.0,
     "out_noise": 0.0,
 }
@@ -170,7 +170,7 @@ def test_agreement_short_list_fails():
 
 # THE MODEL ITSELF
 def laplacian_frames():
-    return [(light, [(4, 0.0, 0, 0)]) for _, light in schedule.frames(LAP)]
+    return [(light, [(4, 0.0, 0)]) for _, light in schedule.frames(LAP)]
 
 
 @needs_icarus
@@ -183,7 +183,7 @@ def test_ideal_model_gives_the_ideal_sum(tmp_path):
 @needs_icarus
 def test_model_offset_gain_and_drift(tmp_path):
     params = dict(IDEAL, out_offset=0.003, g1_p=0.25, g1_n=0.25, drift=0.01)
-    frames = [(schedule.frames(LAP)[0][1], [(4, 0.0, 0, 0), (4, 12.285e-3, 0, 0)])]
+    frames = [(schedule.frames(LAP)[0][1], [(4, 0.0, 0), (4, 12.285e-3, 0)])]
     out = model.run(params, 3, 3, schedule.slot_list(LAP), frames, tmp_path, 1)
     assert out[0] == pytest.approx(2 * 0.25 + 0.003)
     assert out[1] == pytest.approx(2 * 0.25 * 0.99 + 0.003)
@@ -191,14 +191,15 @@ def test_model_offset_gain_and_drift(tmp_path):
 
 @needs_icarus
 def test_model_drift_by_read_position(tmp_path):
-    # 63 earlier reads in the column lose 63 column shares, 7 in the row 7
-    # row shares, each on top of the hold's own share
-    params = dict(IDEAL, drift=0.01, drift_column=0.001, drift_row=0.0001)
-    reads = [(4, 12.285e-3, 63, 0), (4, 12.285e-3, 0, 7), (4, 0.0, 2, 3)]
+    # the hold's share grows with the hold, and each earlier read of the row
+    # adds the row's share
+    params = dict(IDEAL, drift=0.01, drift_row=0.001)
+    reads = [(4, 12.285e-3, 0), (4, 12.285e-3 / 2, 0), (4, 12.285e-3, 63), (4, 0.0, 7)]
     out = model.run(params, 3, 3, schedule.slot_list(LAP), [(schedule.frames(LAP)[0][1], reads)], tmp_path, 1)
-    assert out[0] == pytest.approx(2 * (1 - 0.01 - 0.063))
-    assert out[1] == pytest.approx(2 * (1 - 0.01 - 0.0007))
-    assert out[2] == pytest.approx(2 * (1 - 0.002 - 0.0003))
+    assert out[0] == pytest.approx(2 * (1 - 0.01))
+    assert out[1] == pytest.approx(2 * (1 - 0.005))
+    assert out[2] == pytest.approx(2 * (1 - 0.01 - 0.063))
+    assert out[3] == pytest.approx(2 * (1 - 0.007))
 
 
 @needs_icarus
@@ -207,9 +208,9 @@ def test_model_leak_through_the_off_switch(tmp_path):
     # every slot, so CN gains eight leaks and the output falls by twice that.
     slots = [(4, 1)] * 8
     light = np.full((1, 1), schedule.I_FULL)
-    out = model.run(dict(IDEAL, leak=0.001), 1, 1, slots, [(light, [(0, 0.0, 0, 0)])], tmp_path, 1)
+    out = model.run(dict(IDEAL, leak=0.001), 1, 1, slots, [(light, [(0, 0.0, 0)])], tmp_path, 1)
     assert out[0] == pytest.approx(2 * (1 - 0.008))
-    out = model.run(dict(IDEAL, leak=-0.001), 1, 1, slots, [(light, [(0, 0.0, 0, 0)])], tmp_path, 1)
+    out = model.run(dict(IDEAL, leak=-0.001), 1, 1, slots, [(light, [(0, 0.0, 0)])], tmp_path, 1)
     assert out[0] == pytest.approx(2 * (1 + 0.008))
 
 
@@ -217,7 +218,7 @@ def test_model_leak_through_the_off_switch(tmp_path):
 def test_model_first_arrival_and_dark_charge(tmp_path):
     # P's own node D arrives once from the dump and sits eight slots
     params = dict(IDEAL, visit_p=0.01, own_rate_p=0.001)
-    out = model.run(params, 1, 1, [(4, 1)] * 8, [(np.zeros((1, 1)), [(0, 0.0, 0, 0)])], tmp_path, 1)
+    out = model.run(params, 1, 1, [(4, 1)] * 8, [(np.zeros((1, 1)), [(0, 0.0, 0)])], tmp_path, 1)
     assert out[0] == pytest.approx(2 * (0.01 + 0.008))
 
 
@@ -225,7 +226,7 @@ def test_model_first_arrival_and_dark_charge(tmp_path):
 def test_model_lag_of_a_step_to_dark(tmp_path):
     params = dict(IDEAL, lag_fall=0.01)
     lit = schedule.frames(LAP)[0][1]
-    frames = [(lit, []), (np.zeros((3, 3)), [(4, 0.0, 0, 0)])]
+    frames = [(lit, []), (np.zeros((3, 3)), [(4, 0.0, 0)])]
     out = model.run(params, 3, 3, schedule.slot_list(LAP), frames, tmp_path, 1)
     assert out[0] == pytest.approx(2 * 0.01)
 

@@ -29,13 +29,13 @@ vcmo VCMO_S 0 0.9
 rcmo VCMO_S VCMO 1k noisy=0
 
 * PIXEL IN RESET
-* The reset pairs are on (RSTR and RSTC low), node D is on the dump, the row
+* The reset switches are on (RSTR and RSTC high), node D is on the dump, the row
 * and column are selected, and the column load is that of pixel_pair.
 xpr VDD 0 PDR VDI DUMP VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + CPR CPR CPR CPR CPR CPR CPR CPR
 + CNR CNR CNR CNR CNR CNR CNR CNR
-+ CPR CNR 0 0 VDD COLPR COLNR pixel
++ CPR CNR VDD VDD VDD COLPR COLNR pixel
 xpdr 0 PDR sky130_fd_pr__diode_pw2nd_05v5 area=4.4 perim=8.4
 xselpr COLPR VDD SINKPR 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 xsinkpr SINKPR VBN 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
@@ -56,7 +56,7 @@ xpf VDD 0 PDF VDI DUMP VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + CPF CPF CPF CPF CPF CPF CPF CPF
 + CNF CNF CNF CNF CNF CNF CNF CNF
-+ CPF CNF VDD VDD VDD COLPF COLNF pixel
++ CPF CNF 0 0 VDD COLPF COLNF pixel
 xpdf 0 PDF sky130_fd_pr__diode_pw2nd_05v5 area=4.4 perim=8.4
 vcpf CPF 0 {vdd-0.125}
 vcnf CNF 0 {vdd-0.125}
