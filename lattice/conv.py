@@ -134,6 +134,14 @@ def report(tool, compute):
     return 0
 
 
+def log_main(tool, measure, description, argv=None):
+    """Command line of a post script that measures one run's log."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--log", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    return report(tool, lambda: measure(read_values((args.log or run_folder(None) / "run.log").read_text())))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kernel", choices=sorted(schedule.KERNELS))

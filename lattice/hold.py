@@ -1,11 +1,9 @@
 """Hold through the raster read of a 64x64 array: the hold bench's stimulus and its measurement."""
 
-import argparse
-import pathlib
 import sys
 
 from lattice import schedule
-from lattice.conv import MeasureError, need, read_values, report, run_folder
+from lattice.conv import MeasureError, log_main, need
 
 ROWS = COLS = 64
 READ = schedule.READ_SLOTS * schedule.SLOT      # one pixel's read, 3 us
@@ -139,10 +137,7 @@ def measure(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--log", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    return report("hold", lambda: measure(read_values((args.log or run_folder(None) / "run.log").read_text())))
+    return log_main("hold", measure, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Balance of the lit pixel pair: the pixel_pair bench's stimulus and its measurement."""
 
-import argparse
-import pathlib
 import sys
 
 from lattice import schedule
-from lattice.conv import MeasureError, need, read_values, report, run_folder
+from lattice.conv import MeasureError, log_main, need
 
 LIGHT = 5e-9                # photocurrent of the lit pixel
 SAMPLE_BEFORE = 0.1e-6      # follower levels are read this long before each read cycle ends
@@ -111,10 +109,7 @@ def measure(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--log", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    return report("pixel_pair", lambda: measure(read_values((args.log or run_folder(None) / "run.log").read_text())))
+    return log_main("pixel_pair", measure, __doc__, argv)
 
 
 if __name__ == "__main__":
