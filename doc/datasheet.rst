@@ -160,12 +160,23 @@ every pixel in reset, in which the light changes. It stands for the read of
 the rest of the array. A 64x64 array reads in 12.3 ms, so a capacitor pair
 must hold for that long.
 
+The array is read in raster order, and each read pulses the reset lines of
+its row and its column. A pixel resets only while both of its lines are
+high, through the NAND of the two in the pixel, so the other pixels of that
+row and column see one line move and keep their charge. The last pixel of
+the read has seen 63 pulses of each of its lines. From the end of the slots
+to the start of its own read its pair moves by 0.05% of full scale at tt and
+loses at most 0.86% (ss_hot), and each pulse of its row line moves it by less
+than 0.002% (``hold_drift``: the ``hold`` bench, with the pixel's lines
+driven through the row driver and the array's line loads as the raster read
+drives them, in the ``.ci/run`` of commit 9d9652c, extracted pixel).
+
 A change of destination breaks before it makes at the row drivers: the old
 line falls 2 ns before the new one rises, so that a rising line never couples
 onto a neighbour that still conducts. At the tile the new line rises in 12 to
 20 ns (10 to 90%) and the old one falls in 5 to 6 ns, and node D dips by 83
 to 96 mV at every change, alike at both ends of each slot (conv benches over
-the corners, the ``.ci/run`` of commit 0d76c52, extracted pixel).
+the corners, the ``.ci/run`` of commit 9d9652c, extracted pixel).
 
 Read cycles, from the start of the read:
 
@@ -227,7 +238,7 @@ and the final code is applied without it, so the residual is within half an
 LSB. The trim spans about +/-16 mV at the OTA input in steps of about 1 mV.
 
 Over the corners the wake takes 14.4 to 15.5 us, the longest at ss_cold
-(``wake_time``, the ``.ci/run`` of commit 0d76c52, extracted pixel). At tt,
+(``wake_time``, the ``.ci/run`` of commit 9d9652c, extracted pixel). At tt,
 READY rises 14.0 us after EN and the last level settles 14.5 us after EN
 (``wake`` at tt in the same run):
 
@@ -317,28 +328,28 @@ nothing.
 
 The drawn pixel also passes DRC (the kit's KLayout deck and Magic) and LVS in
 the same run. Its planted fault, a CN drop drawn on down through the
-steering channel so that CN carries more wire than CP, moves ``pixel_pair`` to 0.17 to 0.41% of full scale and is caught at
-every corner.
+steering channel so that CN carries more wire than CP, moves ``pixel_pair``
+to 0.44 to 0.52% of full scale and is caught at every corner.
 
 Characteristics by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Gain is the absolute gain of the chain, output over the ideal 0.5 V at full
 scale. The errors are the worst frame of each kernel. Conv benches of the
-``.ci/run`` of commit 0d76c52, extracted pixel.
+``.ci/run`` of commit 9d9652c, extracted pixel.
 
 =========  =====  =========  ============  =============  ==============
 Corner     Gain   Laplacian  Vertical      Lower-left     Active current
                   (%FS)      edge (%FS)    corner (%FS)   (uA)
 =========  =====  =========  ============  =============  ==============
-tt         0.834  0.56       0.85          0.55           52.3
-ss_cold    0.754  1.01       0.83          1.02           42.7
-ss_hot     0.752  1.18       1.00          1.20           49.9
-ff_hot     0.935  1.05       0.82          1.05           67.4
+tt         0.834  0.56       0.86          0.56           52.3
+ss_cold    0.754  1.02       0.83          1.03           43.4
+ss_hot     0.751  1.19       0.99          1.19           52.6
+ff_hot     0.934  1.03       0.80          1.03           67.4
 =========  =====  =========  ============  =============  ==============
 
-``pixel_pair`` by corner, extracted layout: 0.052 (tt), 0.055 (ss_cold),
-0.050 (ss_hot) and 0.067% of full scale (ff_hot).
+``pixel_pair`` by corner, extracted layout: 0.069 (tt), 0.060 (ss_cold),
+0.059 (ss_hot) and 0.080% of full scale (ff_hot).
 
 .. figure:: conv_frames.png
 
@@ -365,16 +376,18 @@ worst over the four corners of the run named in the table above.
 ==========================================  ==================
 Figure                                      Value
 ==========================================  ==================
-Laplacian RMS error on the image            0.60 %FS (ss_hot)
-Vertical edge RMS error on the image        0.61 %FS (ss_hot)
-Lower-left corner RMS error on the image    0.58 %FS (ss_hot)
-Model against transistors, Laplacian        0.26 %FS (ss_hot)
+Laplacian RMS error on the image            0.56 %FS (ss_hot)
+Vertical edge RMS error on the image        0.56 %FS (ss_hot)
+Lower-left corner RMS error on the image    0.54 %FS (ss_hot)
+Model against transistors, Laplacian        0.16 %FS (ss_cold)
 Readout gain, tt                            2.005
-Hold drift over 12.3 ms, worst              1.28 % (ff_hot)
+Hold drift of the last pixel, worst         0.86 % (ss_hot)
 ==========================================  ==================
 
-The image is a still scene, so the lag does not enter it, and its reads run
-in raster order over 12.3 ms, so the last ones carry the whole hold drift.
+The image is a still scene, so the lag does not enter it. Its reads run in
+raster order over 12.3 ms, and each carries the drift of its place in the
+read: the share of its hold, which the ``hold`` bench measures with the
+column line's pulses, and a share for each earlier read of its row.
 The model adds its noise estimate to every read. Against the chain the model
 runs the ten Laplacian frames in their order, with the lag and without the
 noise, since the transients are silent.
@@ -394,13 +407,13 @@ frame keeps most of it out of the slots.
 =====================================================  ==================
 Figure                                                 Value
 =====================================================  ==================
-Image lag, light falling from full scale to dark       0.12 to 0.15 %FS
+Image lag, light falling from full scale to dark       0.13 to 0.16 %FS
 Image lag, the dark frame after that                   0.10 %FS at tt
 Image lag, light rising from dark to full scale        0.000 %FS
 Output noise, rms, estimate from ``.noise``            0.78 to 0.88 mV
 =====================================================  ==================
 
-The figures are from the ``.ci/run`` of commit 0d76c52 at the four corners:
+The figures are from the ``.ci/run`` of commit 9d9652c at the four corners:
 the lag from ``benches/model/lag.sp`` in ``model_agree``, the noise from
 ``benches/model/noise.sp`` in ``model_image``, both with the extracted pixel.
 The lag is taken against a second dark frame, and its tail is slow, so that
@@ -422,7 +435,7 @@ Photon shot noise is not included.
 Capacitor matching
 ------------------
 
-With the kit's sign-off models the MIM mismatch gives a sigma of 0.049% for
+With the kit's sign-off models the MIM mismatch gives a sigma of 0.035% for
 CP against CN (``cap_pair_mismatch``, 30 seeds). The kit's other ngspice
 model set gives 0.32% for the same pair (the design review, item E4). The
 error budget carries the larger figure, and closes at every corner with the

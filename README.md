@@ -45,7 +45,7 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit 0d76c52, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit 9d9652c, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
@@ -55,35 +55,35 @@ simulate the extracted pixel. Every row has its figure and every row is met;
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Laplacian kernel, maximum error at typical | at most 1.5 | 0.56172 | %FS | tt | 0.56172 | 0.56172 | met on the schematic |
-| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.84704 | %FS | tt | 0.84704 | 0.84704 | met on the schematic |
-| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55414 | %FS | tt | 0.55414 | 0.55414 | met on the schematic |
-| Laplacian kernel, maximum error | at most 3 | 1.1794 | %FS | ss_hot | 0.56172 | 1.1794 | met on the schematic |
-| vertical-edge kernel, maximum error | at most 3 | 0.99558 | %FS | ss_hot | 0.81836 | 0.99558 | met on the schematic |
-| lower-left-corner kernel, maximum error | at most 3 | 1.1956 | %FS | ss_hot | 0.55414 | 1.1956 | met on the schematic |
-| input-referred readout offset after trim, magnitude | at most 1.5 | 0.91119 | mV | ff_hot sample 9 | 0.015856 | 0.91119 | met on the schematic |
-| input-referred readout offset before trim, magnitude (printed) | no limit | 6.7223 | mV | tt sample 1 | 0.40595 | 12.854 | measured on the schematic (stretch) |
+| Laplacian kernel, maximum error at typical | at most 1.5 | 0.55891 | %FS | tt | 0.55891 | 0.55891 | met on the schematic |
+| vertical-edge kernel, maximum error at typical | at most 1.5 | 0.85786 | %FS | tt | 0.85786 | 0.85786 | met on the schematic |
+| lower-left-corner kernel, maximum error at typical | at most 1.5 | 0.55936 | %FS | tt | 0.55936 | 0.55936 | met on the schematic |
+| Laplacian kernel, maximum error | at most 3 | 1.1937 | %FS | ss_hot | 0.55891 | 1.1937 | met on the schematic |
+| vertical-edge kernel, maximum error | at most 3 | 0.9939 | %FS | ss_hot | 0.79832 | 0.9939 | met on the schematic |
+| lower-left-corner kernel, maximum error | at most 3 | 1.191 | %FS | ss_hot | 0.55936 | 1.191 | met on the schematic |
+| input-referred readout offset after trim, magnitude | at most 1.5 | 0.76302 | mV | tt sample 10 | 0.033655 | 0.76302 | met on the schematic |
+| input-referred readout offset before trim, magnitude (printed) | no limit | 1.9992 | mV | tt sample 1 | 0.15659 | 9.8854 | measured on the schematic (stretch) |
 | enable to calibrated and settled, bias start-up included | at most 20 | 15.499 | us | ss_cold | 14.439 | 15.499 | met on the schematic |
 | loaded OTA, differential loop in the amplifying phase | at least 55 | 95.925 | deg | ff_hot | 95.925 | 99.857 | met on the schematic |
 | loaded OTA, common-mode feedback loop | at least 55 | 74.839 | deg | ff_hot | 74.839 | 78.55 | met on the schematic |
 | beta multiplier, enable to reference current within 2% of its final value | at most 5 | 1.8111 | us | ss_cold | 1.2905 | 1.8111 | met on the schematic |
 | beta multiplier with enable held high, end of a slow supply ramp to reference current within 2% | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
-| active supply current, integration and readout | at most 150 | 52.324 | uA | tt | 52.324 | 52.324 | met on the schematic |
-| model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.60251 | %FS | ss_hot | 0.40873 | 0.60251 | met on the schematic |
-| model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.61211 | %FS | ss_hot | 0.4103 | 0.61211 | met on the schematic |
-| model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.58227 | %FS | ss_hot | 0.40125 | 0.58227 | met on the schematic |
-| model against transistors, Laplacian output, largest difference | at most 1 | 0.26094 | %FS | ss_hot | 0.13414 | 0.26094 | met on the schematic |
+| active supply current, integration and readout | at most 150 | 52.342 | uA | tt | 52.342 | 52.342 | met on the schematic |
+| model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.55655 | %FS | ss_hot | 0.43838 | 0.55655 | met on the schematic |
+| model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.56294 | %FS | ss_hot | 0.42409 | 0.56294 | met on the schematic |
+| model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.53759 | %FS | ss_hot | 0.42027 | 0.53759 | met on the schematic |
+| model against transistors, Laplacian output, largest difference | at most 1 | 0.15723 | %FS | ss_cold | 0.13658 | 0.15723 | met on the schematic |
 | self-checking bench of the trim controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 99.193 | ns | tt | 99.193 | 99.193 | met |
 | trim controller after the stock flow, worst hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0.164 | ns | tt | 0.164 | 0.164 | met |
 | trim controller after the stock flow, routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| power-down supply current at 70 C on the fast corner | at most 50 | 4.1831 | nA | ff_hot | 4.1831 | 4.1831 | met on the schematic (stretch) |
-| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.049138 | % | tt, sigma of 30 samples | 0.049138 | 0.049138 | met (stretch) |
-| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 1.2847 | %FS | ff_hot | 0.010483 | 1.2847 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 0.71237 | %FS | ss_hot sample 3 | 0.12387 | 0.71237 | met on the schematic |
-| dark read at the wake limit against one 50 us later, output difference, 0.1% of full scale | at most 0.5 | 0.06312 | mV | tt | 0.038087 | 0.06312 | met on the schematic |
-| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.42383 | %FS | tt sample 1 | 0.24083 | 0.42383 | met on the schematic |
+| power-down supply current at 70 C on the fast corner | at most 50 | 3.7637 | nA | ff_hot | 3.7637 | 3.7637 | met on the schematic (stretch) |
+| pixel capacitor pair, sigma of the relative difference | at most 0.2 | 0.035279 | % | tt, sigma of 30 samples | 0.035279 | 0.035279 | met (stretch) |
+| one pixel at full differential, drift over the 12.3 ms read of a 64x64 array | at most 1.5 | 0.86317 | %FS | ss_hot | 0.0088112 | 0.86317 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at ss_hot | at most 3 | 1.1032 | %FS | ss_hot sample 3 | 0.3206 | 1.1032 | met on the schematic |
+| dark read at the wake limit against one 50 us later, output difference, 0.1% of full scale | at most 0.5 | 0.064642 | mV | tt | 0.038051 | 0.064642 | met on the schematic |
+| Laplacian kernel, maximum error on fixed mismatch seeds at typical | at most 1.5 | 0.78008 | %FS | tt sample 2 | 0.29235 | 0.78008 | met on the schematic |
 | readout output, error left at the end of the amplifying phase, 0.1% of full scale | at most 0.5 | 0.0818 | mV | ss_hot | 0.0261 | 0.0818 | met on the schematic |
 | readout output, change left by a previous read of the other sign at full scale, 0.1% of full scale | at most 0.5 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
 | trim residual after the calibration search with its -0.5 LSB shift, over a fine sweep of offsets | at most 0.5 | 0.49768 | LSB | tt | 0.49592 | 0.49768 | met on the schematic |
@@ -117,17 +117,17 @@ printed it:
 | Bench | Corner | Gain | Worst frame (%FS) | Rise at tile (ns) | Fall at tile (ns) | Node D dip (mV) | Active current (uA) |
 |---|---|---|---|---|---|---|---|
 | conv_lap | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
-| conv_lap | ss_cold | 0.754 | 1.01 | 20 | 5 | 83 | 42.7 |
-| conv_lap | ss_hot | 0.752 | 1.18 | 18 | 6 | 88 | 49.9 |
-| conv_lap | ff_hot | 0.935 | 1.05 | 12 | 6 | 96 | 67.4 |
-| conv_vedge | tt | 0.834 | 0.85 | 14 | 6 | 87 | 52.3 |
-| conv_vedge | ss_cold | 0.754 | 0.83 | 20 | 5 | 83 | 42.7 |
-| conv_vedge | ss_hot | 0.752 | 1.00 | 18 | 6 | 88 | 49.9 |
-| conv_vedge | ff_hot | 0.935 | 0.82 | 12 | 6 | 96 | 67.4 |
-| conv_corner | tt | 0.834 | 0.55 | 14 | 6 | 86 | 52.3 |
-| conv_corner | ss_cold | 0.754 | 1.02 | 20 | 5 | 83 | 42.7 |
-| conv_corner | ss_hot | 0.751 | 1.20 | 18 | 6 | 88 | 49.9 |
-| conv_corner | ff_hot | 0.935 | 1.05 | 12 | 6 | 96 | 67.4 |
+| conv_lap | ss_cold | 0.754 | 1.02 | 20 | 5 | 83 | 43.4 |
+| conv_lap | ss_hot | 0.751 | 1.19 | 18 | 6 | 88 | 52.6 |
+| conv_lap | ff_hot | 0.934 | 1.03 | 12 | 5 | 96 | 67.4 |
+| conv_vedge | tt | 0.834 | 0.86 | 14 | 6 | 87 | 52.3 |
+| conv_vedge | ss_cold | 0.754 | 0.83 | 20 | 5 | 83 | 43.4 |
+| conv_vedge | ss_hot | 0.751 | 0.99 | 18 | 6 | 88 | 52.6 |
+| conv_vedge | ff_hot | 0.934 | 0.80 | 12 | 5 | 96 | 67.4 |
+| conv_corner | tt | 0.834 | 0.56 | 14 | 6 | 86 | 52.3 |
+| conv_corner | ss_cold | 0.754 | 1.03 | 20 | 5 | 83 | 43.4 |
+| conv_corner | ss_hot | 0.751 | 1.19 | 18 | 6 | 88 | 52.6 |
+| conv_corner | ff_hot | 0.934 | 1.03 | 12 | 5 | 96 | 67.4 |
 
 The wake time is EN to the latest of READY and the settling of VCMI, VCMO,
 VDI, VDUMP, VBNCOL, the CMFB control node (each within 0.5 mV of its final
@@ -135,47 +135,47 @@ value) and the three bias currents (each within 0.1%). After READY the
 readout idles in its sampling state, and a dark read at the wake limit, 20 us
 after EN, agrees with one 50 us later (`wake_read_agreement`).
 
-The `.ci/run` of commit 0d76c52 took 34.9 minutes in a fresh clone with an
-empty HOME: `signoff run signoff/lattice.toml` spent 29.5 minutes on the rows
-and 4.6 minutes on the planted faults. That is over the specification's aim
-of 30 minutes, which stays open in `signoff/pending`. CPU time of each bench's
-runs in that run, 8 at once on 8 cores: the time from a run's deck (or
-command) to its log, which for one-threaded ngspice is its CPU time under that
-load.
+The `.ci/run` of commit 9d9652c took 41.4 minutes in a fresh clone with an
+empty HOME, and 266 CPU minutes (15,810 s of user and 158 s of system time,
+`/usr/bin/time -v bash .ci/run`): `signoff run signoff/lattice.toml` spent
+33.3 minutes on the rows and 7.2 minutes on the planted faults. Both are over
+the specification's aim of 30 minutes and the budget of 200 CPU minutes,
+which stay open in `signoff/pending`. CPU time of each bench's runs in that
+run, 8 at once on 8 cores: the time from a run's deck (or command) to its
+log, which for one-threaded ngspice is its CPU time under that load.
 
 | Bench | Runs | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
-| conv_lap | 10 | 340 to 413 | 3738 |
-| wake | 44 | 43 to 95 | 2749 |
-| model_agree | 4 | 433 to 449 | 1768 |
-| conv_corner | 4 | 396 to 409 | 1614 |
-| conv_vedge | 4 | 330 to 357 | 1373 |
-| model_image | 4 | 161 to 170 | 663 |
-| fault trimdac_outputs_crossed | 4 | 114 to 153 | 525 |
-| bias_ramp | 10 | 43 to 62 | 518 |
-| readout_cmp | 4 | 69 to 79 | 302 |
-| bias_supply | 40 | 4 to 8 | 212 |
-| levels_dump | 4 | 36 to 46 | 167 |
-| sar_flow | 1 | 134 | 134 |
-| readout_settle | 4 | 19 to 21 | 80 |
-| hold | 4 | 14 to 17 | 62 |
-| readout_trim | 4 | 7 to 12 | 37 |
-| fault trimdac_shift_one_step | 4 | 5 to 11 | 31 |
-| powerdown | 1 | 30 | 30 |
-| levels_vcmi | 4 | 6 to 7 | 26 |
-| bias_start | 4 | 4 to 7 | 22 |
-| ota_loop | 4 | 3 to 4 | 14 |
-| cap_pair | 30 | 0 | 11 |
-| fault sar_inverted_decision | 1 | 3 | 3 |
-| sar_tb | 1 | 2 | 2 |
-| all | 194 | | 14080 |
+| conv_lap | 10 | 400 to 431 | 4139 |
+| wake | 44 | 52 to 90 | 3091 |
+| model_agree | 4 | 527 to 546 | 2159 |
+| conv_corner | 4 | 411 to 442 | 1684 |
+| conv_vedge | 4 | 350 to 363 | 1421 |
+| model_image | 4 | 217 to 232 | 896 |
+| fault trimdac_outputs_crossed | 4 | 197 to 219 | 827 |
+| bias_ramp | 10 | 39 to 58 | 486 |
+| readout_cmp | 4 | 97 to 98 | 390 |
+| sar_flow | 1 | 181 | 181 |
+| bias_supply | 40 | 3 to 6 | 172 |
+| levels_dump | 4 | 39 to 43 | 166 |
+| readout_settle | 4 | 27 to 28 | 110 |
+| hold | 4 | 23 to 24 | 93 |
+| fault trimdac_shift_one_step | 4 | 9 to 17 | 50 |
+| readout_trim | 4 | 8 to 19 | 49 |
+| powerdown | 1 | 38 | 38 |
+| levels_vcmi | 4 | 8 to 9 | 34 |
+| bias_start | 4 | 5 | 20 |
+| cap_pair | 30 | 1 | 19 |
+| ota_loop | 4 | 3 to 5 | 15 |
+| sar_tb | 1 | 5 | 5 |
+| fault sar_inverted_decision | 1 | 4 | 4 |
+| all | 194 | | 16050 |
 
-The conv runs took 330 to 413 s, over the plan's 6 CPU minutes, which also
-stays open in `signoff/pending`. The same benches ran about a fifth faster in
-`signoff run signoff/lattice.toml --release` of commit e0e5c21 on the same
-machine an hour earlier (conv runs 276 to 345 s, the chain's sign-off
-31.2 minutes), so the machine's speed moves these figures by about as much
-as they miss by. The model benches run their block benches inside each run:
+The conv runs took 350 to 442 s, over the plan's 6 CPU minutes, which also
+stays open in `signoff/pending`. The same benches took 276 to 345 s in an
+earlier run on the same kind of machine (`signoff run signoff/lattice.toml
+--release` of commit e0e5c21), so the machine's speed moves these figures by
+about as much as they miss by. The model benches run their block benches inside each run:
 `model_agree` a whole chain run of its own, and `model_image` the pixel,
 readout, wake, hold and noise benches and three kernels through the model.
 The planted fault of the model reruns `model_image` at every corner.
@@ -197,9 +197,9 @@ signoff/pixel.toml` in the same `.ci/run`, extracted layout:
 
 | Check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| `pixel_pair` balance, %FS (at most 0.1) | 0.052 | 0.055 | 0.050 | 0.067 |
+| `pixel_pair` balance, %FS (at most 0.1) | 0.069 | 0.060 | 0.059 | 0.080 |
 | DRC (KLayout deck and Magic), LVS | pass | | | |
-| planted fault `pixel_cn_drop_through_channel`, %FS | 0.17 to 0.41, caught at 4 of 4 corners | | | |
+| planted fault `pixel_cn_drop_through_channel`, %FS | 0.44 to 0.52, caught at 4 of 4 corners | | | |
 
 The limit of 0.1% of full scale is the pixel's share of the error budget's
 line for steering and reset charge injection, 0.2% at typical counted twice
@@ -209,11 +209,32 @@ there holds it in every frame. A slip of the kind the design review names,
 CN 2 fF heavier than CP, moves the row by about 0.32% at this charge (tt, a
 copy of the bench with 2 fF added to CN, not kept).
 
-The extraction adds 88.8 fF of wiring to each node (`make parasitics` at
-commit bd2eecb, CP 88.81 fF, CN 88.84 fF), and the plates give 229.8 fF at
+The extraction adds 88.9 fF of wiring to each node (`make parasitics` at
+commit de973ee, CP 88.92 fF, CN 88.96 fF), and the plates give 229.8 fF at
 tt. The largest coupling between capacitor nodes of different pixels is
 0.29 fF. With the first units of 8.79 um the node was 411.6 fF and the
 chain's gain 0.650 (see the failure notes).
+
+A pixel resets only while both its row and its column reset lines are high:
+a NAND of the two, in the south west corner of the cell, drives the reset
+PMOS of both capacitors, and its output RB couples 0.11 fF to CP and to CN
+alike. A raster read therefore leaves the capacitors of the pixels that share
+the read pixel's lines alone. The `hold` bench holds a full-scale pixel
+through the raster read of the array, with its reset, select and column
+select lines driven through the row driver and the array's line loads as the
+read drives them, and takes its pair at the start of the last row and at its
+own read, the last of the array. Figures from the same `.ci/run`, extracted
+pixel:
+
+| Corner | Lost by its own read, %FS (`hold_drift`, at most 1.5) | Lost by the start of the last row, %FS | Each read of its row, %FS |
+|---|---|---|---|
+| tt | -0.049 | 0.032 | -0.0013 |
+| ss_cold | -0.009 | 0.032 | -0.0007 |
+| ss_hot | 0.863 | 0.830 | 0.0003 |
+| ff_hot | 0.826 | 0.843 | -0.0005 |
+
+A negative loss is a gain. On the pixel with the former series reset pair
+the same bench read 1.74% at tt and 12.4% at ss_hot (see the failure notes).
 
 The benches `levels_dc`, `levels_vdi` and `readout_cal` are design benches
 with no row. `.ci/run` does not run them; they run with
@@ -245,7 +266,7 @@ corner, with the extracted pixel, and takes every parameter from them:
 | noise of the pair, followers, Cs and OTA | `benches/model/noise.sp` (`.noise`, an estimate) |
 | readout gain and memory | `benches/readout_settle.sp` |
 | offset after trim (V4) | `benches/wake.sp` for `model_image`; for `model_agree`, a dark frame steered as the others at the end of the chain's own run (`benches/model/chain.sp`) |
-| hold drift by read position | `benches/hold.sp` |
+| hold drift by read position | `benches/hold.sp`: the loss by the start of the last row, spread over the hold, and each later read of the row |
 
 `model_image` runs a 64x64 generated image (`lattice/image.py`, seed 7:
 a ramp, a dark band, a bright square with corners and a notch, vertical and
@@ -263,10 +284,13 @@ chain's gain from its transistor run in `model_agree`):
 <!-- model table -->
 | Corner | Laplacian RMS (%FS) | Vertical edge RMS (%FS) | Corner RMS (%FS) | Model against chain (%FS) | Gain, model / chain | Lag, falling (%FS) | Noise (mV rms) | Hold drift (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.41 | 0.41 | 0.40 | 0.16 | 0.845 / 0.834 | 0.12 | 0.82 | 0.02 |
-| ss_cold | 0.51 | 0.48 | 0.48 | 0.22 | 0.762 / 0.754 | 0.12 | 0.78 | -0.01 |
-| ss_hot | 0.60 | 0.61 | 0.58 | 0.26 | 0.760 / 0.752 | 0.15 | 0.84 | 1.14 |
-| ff_hot | 0.47 | 0.52 | 0.48 | 0.13 | 0.947 / 0.935 | 0.12 | 0.88 | 1.28 |
+| tt | 0.44 | 0.42 | 0.42 | 0.15 | 0.844 / 0.834 | 0.13 | 0.82 | 0.03 |
+| ss_cold | 0.51 | 0.47 | 0.48 | 0.16 | 0.763 / 0.754 | 0.13 | 0.78 | 0.03 |
+| ss_hot | 0.56 | 0.56 | 0.54 | 0.15 | 0.760 / 0.751 | 0.16 | 0.84 | 0.84 |
+| ff_hot | 0.47 | 0.49 | 0.47 | 0.14 | 0.946 / 0.934 | 0.13 | 0.88 | 0.86 |
+
+The hold drift is the model's share over the whole 12.3 ms hold; each read
+of the pixel's own row adds the share in the `hold` table above.
 
 
 ### Trim controller
@@ -353,22 +377,20 @@ reason.
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
 edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
-`pixel_pair`). In the `.ci/run` of commit 0d76c52 both ended `SIGNOFF PASS`:
+`pixel_pair`). In the `.ci/run` of commit 9d9652c both ended `SIGNOFF PASS`:
 the chain with 37 of 37 rows and 3 of 3 planted faults, the pixel with DRC,
 LVS, extraction, its 2 rows and its planted fault.
 
 The release bars, `signoff run signoff/lattice.toml --release` and
-`signoff run signoff/pixel.toml --release`, were run in the CI clone right
-after the `.ci/run`, on commit e0e5c21 and again on commit 0d76c52. Each
-time both ended `SIGNOFF PASS`: the chain with 37 of 37 rows and 3 of 3
-planted faults (31.2 and 35.1 minutes), the pixel with extraction, LVS, DRC,
-its 2 rows and its planted fault.
+`signoff run signoff/pixel.toml --release`, last ended `SIGNOFF PASS` on
+commit 0d76c52, whose pixel still had the series reset pair. They were not
+run on commit 9d9652c.
+
 The tool judges its own checks only. The project's list `signoff/pending`
-still holds two figures of the plan and the specification's aim that are not
-rows: the whole CI time against the aim of 30 minutes, and a conv run's CPU
-time against the plan's 6 minutes. Both are over by about as much as the
-machine's speed moves them, and `doc/failures.rst` records five attempts at
-them.
+still holds figures of the plan and the specification's aims that are not
+rows: the whole CI time against the aim of 30 minutes and the budget of 200
+CPU minutes, and a conv run's CPU time against the plan's 6 minutes.
+`doc/failures.rst` records five attempts at them.
 
 ## Tools
 
