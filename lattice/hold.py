@@ -45,9 +45,9 @@ def position(pixel):
 def control_waves(reset=schedule.RESET_ASSERTED):
     """Logic level of every bench line from power-up to the last pixel's read.
 
-    Every line is asserted for the frame reset, the slots put the full-scale
-    charge on CP, and then each read of the array drives the lines that it
-    shares with the held pixel, up to its own read.
+    Both reset lines are asserted for the frame reset, the slots put the
+    full-scale charge on CP, and then each read of the array drives the lines
+    that it shares with the held pixel, up to its own read.
     """
     waves = {}
     for name, (kind, _) in LINES.items():

@@ -179,7 +179,7 @@ def control_waves(kernel, frame_count, enable=True):
     waves.update({f"STEER_N{k}": Wave(0) for k in range(9)})
     waves["STEER_DUMP"] = Wave(1)
     # held in reset through the wake; released in power-down, where the
-    # pixel's reset decode then leaks least
+    # NMOS stack of each pixel's reset NAND is off
     idle = RESET_ASSERTED if enable else RESET_RELEASED
     for r in range(ROWS):
         waves[f"RSTR{r}"] = Wave(idle)
