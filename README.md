@@ -316,13 +316,14 @@ routed design one corner at a time. In the same `.ci/run`: worst setup slack
 Each block's shortest bench was run outside CI (`make crossed`) at thirteen
 corners that the locked ones leave out: `ss` at 1.98 V, `ff` at 1.62 V and
 cold, the passives against the transistors, and the skewed `sf` and `fs`.
-Every figure met its row except the supply detector's falling trip point,
-1.336 V at `sf`, 0 C and 1.62 V, and below 1.35 V on some of ten seeds at
-four crossings. R5 of the detector was shortened from 70 to 45 um, and on
-ten seeds every trip point now lies within 1.35 to 1.55 V at the locked and
-the crossed corners, with 34 to 46 mV of hysteresis in place of the plan's
-about 50 mV. `doc/crossed_corners.rst` has the tables, the runs and what was
-not run (the conv benches, among others).
+In the `make crossed` of commit af49a7f (extracted pixel, other blocks as
+schematics, nominal runs) every figure met its row: `hold_drift` at most
+0.90% of full scale (`fs`, 70 C, 1.62 V) and `pixel_pair` at most 0.079%.
+The supply detector's trip points lie within 1.35 to 1.55 V on ten seeds at
+every crossing, with 34 to 46 mV of hysteresis in place of the plan's about
+50 mV, after R5 was shortened from 70 to 45 um for a falling trip point of
+1.336 V at `sf`, 0 C and 1.62 V. `doc/crossed_corners.rst` has the tables,
+the runs and what was not run (the conv benches, among others).
 
 ## Commands
 
@@ -358,9 +359,9 @@ its extraction, and redraw the committed picture:
 
 Run each block's shortest bench at the thirteen crossed corners of
 `corners/crossed.toml` and `corners/crossed_pixel.toml`, which CI does not
-run, and write their table to `build/crossed/table.rst` (about 25 minutes on
-two cores). The results and what was left out are in
-`doc/crossed_corners.rst`:
+run, and write their table to `build/crossed/table.rst` (48 minutes on two
+cores, beside a `.ci/run`, in the run that `doc/crossed_corners.rst`
+records). The results and what was left out are in `doc/crossed_corners.rst`:
 
     make crossed
 
