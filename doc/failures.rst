@@ -958,23 +958,26 @@ The ``hold`` bench held its pixel's reset and select lines still, and read
 0.015 to 1.28% of full scale. With the lines driven as the raster read of a
 64x64 array drives them (``lattice/hold.py``), the last pixel of the read
 lost 1.74% of full scale at tt, 1.52% at ss_cold, 12.4% at ss_hot and 11.5%
-at ff_hot by the start of its own read (extracted pixel), against the 1.5%
-of ``hold_drift``.
+at ff_hot by the start of its own read, against the 1.5% of ``hold_drift``
+(``signoff sim`` of the bench as it is now on commit 67d46d3, which still
+had the series pair, extracted pixel).
 
 - Cause: each capacitor was reset from VDD through a PMOS on ``RSTR``, a
   middle node, and a PMOS on ``RSTC``. Every read in the pixel's column
   pulsed ``RSTC`` and joined the middle node, which the row device's leakage
   pulls back towards VDD between pulses (faster when hot), to the held
   capacitor. The capacitor then moved towards VDD by a share of its
-  discharge at each of the 63 column pulses. The row line's 63 pulses in the
-  last row moved it by 0.01% of full scale at most.
+  discharge at each of the 63 column pulses. From the start of the last row
+  to its own read, over its row line's 63 pulses, it lost only 0.02 to
+  0.11% of full scale more.
 - Fix: ``RSTR`` and ``RSTC`` are active high, and a NAND of the two in the
   pixel drives one reset PMOS on each capacitor (30 transistors), so a
   capacitor's reset gate moves only when its own pixel resets. The layout
   keeps its pitch, its 2x2 and its channels, with the NAND below the channel
   in the south west corner. The same bench then read 0.05% at tt, 0.01% at
-  ss_cold, 0.86% at ss_hot and 0.83% at ff_hot, nearly all of it leakage
-  over the hold; the row's reads take 0.0013% of full scale each at most.
+  ss_cold, 0.86% at ss_hot and 0.83% at ff_hot, and the row's reads took
+  0.0013% of full scale each at most (the ``.ci/run`` of commit 9d9652c,
+  extracted pixel).
 
 The raster-read hold bench cost 200 s a run
 -------------------------------------------
@@ -982,8 +985,9 @@ The raster-read hold bench cost 200 s a run
 The first cut of the raster-read ``hold`` bench held five extracted pixels
 (the last pixel, the first of the last row, one with still lines, and one in
 each held column standing for the pixels read before them) with ``bias``,
-``levels`` and the column sources. It took 200 to 210 CPU seconds a run at
-the four corners, and ``model_image`` and the model's planted fault run the
+``levels`` and the column sources. It took 200 to 210 s of analysis a run
+(``signoff sim`` at the four corners at once, extracted pixel, development
+runs not kept), and ``model_image`` and the model's planted fault run the
 bench again at every corner.
 
 - Cause: every read of the two held columns and of the last row is a group
@@ -994,9 +998,10 @@ bench again at every corner.
   has, and again at its own read. The pixels read before it in its column
   are their followers and select switches, dark at the reset level, and VDI,
   the dump line and the column sinks come from bench sources as in
-  ``pixel_pair``. A run takes 16 to 20 s of analysis. On the mended pixel
-  the two benches read the last pixel's loss within 0.02% of full scale at
-  tt and ff_hot. On the series pair the first cut read 2.41% at tt, 1.47%
+  ``pixel_pair``. A run took 23 to 24 s from deck to log in the ``.ci/run``
+  of commit 9d9652c. On the mended pixel the two benches read the last
+  pixel's loss within 0.02% of full scale at tt and ff_hot (development
+  runs). On the series pair the first cut read 2.41% at tt, 1.47%
   at ss_cold, 13.2% at ss_hot and 12.6% at ff_hot, against the 1.74, 1.52,
   12.4 and 11.5% above. Both fail the row at three or four corners; what
   makes them differ on the series pair was not traced.
