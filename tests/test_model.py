@@ -1,3 +1,4 @@
+import pathlib
 import shutil
 
 import numpy as np
@@ -166,6 +167,86 @@ def test_agreement_normalises_gain():
 def test_agreement_short_list_fails():
     with pytest.raises(MeasureError):
         model.agreement([0.4, -0.4], [0.4] * 10, LAP)
+
+
+# WHERE THE AGREEMENT'S PARAMETERS COME FROM
+VDD = 1.8
+
+
+def chain_values(code):
+    """A chain run's log: ten Laplacian reads and the trim lines at its end."""
+    values = {f"vout_f{i + 1}": 0.4 * schedule.ideal_output(LAP, light) + 1e-3
+              for i, (_, light) in enumerate(schedule.frames(LAP))}
+    values.update({f"trim{k}": VDD * ((code >> k) & 1) for k in range(5)})
+    values.update({"vdrv": VDD, "vout_dark": -1.4e-3, "idd_avg": -1e-3, "d_slot1": 0.6})
+    return values
+
+
+class Benches:
+    """Stand-ins for the decks that measure_agree runs, keeping what each was handed."""
+
+    def __init__(self, chain):
+        self.chain = chain
+        self.handed = []
+        self.model_params = []
+
+    def offset_at(self, code):
+        return 1e-3 * (code - 15.5)
+
+    def simulate(self, source, folder, name=None, params=None):
+        stem = pathlib.Path(source).stem
+        self.handed.append((stem, dict(params or {})))
+        blocks = {
+            "chain": self.chain,
+            "pixel": pixel_values(),
+            "readout_settle": {"vout_alone_v": 0.39, "vout_prev_v": -0.4, "vout_diff_v": 0.3896},
+            "wake": {"vout_first": 2.5e-3},
+            "lag": {"lag_fall_pct": 0.3, "lag_rise_pct": -0.2},
+            "noise": {"noise_out_mv": 0.2},
+        }
+        if stem == "offset":
+            code = sum(int(params[f"code{k}"]) << k for k in range(5))
+            return {"vout_offset": self.offset_at(code)}, folder
+        return dict(blocks[stem]), folder
+
+    def run(self, params, rows, cols, slots, frames, folder, seed):
+        self.model_params.append(dict(params))
+        return np.array([self.chain[f"vout_f{i + 1}"] for i in range(len(frames))])
+
+
+def agree_with(monkeypatch, tmp_path, chain):
+    benches = Benches(chain)
+    monkeypatch.setattr(model.blocks, "simulate", benches.simulate)
+    monkeypatch.setattr(model, "run", benches.run)
+    figures = model.measure_agree(tmp_path)
+    return benches, figures
+
+
+def test_agreement_takes_no_figure_from_the_chain(monkeypatch, tmp_path):
+    # every analog figure of the chain's run moves, its logic state does not:
+    # no model parameter may move with it
+    first, _ = agree_with(monkeypatch, tmp_path, chain_values(15))
+    moved = {name: 1.03 * value + 1e-4 for name, value in chain_values(15).items()}
+    second, _ = agree_with(monkeypatch, tmp_path, moved)
+    assert first.model_params == second.model_params
+
+
+def test_agreement_takes_the_offset_at_the_chain_code(monkeypatch, tmp_path):
+    for code in (15, 16, 1, 30):
+        benches, figures = agree_with(monkeypatch, tmp_path, chain_values(code))
+        assert benches.model_params[0]["out_offset"] == pytest.approx(benches.offset_at(code))
+        assert figures["param_offset_out_mv"] == pytest.approx(1e3 * benches.offset_at(code))
+
+
+def test_agreement_undecided_trim_line_fails(monkeypatch, tmp_path):
+    chain = chain_values(15)
+    chain["trim2"] = 0.5 * VDD
+    with pytest.raises(MeasureError):
+        agree_with(monkeypatch, tmp_path, chain)
+    chain = chain_values(15)
+    del chain["trim4"]
+    with pytest.raises(MeasureError):
+        agree_with(monkeypatch, tmp_path, chain)
 
 
 # THE MODEL ITSELF
