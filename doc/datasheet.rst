@@ -390,7 +390,8 @@ read: the share of its hold, which the ``hold`` bench measures with the
 column line's pulses, and a share for each earlier read of its row.
 The model adds its noise estimate to every read. Against the chain the model
 runs the ten Laplacian frames in their order, with the lag and without the
-noise, since the transients are silent.
+noise, since the transients are silent, and with the output offset that a
+block bench reads at the trim code where the chain's controller ended.
 
 .. figure:: model_errors_lap.png
 

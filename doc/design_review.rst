@@ -285,15 +285,14 @@ from the reviewer.
      - The model's ideal trim search can end one code from the chain's.
        Seen at tt: the wake bench trims to code 16 and the chain to 15.
      - high
-     - The model takes its offset after trim from transistors at the same
-       corner and seed, never from a search of its own. ``model_image`` takes
-       the wake bench's dark read. ``model_agree`` takes a dark read that the
-       chain makes after its ten frames, steered as they are, because that
-       read also carries what the steering leaves in the readout (1.3 to
-       1.8 mV at the output, not held by the pixel's followers). The ideal
-       search stays in ``sar_tb``.
+     - The model takes its offset after trim from a transistor block bench
+       at the same corner, never from a search of its own. ``model_image``
+       takes the wake bench's dark read. ``model_agree`` takes the offset
+       bench's read at the code where the chain's controller ended. The
+       ideal search stays in ``sar_tb``.
      - ``model_agree`` (row ``model_agreement`` at every corner), which
-       prints the offset it used as ``param_offset_out_mv``.
+       prints the code and the offset it used as ``trim_code`` and
+       ``param_offset_out_mv``.
    * - V5
      - Node D entries under mismatch were budgeted once.
      - medium
@@ -450,3 +449,8 @@ Review of the landed chain
      - high
      - A NAND of active-high lines drives each reset PMOS.
      - ``hold`` at every corner, ``model_image``.
+   * - X3
+     - ``model_agree`` took the model's offset from the chain run it judged.
+     - high
+     - The chain's final trim code goes to a block bench held at that code.
+     - ``model_agree``; ``tests/test_model.py``.

@@ -902,22 +902,30 @@ ss_cold, ss_hot and ff_hot against the chain with a dark read, not kept).
 - Fix: the bench's figure is printed (``param_cross_lit``) and not applied.
   The model then stands 0.13 to 0.19% from the chain (same runs).
 
-Model: the wake bench's offset in the agreement
------------------------------------------------
+Model: the agreement's offset, from another code and then from the judged run
+-----------------------------------------------------------------------------
 
 With the offset after trim from the wake bench, the model stood up to 0.98%
 of full scale from the chain at tt and 1.4% once the pixel terms were in.
+``model_agree`` then took the offset from a dark frame, steered as the
+others, at the end of the chain's own run: the row read 0.14 to 0.16%, but
+the offset that decided it was a figure of the run that it judged, so it
+could not fail on it.
 
-- Cause: the wake bench trims to code 16 at tt and the chain to code 15 (the
-  trim code read from a chain run), which is the case of finding V4. A dark
-  read after the chain's frames gave -0.02 to 0.06 mV, but a dark frame
-  steered as the kernel steers reads 1.3 to 1.8 mV further away, and the
-  centre pixel's followers show no differential there: the steering leaves
-  it in the readout, not in the pixel.
-- Fix: ``model_agree`` ends the chain's run with a dark frame steered as the
-  others and takes the model's offset from its read. ``model_image`` keeps
-  the wake bench's dark read, since its reads lie up to 12.3 ms after the
-  steering.
+- Cause: at tt the trim search's last comparison is close to a tie. The
+  wake bench ends at code 16 and the chain at 15, and one code is about
+  3 mV at the output, which the negative full-scale frame reads twice. The
+  dark frame did not carry 1.3 to 1.8 mV left by the steering, as first
+  thought: four dark frames, steered and not, on one trim, moved by 0.12 mV
+  at most.
+- Fix: the chain's run gives only its final trim code, a logic state read off
+  its trim lines. ``benches/model/offset.sp``, the wake bench's readout with
+  its trim lines held at that code, gives the offset: -1.70 mV at code 15
+  and 1.54 mV at code 16 at tt (runs of that bench alone, extracted pixel),
+  where the wake bench's own read at code 16 is 1.54 mV. The row then reads 0.19% of full scale at tt (``signoff sim
+  signoff/lattice.toml model_agree --corner tt``, extracted pixel, the
+  chain at code 15). ``tests/test_model.py`` fails if any model parameter
+  moves with an analog figure of the chain's run.
 
 Conv runs over the plan's 6 CPU minutes with the extracted pixel
 -----------------------------------------------------------------

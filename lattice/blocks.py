@@ -48,10 +48,12 @@ def expand(lines, folder):
     return out
 
 
-def deck_text(source, header, netlist):
+def deck_text(source, header, netlist, params=None):
     """A bench deck with the corner and the cells put in after its title line.
 
     Decks name the project's files through $ROOT, as signoff's own decks do.
+    Parameters that the caller hands over follow the corner, one .param line
+    each.
     """
     source = pathlib.Path(source)
     lines = source.read_text().splitlines()
@@ -61,17 +63,18 @@ def deck_text(source, header, netlist):
     foreign = re.search(r"\$[A-Z][A-Z_]+", body)
     if foreign:
         raise MeasureError(f"{source} names {foreign.group(0)}, which only signoff's own decks get")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+    given = "".join(f".param {name}={value:.9g}\n" for name, value in (params or {}).items())
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{given}{body}\n"
 
 
-def simulate(source, folder, name=None):
+def simulate(source, folder, name=None, params=None):
     """Run one block deck in its own folder and return every 'name = value' it printed."""
     header, netlist = corner_files()
     name = name or pathlib.Path(source).stem
     work = pathlib.Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "run.sp"
-    deck.write_text(deck_text(source, header, netlist))
+    deck.write_text(deck_text(source, header, netlist, params))
     log = work / "run.log"
     done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=work,
                           capture_output=True, text=True)

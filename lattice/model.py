@@ -56,8 +56,9 @@ def hold_parameters(folder):
 def parameters(folder, offset=None, hold=True, lag=True, noise=True):
     """Every model parameter at this corner, from the block benches.
 
-    The offset after trim comes from the transistor wake bench unless the
-    caller has it from its own transistor run. A still scene needs no lag,
+    The offset after trim is the wake bench's dark read, at the code of its
+    own search, unless the caller hands one from the offset bench at another
+    code. A still scene needs no lag,
     reads made at once need no hold drift, and a comparison with noiseless
     transients needs no noise: each of these is then zero.
     """
@@ -183,23 +184,54 @@ def agreement(model_outputs, chain_outputs, kernel):
     return max(abs(m - c) for m, c in zip(model_errors, chain_errors)), model_errors, chain_errors
 
 
+def trim_code(values):
+    """The trim code that a run's trim lines hold at its end, LSB first.
+
+    Each line must stand within 10% of a rail of the drivers' supply.
+    """
+    supply = need(values, "vdrv")
+    if supply <= 0:
+        raise MeasureError(f"the drivers' supply reads {supply:g} V")
+    code = 0
+    for k in range(schedule.TRIM_BITS):
+        level = need(values, f"trim{k}") / supply
+        if 0.1 < level < 0.9:
+            raise MeasureError(f"trim line {k} stands at {level:.0%} of the supply: no logic state")
+        code |= int(level > 0.5) << k
+    return code
+
+
+def offset_at(code, folder):
+    """The readout's output offset with its trim lines held at a code, from the offset bench."""
+    if not 0 <= code < 1 << schedule.TRIM_BITS:
+        raise MeasureError(f"no trim code {code}")
+    bits = {f"code{k}": (code >> k) & 1 for k in range(schedule.TRIM_BITS)}
+    values, _ = blocks.simulate(DECKS / "offset.sp", folder, params=bits)
+    held = trim_code(values)
+    if held != code:
+        raise MeasureError(f"the offset bench held code {held}, not {code}")
+    return need(values, "vout_offset")
+
+
 def measure_agree(folder):
     """The ten Laplacian frames through the transistor chain and through the model.
 
-    The chain's run ends with a dark frame, steered as the others, whose read
-    is the offset after the chain's own trim with what the steering leaves in
-    the readout: the model takes that offset, because the wake bench's search
-    can end a code away from the chain's. The transients are silent, so the
+    The chain's run is the conv_lap bench's deck. The only thing the model
+    takes from it is the trim code that its controller ended at, a logic
+    state: the offset at that code comes from the offset bench, every other
+    parameter from the block benches. The transients are silent, so the
     model's noise is left out here.
     """
     kernel = schedule.KERNELS["lap"]
-    values, _ = blocks.simulate(DECKS / "chain.sp", folder)
+    values, _ = blocks.simulate(ROOT / "benches" / "conv_lap.sp", folder, name="chain")
     chain = [need(values, f"vout_f{i + 1}") for i in range(len(schedule.frames(kernel)))]
-    params = parameters(folder, offset=need(values, "vout_dark"), hold=False, noise=False)
+    code = trim_code(values)
+    params = parameters(folder, offset=offset_at(code, folder), hold=False, noise=False)
     frames = [(light, [(4, CHAIN_HOLD, 0)]) for _, light in schedule.frames(kernel)]
     outputs = run(params, 3, 3, schedule.slot_list(kernel), frames, folder, model_seed())
     diff, model_errors, chain_errors = agreement(outputs, chain, kernel)
     figures = {"lap_diff_pct": diff,
+               "trim_code": code,
                "gain_model": outputs[0] / conv.FULL_SCALE_V,
                "gain_chain": chain[0] / conv.FULL_SCALE_V}
     for (frame, _), m, c in zip(schedule.frames(kernel), model_errors, chain_errors):

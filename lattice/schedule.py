@@ -13,6 +13,7 @@ SLOT = 1e-6                 # one weight unit, one period of the 1 MHz clock
 FULL_SCALE_SLOTS = 8
 RESET_SLOTS = 2
 READ_SLOTS = 3
+TRIM_BITS = 5
 WAKE = 20e-6                # EN to the first frame
 GAP = 20e-6                 # between frames, where the light changes
 EN_AT = 1e-6
@@ -277,19 +278,12 @@ def _current_pwl(kernel, images, pixel):
     return "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
 
 
-def stimulus(name, frame_count=None, enable=True, dark_read=False):
-    """SPICE text driving a convolution bench of the named kernel.
-
-    A dark read adds a last frame, dark and steered as the others, whose
-    output is the offset of a read of the chain after its own trim
-    (vout_dark).
-    """
+def stimulus(name, frame_count=None, enable=True):
+    """SPICE text driving a convolution bench of the named kernel."""
     kernel = KERNELS[name]
     images = frames(kernel)
     if frame_count is not None:
         images = images[:frame_count]
-    if dark_read:
-        images = images + [("dark_read", np.zeros((3, 3)))]
     count = len(images)
     waves = control_waves(kernel, count, enable)
     slots = slot_list(kernel)
@@ -324,8 +318,7 @@ def stimulus(name, frame_count=None, enable=True, dark_read=False):
 
     out += ["", "* SAMPLES"]
     for index, (frame, _) in enumerate(images):
-        label = "vout_dark" if frame == "dark_read" else f"vout_f{index + 1}"
-        out.append(f".meas tran {label} find par('v(VOUTP)-v(VOUTN)') at={sample_time(kernel, index) * 1e6:.4f}u")
+        out.append(f".meas tran vout_f{index + 1} find par('v(VOUTP)-v(VOUTN)') at={sample_time(kernel, index) * 1e6:.4f}u")
     uniform = [i for i, (frame, _) in enumerate(images) if frame == "uniform_10"]
     if uniform:
         t0 = frame_start(kernel, uniform[0]) + RESET_SLOTS * SLOT
@@ -344,6 +337,10 @@ def stimulus(name, frame_count=None, enable=True, dark_read=False):
             out.append(f".meas tran edge_off_{level} when {off}={{{level / 100}*vdd}} fall=1 {window}")
         out.append(f".meas tran d_change_min min v(xtop.xtile.xp4.D) {window}")
         out.append(f".meas tran d_change_after find v(xtop.xtile.xp4.D) at={(t0 + 0.5 * SLOT) * 1e6:.4f}u")
+    # the trim controller's final code, a logic state, at the last read
+    last = sample_time(kernel, count - 1) * 1e6
+    out += [f".meas tran trim{k} find v(TRIM{k}) at={last:.4f}u" for k in range(TRIM_BITS)]
+    out.append(f".meas tran vdrv find v(VDRV) at={last:.4f}u")
     first = light_change(kernel, 0)
     out.append(f".meas tran idd_avg avg i(vvdd) from={first * 1e6:.4f}u to={stop * 1e6:.4f}u")
     return "\n".join(out) + "\n"

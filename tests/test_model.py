@@ -197,7 +197,7 @@ class Benches:
         stem = pathlib.Path(source).stem
         self.handed.append((stem, dict(params or {})))
         blocks = {
-            "chain": self.chain,
+            "conv_lap": self.chain,
             "pixel": pixel_values(),
             "readout_settle": {"vout_alone_v": 0.39, "vout_prev_v": -0.4, "vout_diff_v": 0.3896},
             "wake": {"vout_first": 2.5e-3},
@@ -206,7 +206,9 @@ class Benches:
         }
         if stem == "offset":
             code = sum(int(params[f"code{k}"]) << k for k in range(5))
-            return {"vout_offset": self.offset_at(code)}, folder
+            values = {f"trim{k}": VDD * ((code >> k) & 1) for k in range(5)}
+            values.update({"vdrv": VDD, "vout_offset": self.offset_at(code)})
+            return values, folder
         return dict(blocks[stem]), folder
 
     def run(self, params, rows, cols, slots, frames, folder, seed):
@@ -236,6 +238,20 @@ def test_agreement_takes_the_offset_at_the_chain_code(monkeypatch, tmp_path):
         benches, figures = agree_with(monkeypatch, tmp_path, chain_values(code))
         assert benches.model_params[0]["out_offset"] == pytest.approx(benches.offset_at(code))
         assert figures["param_offset_out_mv"] == pytest.approx(1e3 * benches.offset_at(code))
+
+
+def test_agreement_offset_bench_at_another_code_fails(monkeypatch, tmp_path):
+    class Stuck(Benches):
+        def simulate(self, source, folder, name=None, params=None):
+            values, folder = super().simulate(source, folder, name, params)
+            if pathlib.Path(source).stem == "offset":
+                values["trim0"] = VDD - values["trim0"]
+            return values, folder
+    benches = Stuck(chain_values(15))
+    monkeypatch.setattr(model.blocks, "simulate", benches.simulate)
+    monkeypatch.setattr(model, "run", benches.run)
+    with pytest.raises(MeasureError):
+        model.measure_agree(tmp_path)
 
 
 def test_agreement_undecided_trim_line_fails(monkeypatch, tmp_path):

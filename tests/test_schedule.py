@@ -73,7 +73,7 @@ def test_committed_stimulus_is_current():
     generate = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generate)
     expected = generate.files()
-    assert len(expected) == 9
+    assert len(expected) == 8
     for path, text in expected.items():
         assert path.read_text() == text, path.name
 

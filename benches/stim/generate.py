@@ -15,7 +15,6 @@ def files():
     out[HERE / "powerdown.spice"] = schedule.stimulus("lap", 0, enable=False)
     out[HERE / "pixel_pair.spice"] = pixel_pair.stimulus()
     out[HERE / "model_pixel.spice"] = model_pixel.stimulus()
-    out[HERE / "model_chain.spice"] = schedule.stimulus("lap", dark_read=True)
     out[HERE / "lag.spice"] = lag.stimulus()
     out[HERE / "hold.spice"] = hold.stimulus()
     return out

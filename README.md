@@ -176,8 +176,9 @@ stays open in `signoff/pending`. The same benches took 276 to 345 s in an
 earlier run on the same kind of machine (`signoff run signoff/lattice.toml
 --release` of commit e0e5c21), so the machine's speed moves these figures by
 about as much as they miss by. The model benches run their block benches inside each run:
-`model_agree` a whole chain run of its own, and `model_image` the pixel,
-readout, wake, hold and noise benches and three kernels through the model.
+`model_agree` the chain's `conv_lap` deck, the pixel, readout, offset and lag
+benches, and `model_image` the pixel, readout, wake, hold and noise benches
+and three kernels through the model.
 The planted fault of the model reruns `model_image` at every corner.
 
 ### Pixel layout
@@ -265,7 +266,7 @@ corner, with the extracted pixel, and takes every parameter from them:
 | lag of a step of light (W4) | `benches/model/lag.sp` |
 | noise of the pair, followers, Cs and OTA | `benches/model/noise.sp` (`.noise`, an estimate) |
 | readout gain and memory | `benches/readout_settle.sp` |
-| offset after trim (V4) | `benches/wake.sp` for `model_image`; for `model_agree`, a dark frame steered as the others at the end of the chain's own run (`benches/model/chain.sp`) |
+| offset after trim (V4) | `benches/wake.sp` for `model_image`, at the code of its own search; for `model_agree`, `benches/model/offset.sp`, the wake bench's readout with its trim lines held at the code that the chain's controller ended at |
 | hold drift by read position | `benches/hold.sp`: the loss by the start of the last row, spread over the hold, and each later read of the row |
 
 `model_image` runs a 64x64 generated image (`lattice/image.py`, seed 7:
@@ -274,8 +275,11 @@ diagonal edges, texture) through the three kernels against its ideal
 correlation rounded to 16 bits, a still scene read in raster order over
 12.3 ms. `model_agree` runs the ten Laplacian frames through the chain and
 through the model at the same corner, each normalised on its own positive
-full-scale frame, and prints the largest difference. The transients are
-silent, so the model's noise is left out of `model_agree`.
+full-scale frame, and prints the largest difference. The only thing that the
+model takes from the chain's run is the trim code that its controller ended
+at, a logic state (printed as `trim_code`); the offset at that code comes from
+the offset bench. The transients are silent, so the model's noise is left out
+of `model_agree`.
 
 Figures of the two model benches in the same `.ci/run`, by corner (model,
 with its parameters from the block benches with the extracted pixel; the
