@@ -371,7 +371,7 @@ a 64x64 generated image through the three kernels against a 16-bit
 reference, at each corner, with the parameters that its block benches measure
 at that corner with the extracted pixel (``lattice/model.py``). The README's
 Model section lists each parameter and its bench. The figures below are the
-worst over the four corners of the run named in the table above.
+worst over the four corners of the ``.ci/run`` of commit 0fd2331.
 
 ==========================================  ==================
 Figure                                      Value
@@ -379,7 +379,7 @@ Figure                                      Value
 Laplacian RMS error on the image            0.56 %FS (ss_hot)
 Vertical edge RMS error on the image        0.56 %FS (ss_hot)
 Lower-left corner RMS error on the image    0.54 %FS (ss_hot)
-Model against transistors, Laplacian        0.16 %FS (ss_cold)
+Model against transistors, Laplacian        0.20 %FS (ss_hot)
 Readout gain, tt                            2.005
 Hold drift of the last pixel, worst         0.86 % (ss_hot)
 ==========================================  ==================

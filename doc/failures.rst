@@ -924,8 +924,10 @@ could not fail on it.
   and 1.54 mV at code 16 at tt (runs of that bench alone, extracted pixel),
   where the wake bench's own read at code 16 is 1.54 mV. The row then reads 0.19% of full scale at tt (``signoff sim
   signoff/lattice.toml model_agree --corner tt``, extracted pixel, the
-  chain at code 15). ``tests/test_model.py`` fails if any model parameter
-  moves with an analog figure of the chain's run.
+  chain at code 15), and 0.16 to 0.20% over the four corners in the
+  ``.ci/run`` of commit 0fd2331, where the chain ends at code 15 at tt and
+  16 at the other three. ``tests/test_model.py`` fails if any model
+  parameter moves with an analog figure of the chain's run.
 
 Conv runs over the plan's 6 CPU minutes with the extracted pixel
 -----------------------------------------------------------------

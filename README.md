@@ -45,7 +45,7 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit 9d9652c, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit 0fd2331, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
@@ -72,7 +72,7 @@ simulate the extracted pixel. Every row has its figure and every row is met;
 | model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.55655 | %FS | ss_hot | 0.43838 | 0.55655 | met on the schematic |
 | model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.56294 | %FS | ss_hot | 0.42409 | 0.56294 | met on the schematic |
 | model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.53759 | %FS | ss_hot | 0.42027 | 0.53759 | met on the schematic |
-| model against transistors, Laplacian output, largest difference | at most 1 | 0.15723 | %FS | ss_cold | 0.13658 | 0.15723 | met on the schematic |
+| model against transistors, Laplacian output, largest difference | at most 1 | 0.19979 | %FS | ss_hot | 0.15631 | 0.19979 | met on the schematic |
 | self-checking bench of the trim controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 99.193 | ns | tt | 99.193 | 99.193 | met |
@@ -281,17 +281,17 @@ at, a logic state (printed as `trim_code`); the offset at that code comes from
 the offset bench. The transients are silent, so the model's noise is left out
 of `model_agree`.
 
-Figures of the two model benches in the same `.ci/run`, by corner (model,
+Figures of the two model benches in the `.ci/run` of commit 0fd2331, by corner (model,
 with its parameters from the block benches with the extracted pixel; the
 chain's gain from its transistor run in `model_agree`):
 
 <!-- model table -->
-| Corner | Laplacian RMS (%FS) | Vertical edge RMS (%FS) | Corner RMS (%FS) | Model against chain (%FS) | Gain, model / chain | Lag, falling (%FS) | Noise (mV rms) | Hold drift (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.44 | 0.42 | 0.42 | 0.15 | 0.844 / 0.834 | 0.13 | 0.82 | 0.03 |
-| ss_cold | 0.51 | 0.47 | 0.48 | 0.16 | 0.763 / 0.754 | 0.13 | 0.78 | 0.03 |
-| ss_hot | 0.56 | 0.56 | 0.54 | 0.15 | 0.760 / 0.751 | 0.16 | 0.84 | 0.84 |
-| ff_hot | 0.47 | 0.49 | 0.47 | 0.14 | 0.946 / 0.934 | 0.13 | 0.88 | 0.86 |
+| Corner | Laplacian RMS (%FS) | Vertical edge RMS (%FS) | Corner RMS (%FS) | Model against chain (%FS) | Gain, model / chain | Chain's trim code, offset at it (mV) | Lag, falling (%FS) | Noise (mV rms) | Hold drift (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.44 | 0.42 | 0.42 | 0.19 | 0.844 / 0.834 | 15, -1.70 | 0.13 | 0.82 | 0.03 |
+| ss_cold | 0.51 | 0.47 | 0.48 | 0.16 | 0.763 / 0.754 | 16, 1.47 | 0.13 | 0.78 | 0.03 |
+| ss_hot | 0.56 | 0.56 | 0.54 | 0.20 | 0.760 / 0.751 | 16, 1.70 | 0.16 | 0.84 | 0.84 |
+| ff_hot | 0.47 | 0.49 | 0.47 | 0.17 | 0.946 / 0.934 | 16, 1.80 | 0.13 | 0.88 | 0.86 |
 
 The hold drift is the model's share over the whole 12.3 ms hold; each read
 of the pixel's own row adds the share in the `hold` table above.
