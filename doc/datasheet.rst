@@ -135,8 +135,8 @@ Frame sequence
 
 After the wake, each frame is a reset, up to 16 integration slots and the
 read. The three kernels of the benches each take 16 slots, so a frame lasts
-21 us. Between frames the front end can be powered down with EN low, and the
-next frame then starts with a wake. The benches keep EN high through their
+21 us. Between frames the front end can be powered down (the table's last
+row), and the next frame then starts with a wake. The benches keep EN high through their
 ten frames.
 
 =============  =================  ===============================================
@@ -151,8 +151,8 @@ Integrate      1 us a slot        Steering lines follow the slot list, positive
                                   slots first. Every list starts and ends on the
                                   dump.
 Read           3 us a pixel       Delta-reset sampling, below
-Power-down     until the next     EN low
-               frame
+Power-down     until the next     EN low, with RSTR and RSTC low, so that no
+               frame              pixel's reset NAND conducts.
 =============  =================  ===============================================
 
 The benches leave a 20 us gap before each frame, with node D on the dump and
@@ -336,7 +336,7 @@ Characteristics by corner
 
 Gain is the absolute gain of the chain, output over the ideal 0.5 V at full
 scale. The errors are the worst frame of each kernel. Conv benches of the
-``.ci/run`` of commit 9d9652c, extracted pixel.
+``.ci/run`` of commit 0fd2331, extracted pixel.
 
 =========  =====  =========  ============  =============  ==============
 Corner     Gain   Laplacian  Vertical      Lower-left     Active current
@@ -347,6 +347,10 @@ ss_cold    0.754  1.02       0.83          1.03           43.4
 ss_hot     0.751  1.19       0.99          1.19           52.6
 ff_hot     0.934  1.03       0.80          1.03           67.4
 =========  =====  =========  ============  =============  ==============
+
+At tt the trim search's last comparison is close to a tie, so the chain can
+end at code 15, as in this run, or at 16. The negative full-scale frame reads
+the remaining offset twice, so the tt figures depend on the final code.
 
 ``pixel_pair`` by corner, extracted layout: 0.069 (tt), 0.060 (ss_cold),
 0.059 (ss_hot) and 0.080% of full scale (ff_hot).

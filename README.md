@@ -129,6 +129,10 @@ printed it:
 | conv_corner | ss_hot | 0.751 | 1.19 | 18 | 6 | 88 | 52.6 |
 | conv_corner | ff_hot | 0.934 | 1.03 | 12 | 5 | 96 | 67.4 |
 
+At tt the trim search's last comparison is close to a tie, so the chain can
+end at code 15, as in this run, or at 16. The negative full-scale frame reads
+the remaining offset twice, so the tt figures depend on the final code.
+
 The wake time is EN to the latest of READY and the settling of VCMI, VCMO,
 VDI, VDUMP, VBNCOL, the CMFB control node (each within 0.5 mV of its final
 value) and the three bias currents (each within 0.1%). After READY the
