@@ -1,45 +1,9 @@
 * wake: bias, levels, readout and trim from EN, then a read at the wake limit and one 50 us later
-.include $ROOT/spice/column.spice
-.include $ROOT/spice/bus.spice
+.include $ROOT/benches/wake_front.spice
 .include $ROOT/spice/trim_sar.spice
 
-* FRONT END
-xpix VDD 0 PD VDI DUMP SDUMP
-+ STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF STOFF
-+ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
-+ DUMP DUMP DUMP DUMP DUMP DUMP DUMP DUMP
-+ CP CN RSTR RSTC SEL COLP COLN pixel
-xcol VDD 0 COLP COLN COLSEL VBNCOL BUSP BUSN column
-xbus VDD 0 BUSP BUSN readout_bus
-xscamp VDD 0 BUSP BUSN INP INN VOUTP VOUTN VCMI VCMO PH_SAMPLE PH_AMP CAL SHORT scamp
-xota VDD 0 INP INN VOUTP VOUTN VCMO IB_OTA_IN TRIMP TRIMN ota
-xdac VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL IB_DAC_IN TRIMP TRIMN trimdac
-xcmp VDD 0 VOUTP VOUTN STROBE CMP strongarm
-xbias VDD 0 EN BIAS_OK IB_OTA IB_DAC IB_LEV VBNCOL bias
-xlevels VDD 0 EN IB_LEV_IN VDI VCMI VCMO DUMP levels
+* TRIM CONTROLLER
 xsar VDRV 0 CLK RST_N EN BIAS_OK CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL SHORT STROBE READY trim_sar_chip
-
-* bias current probes
-vib_ota IB_OTA IB_OTA_IN 0
-vib_dac IB_DAC IB_DAC_IN 0
-vib_lev IB_LEV IB_LEV_IN 0
-
-* SUPPLIES AND LOADS
-vvdd VDD 0 {vdd}
-vdrv VDRV 0 {vdd}
-xpd 0 PD sky130_fd_pr__diode_pw2nd_05v5 area=4.4 perim=8.4
-cloadp VOUTP 0 1p
-cloadn VOUTN 0 1p
-cwvdi VDI 0 400f
-cwdump DUMP 0 400f
-cwvbn VBNCOL 0 150f
-
-* ARRAY LOADS
-* The DI devices and photodiodes of the 4095 other pixels, dark, with node D on
-* the dump, and the drain junctions of their dump devices.
-xdia DUMP VDI PDA 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4095
-xpda 0 PDA sky130_fd_pr__diode_pw2nd_05v5 area=18018 perim=34398
-xjdump 0 DUMP sky130_fd_pr__diode_pw2nd_05v5 area=498.8 perim=5815
 
 * CONTROLS
 * EN at 1 us. The first read starts at the wake limit, 20 us after EN, and the

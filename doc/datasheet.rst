@@ -136,8 +136,8 @@ Frame sequence
 After the wake, each frame is a reset, up to 16 integration slots and the
 read. The three kernels of the benches each take 16 slots, so a frame lasts
 21 us. Between frames the front end can be powered down (the table's last
-row), and the next frame then starts with a wake. The benches keep EN high through their
-ten frames.
+row), and the next frame then starts with a wake. The benches keep EN high
+through their ten frames.
 
 =============  =================  ===============================================
 Phase          Length at 1 MHz    What happens

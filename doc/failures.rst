@@ -908,23 +908,23 @@ Model: the agreement's offset, from another code and then from the judged run
 With the offset after trim from the wake bench, the model stood up to 0.98%
 of full scale from the chain at tt and 1.4% once the pixel terms were in.
 ``model_agree`` then took the offset from a dark frame, steered as the
-others, at the end of the chain's own run: the row read 0.14 to 0.16%, but
-the offset that decided it was a figure of the run that it judged, so it
-could not fail on it.
+others, at the end of the chain's own run: the row read 0.14 to 0.16% (the
+``.ci/run`` of commit 9d9652c), but the offset that decided it was a figure
+of the run that it judged, so it could not fail on it.
 
 - Cause: at tt the trim search's last comparison is close to a tie. The
   wake bench ends at code 16 and the chain at 15, and one code is about
   3 mV at the output, which the negative full-scale frame reads twice. The
   dark frame did not carry 1.3 to 1.8 mV left by the steering, as first
-  thought: four dark frames, steered and not, on one trim, moved by 0.12 mV
-  at most.
+  thought: in the review of the landed chain (its finding X3), four dark
+  frames, steered and not, on one trim, moved by 0.12 mV at most.
 - Fix: the chain's run gives only its final trim code, a logic state read off
   its trim lines. ``benches/model/offset.sp``, the wake bench's readout with
   its trim lines held at that code, gives the offset: -1.70 mV at code 15
   and 1.54 mV at code 16 at tt (runs of that bench alone, extracted pixel),
-  where the wake bench's own read at code 16 is 1.54 mV. The row then reads 0.19% of full scale at tt (``signoff sim
-  signoff/lattice.toml model_agree --corner tt``, extracted pixel, the
-  chain at code 15), and 0.16 to 0.20% over the four corners in the
+  where the wake bench's own read at code 16 is 1.54 mV. The row then reads
+  0.19% of full scale at tt (``signoff sim signoff/lattice.toml model_agree
+  --corner tt``, extracted pixel, the chain at code 15), and 0.16 to 0.20% over the four corners in the
   ``.ci/run`` of commit 0fd2331, where the chain ends at code 15 at tt and
   16 at the other three. ``tests/test_model.py`` fails if any model
   parameter moves with an analog figure of the chain's run.

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from lattice import blocks, conv, hold as hold_bench, image, model_pixel, schedule
+from lattice import blocks, conv, hold as hold_bench, image, model_pixel, schedule, wake
 from lattice.conv import MeasureError, need
 
 ROOT = blocks.ROOT
@@ -184,30 +184,11 @@ def agreement(model_outputs, chain_outputs, kernel):
     return max(abs(m - c) for m, c in zip(model_errors, chain_errors)), model_errors, chain_errors
 
 
-def trim_code(values):
-    """The trim code that a run's trim lines hold at its end, LSB first.
-
-    Each line must stand within 10% of a rail of the drivers' supply.
-    """
-    supply = need(values, "vdrv")
-    if supply <= 0:
-        raise MeasureError(f"the drivers' supply reads {supply:g} V")
-    code = 0
-    for k in range(schedule.TRIM_BITS):
-        level = need(values, f"trim{k}") / supply
-        if 0.1 < level < 0.9:
-            raise MeasureError(f"trim line {k} stands at {level:.0%} of the supply: no logic state")
-        code |= int(level > 0.5) << k
-    return code
-
-
 def offset_at(code, folder):
     """The readout's output offset with its trim lines held at a code, from the offset bench."""
-    if not 0 <= code < 1 << schedule.TRIM_BITS:
-        raise MeasureError(f"no trim code {code}")
     bits = {f"code{k}": (code >> k) & 1 for k in range(schedule.TRIM_BITS)}
     values, _ = blocks.simulate(DECKS / "offset.sp", folder, params=bits)
-    held = trim_code(values)
+    held = wake.trim_code(values, need(values, "vdrv"))
     if held != code:
         raise MeasureError(f"the offset bench held code {held}, not {code}")
     return need(values, "vout_offset")
@@ -225,7 +206,7 @@ def measure_agree(folder):
     kernel = schedule.KERNELS["lap"]
     values, _ = blocks.simulate(ROOT / "benches" / "conv_lap.sp", folder, name="chain")
     chain = [need(values, f"vout_f{i + 1}") for i in range(len(schedule.frames(kernel)))]
-    code = trim_code(values)
+    code = wake.trim_code(values, need(values, "vdrv"))
     params = parameters(folder, offset=offset_at(code, folder), hold=False, noise=False)
     frames = [(light, [(4, CHAIN_HOLD, 0)]) for _, light in schedule.frames(kernel)]
     outputs = run(params, 3, 3, schedule.slot_list(kernel), frames, folder, model_seed())

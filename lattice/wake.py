@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from lattice import schedule
 from lattice.conv import MeasureError, need, read_values, report, run_folder
 
 READOUT_GAIN = 2.0          # Cs / Cf, bus to output
@@ -75,13 +76,29 @@ def settling(time, waves, start):
     return out
 
 
+def trim_code(values, supply):
+    """The trim code that a run's trim lines trim0 to trim4 hold, LSB first.
+
+    Each line must stand within 10% of a rail of the drivers' supply.
+    """
+    if supply <= 0:
+        raise MeasureError(f"the drivers' supply reads {supply:g} V")
+    code = 0
+    for k in range(schedule.TRIM_BITS):
+        level = need(values, f"trim{k}") / supply
+        if 0.1 < level < 0.9:
+            raise MeasureError(f"trim line {k} stands at {level:.0%} of the supply: no logic state")
+        code |= int(level > 0.5) << k
+    return code
+
+
 def measure(values, waves):
     half = need(values, "logic_half")
     t_en = need(values, "t_en")
     t_ready = need(values, "t_ready")
     if not 0 < t_en < t_ready < FIRST_READ:
         raise MeasureError(f"READY at {t_ready:g} s is not between EN at {t_en:g} s and the first read")
-    code = sum((need(values, f"trim{k}") > half) << k for k in range(5))
+    code = trim_code(values, 2 * half)
     settled = settling(*waves, t_en)
     wake = max([t_ready] + list(settled.values()))
     first = need(values, "vout_first")

@@ -178,7 +178,7 @@ def chain_values(code):
     values = {f"vout_f{i + 1}": 0.4 * schedule.ideal_output(LAP, light) + 1e-3
               for i, (_, light) in enumerate(schedule.frames(LAP))}
     values.update({f"trim{k}": VDD * ((code >> k) & 1) for k in range(5)})
-    values.update({"vdrv": VDD, "vout_dark": -1.4e-3, "idd_avg": -1e-3, "d_slot1": 0.6})
+    values.update({"vdrv": VDD, "idd_avg": -1e-3, "d_slot1": 0.6})
     return values
 
 
@@ -187,7 +187,6 @@ class Benches:
 
     def __init__(self, chain):
         self.chain = chain
-        self.handed = []
         self.model_params = []
 
     def offset_at(self, code):
@@ -195,7 +194,6 @@ class Benches:
 
     def simulate(self, source, folder, name=None, params=None):
         stem = pathlib.Path(source).stem
-        self.handed.append((stem, dict(params or {})))
         blocks = {
             "conv_lap": self.chain,
             "pixel": pixel_values(),

@@ -99,6 +99,15 @@ def test_ready_after_first_read_fails(tmp_path):
         figures(tmp_path)
 
 
+def test_undecided_trim_line_fails(tmp_path):
+    write_case(tmp_path)
+    log = (tmp_path / "run.log").read_text().replace("trim2 = 1.800000e+00", "trim2 = 9.000000e-01")
+    assert "trim2 = 9.0" in log
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasureError, match="trim line 2"):
+        figures(tmp_path)
+
+
 def test_missing_wave_file_fails(tmp_path):
     write_case(tmp_path)
     (tmp_path / "wake.dat").unlink()
