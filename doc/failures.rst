@@ -926,8 +926,11 @@ of the run that it judged, so it could not fail on it.
   0.19% of full scale at tt (``signoff sim signoff/lattice.toml model_agree
   --corner tt``, extracted pixel, the chain at code 15), and 0.16 to 0.20% over the four corners in the
   ``.ci/run`` of commit 0fd2331, where the chain ends at code 15 at tt and
-  16 at the other three. ``tests/test_model.py`` fails if any model
-  parameter moves with an analog figure of the chain's run.
+  16 at the other three. With the offset bench handed code 14 in place of
+  the chain's 15 (a copy of ``lattice/model.py`` changed for one
+  ``signoff sim`` at tt, not kept), the row missed at 1.63%.
+  ``tests/test_model.py`` fails if any model parameter moves with an analog
+  figure of the chain's run.
 
 Conv runs over the plan's 6 CPU minutes with the extracted pixel
 -----------------------------------------------------------------
