@@ -45,7 +45,7 @@ column through the line's resistance, driven by the row driver
 channel order, and VDI and the dump line with the other pixels' DI gates,
 photodiodes and dump drains. The table is the specification table that
 `signoff run signoff/lattice.toml` wrote (`build/signoff/lattice/spec/table.md`)
-in the `.ci/run` of commit 0fd2331, copied here unchanged. `signoff` writes
+in the `.ci/run` of commit 7053340, copied here unchanged. `signoff` writes
 "on the schematic" for every row whose bench holds a schematic block, so a
 row whose bench holds a pixel (the conv rows, `wake`, `hold`, `powerdown`,
 `cap_pair`) comes from the extracted pixel with the other blocks as
@@ -61,8 +61,8 @@ simulate the extracted pixel. Every row has its figure and every row is met;
 | Laplacian kernel, maximum error | at most 3 | 1.1937 | %FS | ss_hot | 0.55891 | 1.1937 | met on the schematic |
 | vertical-edge kernel, maximum error | at most 3 | 0.9939 | %FS | ss_hot | 0.79832 | 0.9939 | met on the schematic |
 | lower-left-corner kernel, maximum error | at most 3 | 1.191 | %FS | ss_hot | 0.55936 | 1.191 | met on the schematic |
-| input-referred readout offset after trim, magnitude | at most 1.5 | 0.76302 | mV | tt sample 10 | 0.033655 | 0.76302 | met on the schematic |
-| input-referred readout offset before trim, magnitude (printed) | no limit | 1.9992 | mV | tt sample 1 | 0.15659 | 9.8854 | measured on the schematic (stretch) |
+| input-referred readout offset after trim, magnitude | at most 1.5 | 0.76302 | mV | tt sample 10 | 0.033667 | 0.76302 | met on the schematic |
+| input-referred readout offset before trim, magnitude (printed) | no limit | 1.9992 | mV | tt sample 1 | 0.15657 | 9.8854 | measured on the schematic (stretch) |
 | enable to calibrated and settled, bias start-up included | at most 20 | 15.499 | us | ss_cold | 14.439 | 15.499 | met on the schematic |
 | loaded OTA, differential loop in the amplifying phase | at least 55 | 95.925 | deg | ff_hot | 95.925 | 99.857 | met on the schematic |
 | loaded OTA, common-mode feedback loop | at least 55 | 74.839 | deg | ff_hot | 74.839 | 78.55 | met on the schematic |
@@ -72,7 +72,7 @@ simulate the extracted pixel. Every row has its figure and every row is met;
 | model, Laplacian on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.55655 | %FS | ss_hot | 0.43838 | 0.55655 | met on the schematic |
 | model, vertical edge on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.56294 | %FS | ss_hot | 0.42409 | 0.56294 | met on the schematic |
 | model, lower-left corner on a 64x64 generated image, RMS error against a 16-bit reference | at most 3 | 0.53759 | %FS | ss_hot | 0.42027 | 0.53759 | met on the schematic |
-| model against transistors, Laplacian output, largest difference | at most 1 | 0.19979 | %FS | ss_hot | 0.15631 | 0.19979 | met on the schematic |
+| model against transistors, Laplacian output, largest difference | at most 1 | 0.19978 | %FS | ss_hot | 0.15631 | 0.19978 | met on the schematic |
 | self-checking bench of the trim controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | trim controller after the stock flow, worst setup slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 99.193 | ns | tt | 99.193 | 99.193 | met |
@@ -139,43 +139,45 @@ value) and the three bias currents (each within 0.1%). After READY the
 readout idles in its sampling state, and a dark read at the wake limit, 20 us
 after EN, agrees with one 50 us later (`wake_read_agreement`).
 
-The `.ci/run` of commit 9d9652c took 41.4 minutes in a fresh clone with an
-empty HOME, and 266 CPU minutes (15,810 s of user and 158 s of system time,
+The `.ci/run` of commit 7053340 took 48.4 minutes in a fresh clone with an
+empty HOME, and 293 CPU minutes (17,381 s of user and 181 s of system time,
 `/usr/bin/time -v bash .ci/run`): `signoff run signoff/lattice.toml` spent
-33.3 minutes on the rows and 7.2 minutes on the planted faults. Both are over
+39.4 minutes on the rows and 7.9 minutes on the planted faults. Both are over
 the specification's aim of 30 minutes and the budget of 200 CPU minutes,
-which stay open in `signoff/pending`. CPU time of each bench's runs in that
-run, 8 at once on 8 cores: the time from a run's deck (or command) to its
-log, which for one-threaded ngspice is its CPU time under that load.
+which stay open in `signoff/pending`. The time of each bench's runs in that
+run, 8 at once on 8 cores, is the time from a run's deck (or command) to its
+log. Their sum, 19,328 s, is above the run's 17,562 CPU seconds, so a run
+did not always have a core to itself, and these times overstate CPU time
+by about a tenth on the whole.
 
-| Bench | Runs | CPU a run (s) | CPU in all (s) |
+| Bench | Runs | Time a run (s) | Time in all (s) |
 |---|---|---|---|
-| conv_lap | 10 | 400 to 431 | 4139 |
-| wake | 44 | 52 to 90 | 3091 |
-| model_agree | 4 | 527 to 546 | 2159 |
-| conv_corner | 4 | 411 to 442 | 1684 |
-| conv_vedge | 4 | 350 to 363 | 1421 |
-| model_image | 4 | 217 to 232 | 896 |
-| fault trimdac_outputs_crossed | 4 | 197 to 219 | 827 |
-| bias_ramp | 10 | 39 to 58 | 486 |
-| readout_cmp | 4 | 97 to 98 | 390 |
-| sar_flow | 1 | 181 | 181 |
-| bias_supply | 40 | 3 to 6 | 172 |
-| levels_dump | 4 | 39 to 43 | 166 |
-| readout_settle | 4 | 27 to 28 | 110 |
-| hold | 4 | 23 to 24 | 93 |
-| fault trimdac_shift_one_step | 4 | 9 to 17 | 50 |
-| readout_trim | 4 | 8 to 19 | 49 |
-| powerdown | 1 | 38 | 38 |
-| levels_vcmi | 4 | 8 to 9 | 34 |
-| bias_start | 4 | 5 | 20 |
-| cap_pair | 30 | 1 | 19 |
-| ota_loop | 4 | 3 to 5 | 15 |
-| sar_tb | 1 | 5 | 5 |
-| fault sar_inverted_decision | 1 | 4 | 4 |
-| all | 194 | | 16050 |
+| conv_lap | 10 | 414 to 566 | 4962 |
+| wake | 44 | 58 to 119 | 3721 |
+| model_agree | 4 | 661 to 709 | 2725 |
+| conv_corner | 4 | 430 to 446 | 1752 |
+| conv_vedge | 4 | 361 to 397 | 1500 |
+| model_image | 4 | 296 to 325 | 1237 |
+| fault trimdac_outputs_crossed | 4 | 210 to 236 | 893 |
+| bias_ramp | 10 | 53 to 87 | 682 |
+| readout_cmp | 4 | 121 to 138 | 520 |
+| sar_flow | 1 | 280 | 280 |
+| bias_supply | 40 | 4 to 6 | 224 |
+| levels_dump | 4 | 50 to 53 | 204 |
+| readout_settle | 4 | 38 to 42 | 159 |
+| hold | 4 | 30 to 39 | 138 |
+| readout_trim | 4 | 10 to 33 | 83 |
+| powerdown | 1 | 54 | 54 |
+| fault trimdac_shift_one_step | 4 | 8 to 19 | 51 |
+| levels_vcmi | 4 | 11 to 14 | 49 |
+| bias_start | 4 | 7 to 9 | 32 |
+| cap_pair | 30 | 1 to 2 | 28 |
+| ota_loop | 4 | 4 to 8 | 22 |
+| sar_tb | 1 | 7 | 7 |
+| fault sar_inverted_decision | 1 | 5 | 5 |
+| all | 194 | | 19328 |
 
-The conv runs took 350 to 442 s, over the plan's 6 CPU minutes, which also
+The conv runs took 361 to 566 s, over the plan's 6 CPU minutes, which also
 stays open in `signoff/pending`. The same benches took 276 to 345 s in an
 earlier run on the same kind of machine (`signoff run signoff/lattice.toml
 --release` of commit e0e5c21), so the machine's speed moves these figures by
@@ -386,14 +388,14 @@ reason.
 The configuration `signoff/lattice.toml` includes the specification's locked
 limits, `signoff/lattice.limits.toml`, which is an exact copy and is never
 edited. `signoff/pixel.toml` signs off the drawn pixel alone (DRC, LVS and
-`pixel_pair`). In the `.ci/run` of commit 9d9652c both ended `SIGNOFF PASS`:
+`pixel_pair`). In the `.ci/run` of commit 7053340 both ended `SIGNOFF PASS`:
 the chain with 37 of 37 rows and 3 of 3 planted faults, the pixel with DRC,
 LVS, extraction, its 2 rows and its planted fault.
 
 The release bars, `signoff run signoff/lattice.toml --release` and
 `signoff run signoff/pixel.toml --release`, last ended `SIGNOFF PASS` on
 commit 0d76c52, whose pixel still had the series reset pair. They were not
-run on commit 9d9652c.
+run on any later commit.
 
 The tool judges its own checks only. The project's list `signoff/pending`
 still holds figures of the plan and the specification's aims that are not
